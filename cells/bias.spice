@@ -1,7 +1,7 @@
 * bias: PTAT current distribution of murfrontend (IHP SG13G2), low-voltage cascode mirrors from IREF.
 * IREF (10 uA x T/300.15 K) is sunk here; every output is a cascoded mirror copy of it:
-*   VB1, VCAS, VBLN source 20 uA; VBLP sinks 20 uA; VBMIX sources I_u (N0 + code), I_u = 1.6 uA, N0 = 14,
-*   code = TRIM3..TRIM0 (TRIM3 the MSB, centre code 8): 22.4 .. 46.4 uA, largest step 20 log(15/14) = 0.60 dB.
+*   VB1, VCAS, VBLN source 20 uA; VBLP sinks 20 uA; VBMIX sources I_u (N0 + code), I_u = 0.8 uA, N0 = 14,
+*   code = TRIM3..TRIM0 (TRIM3 the MSB, centre code 8): 11.2 .. 23.2 uA, largest step 20 log(15/14) = 0.60 dB.
 * Sizes come from sizing/size_bias.py. Units: nMOS 2.2/2 um finger = 2 uA, pMOS 3/2 um finger = 0.8 uA
 * (both at gm/ID ~15); cascode fingers 2.2/1 and 3/1 um at the same current per finger.
 * Mirror VDS ~0.23 V at ss_cold (>= 100 mV above VDsat there); sourcing pins hold their current within
@@ -45,27 +45,27 @@ xmp2 p2 ap VDD VDD sg13_lv_pmos w=75u l=2u ng=25
 xmpc2 VCAS pp p2 VDD sg13_lv_pmos w=75u l=1u ng=25
 xmp3 p3 ap VDD VDD sg13_lv_pmos w=75u l=2u ng=25
 xmpc3 VBLN pp p3 VDD sg13_lv_pmos w=75u l=1u ng=25
-* VBMIX fixed part: N0 = 14 units of I_u = 1.6 uA = 28 fingers
-xmp4 p4 ap VDD VDD sg13_lv_pmos w=84u l=2u ng=28
-xmpc4 VBMIX pp p4 VDD sg13_lv_pmos w=84u l=1u ng=28
+* VBMIX fixed part: N0 = 14 units of I_u = 0.8 uA = 14 fingers
+xmp4 p4 ap VDD VDD sg13_lv_pmos w=42u l=2u ng=14
+xmpc4 VBMIX pp p4 VDD sg13_lv_pmos w=42u l=1u ng=14
 
-* ---- VBMIX trim bits: 1, 2, 4, 8 units (2, 4, 8, 16 fingers). A bit switches its cascode gate:
+* ---- VBMIX trim bits: 1, 2, 4, 8 units (1, 2, 4, 8 fingers). A bit switches its cascode gate:
 * TRIMn = 1: nMOS pass (1/0.13 um, VGS >= 0.6 V) ties it to pp; TRIMn = 0: pMOS pull-up (1/0.13 um) ties it
 * to VDD and the branch is off. Static levels, no complement needed.
-xmt0 pt0 ap VDD VDD sg13_lv_pmos w=6u l=2u ng=2
-xmtc0 VBMIX cg0 pt0 VDD sg13_lv_pmos w=6u l=1u ng=2
+xmt0 pt0 ap VDD VDD sg13_lv_pmos w=3u l=2u ng=1
+xmtc0 VBMIX cg0 pt0 VDD sg13_lv_pmos w=3u l=1u ng=1
 xsn0 pp TRIM0 cg0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsp0 cg0 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmt1 pt1 ap VDD VDD sg13_lv_pmos w=12u l=2u ng=4
-xmtc1 VBMIX cg1 pt1 VDD sg13_lv_pmos w=12u l=1u ng=4
+xmt1 pt1 ap VDD VDD sg13_lv_pmos w=6u l=2u ng=2
+xmtc1 VBMIX cg1 pt1 VDD sg13_lv_pmos w=6u l=1u ng=2
 xsn1 pp TRIM1 cg1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsp1 cg1 TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmt2 pt2 ap VDD VDD sg13_lv_pmos w=24u l=2u ng=8
-xmtc2 VBMIX cg2 pt2 VDD sg13_lv_pmos w=24u l=1u ng=8
+xmt2 pt2 ap VDD VDD sg13_lv_pmos w=12u l=2u ng=4
+xmtc2 VBMIX cg2 pt2 VDD sg13_lv_pmos w=12u l=1u ng=4
 xsn2 pp TRIM2 cg2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsp2 cg2 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmt3 pt3 ap VDD VDD sg13_lv_pmos w=48u l=2u ng=16
-xmtc3 VBMIX cg3 pt3 VDD sg13_lv_pmos w=48u l=1u ng=16
+xmt3 pt3 ap VDD VDD sg13_lv_pmos w=24u l=2u ng=8
+xmtc3 VBMIX cg3 pt3 VDD sg13_lv_pmos w=24u l=1u ng=8
 xsn3 pp TRIM3 cg3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xsp3 cg3 TRIM3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends bias

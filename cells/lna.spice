@@ -57,11 +57,11 @@ xsn g2s CTRLG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * ---- load tank ----
 * Ld 8 nH: large L keeps the loaded tank Q ~ 2.5, so cmim +/-10 % moves the 2.44 GHz gain by < 0.2 dB; carries the DC to VDD
 xld VDD LNAOUT ind_q10 l=8n
-* Cd 273 fF: tunes Ld with the ~0.26 pF of M2 drain, the mixer input and wire; tank set slightly low at tt so the bcs corner gains
-xcd VDD LNAOUT cap_cmim w=13.5u l=13.5u
+* Cd 150 fF: tunes Ld with M2's drain, the mixer input (0.19 pF) and wire
+xcd VDD LNAOUT cap_cmim w=10u l=10u
 * Rd ~305 ohm rppd: sets Rp ~ 240 ohm for HG ~18.3 dB at tt and de-Qs the tank; 305 rather than 372 ohm
 *   (HG 19.4 dB) brings the chain CG at code 8 to ~28.8 dB at tt (DR-6)
-xrd VDD LNAOUT VSS rppd w=2u l=2.08u
+xrd VDD LNAOUT VSS rppd w=2u l=4u
 
 * ---- estimated wire loads of the inner nets (kit cparasitic; the LNA is not drawn yet) ----
 * g1: Lg's end to M1's gate fingers and Cex, ~40 um
