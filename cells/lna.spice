@@ -6,7 +6,7 @@
 *   VCAS   20 uA PTAT flows in: the diode M2c turns it into the cascode gate voltage, bypassed here.
 *   CTRLG  1 = high gain (M2s gate pulled to VSS), 0 = low gain (M2s gate switched to VCAS).
 * Sizes come from sizing/size_lna.py (gm/ID tables plus the bench trims it prints); each line says why.
-* Design equations (architecture section 3, DR-3, DR-4): Re Zin = gm1 Ls / Ct + R(Lg) + R(Ls) = 50 ohm,
+* Design equations (DR-3, DR-4): Re Zin = gm1 Ls / Ct + R(Lg) + R(Ls) = 50 ohm,
 * w0^2 (Lg + Ls) Cser = 1 with Cser = Ct in series with C_dc, Ct = Cgs1 + Cex, Qs = w0 (Lg + Ls) / 50 = 3.1;
 * HG gain ~ (gm1 / (w0 Ct)) Rp / 50; step = 20 log(1 + k) less the cascode-node losses (see size_lna.py).
 .include ind_q10.spice

@@ -19,8 +19,8 @@ xm3 IFP rfg s3 VSS sg13_lv_nmos w=128u l=0.13u ng=16
 xm4 IFN rfg s4 VSS sg13_lv_nmos w=128u l=0.13u ng=16
 xm5 IFN VBMIX s5 VSS sg13_lv_nmos w=128u l=0.13u ng=16
 xm6 IFP VBMIX s6 VSS sg13_lv_nmos w=128u l=0.13u ng=16
-* Rd 220 ohm each (own resistor, DR-5): k = gm (Rd + Ron) = 0.45 near the third-order null of a
-* degenerated exponential (k = 0.5); 0.3 at code 0 still holds ~200 mV IIP3 at the gate, -20 C
+* Rd 188 ohm each (own resistor, DR-5): k = gm (Rd + Ron) = 0.39, near the third-order null of a
+* degenerated exponential (k = 0.5); 0.25 at code 0 still holds ~160 mV IIP3 at the gate, -20 C
 xrd3 s3 d3 VSS rppd w=4u l=2.63u
 xrd4 s4 d4 VSS rppd w=4u l=2.63u
 xrd5 s5 d5 VSS rppd w=4u l=2.63u

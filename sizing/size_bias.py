@@ -3,7 +3,7 @@
 
     python3 sizing/size_bias.py
 
-Plan (architecture.md section 3, bias row; DR-6): IREF = 10 uA x T/300.15 K into low-voltage cascode
+Bias (DR-6): IREF = 10 uA x T/300.15 K into low-voltage cascode
 mirrors; outputs VB1, VCAS, VBLN source 20 uA, VBLP sinks 20 uA, VBMIX sources I_u (N0 + code).
 Rules: every mirror device >= 100 mV above VDsat at ss_cold 1.08 V; sourcing pins work up to
 VDD - 0.3 V, the sinking pin down to 0.3 V; total <= 0.3 mA with IREF and every distributed current.
@@ -17,7 +17,7 @@ import gmid  # noqa: E402
 
 IREF = 10e-6
 I_OUT = 20e-6
-I_U, N0 = 1.6e-6, 14            # VBMIX unit at 27 C and fixed units: largest step 20 log(15/14) = 0.60 dB
+I_U, N0 = 0.8e-6, 14            # VBMIX unit at 27 C (one pMOS finger) and fixed units: largest step 20 log(15/14) = 0.60 dB
 N_UNIT, P_UNIT = 2e-6, 0.8e-6   # current per nMOS / pMOS mirror finger (20 uA = 10 / 25 fingers, I_u = 2 pMOS fingers)
 L_M, L_C = 2.0, 1.0             # mirror and cascode lengths
 GMID = 15.0                     # moderate inversion: VDsat ~0.12 V, so VDsat + 100 mV still leaves cascode room

@@ -9,7 +9,7 @@ Cd, Rd and the diode M2c); for those the first-cut value of the equation is prin
 the cell carries, with the bench figure that fixed it. The script ends by reading cells/lna.spice and
 failing if the cell does not carry the printed sizes.
 
-Design equations (architecture section 3, DR-3, DR-4):
+Design equations (DR-3, DR-4):
     Qs = w0 (Lg + Ls) / 50 <= 3.5;   w0^2 (Lg + Ls) Cser = 1,  Cser = Ct in series with C_dc,  Ct = Cgs1 + Cex
     Re Zin = gm1 Ls / Ct + R(Lg) + R(Ls) = 50 ohm,  R(L) = w0 L / 10 (ind_q10)
     G_HG = (gm1 / (w0 Ct)) * eta * Rp / 50   (against the available amplitude; eta = cascode-node loss)

@@ -3,16 +3,17 @@
 
     python3 sizing/size_mixer.py
 
-Design equations (architecture.md section 3, DR-2, DR-3, DR-5, DR-7):
+Design equations (DR-2, DR-3, DR-5, DR-7, DR-11):
     A_mix = (2/pi) Gm R_side,  Gm = gm / (1 + k),  k = gm (Rd + Ron),  Ron <= 0.2 Rd
     CM = VDD - VSG(load) at the load's PTAT current, 0.4 .. 0.8 V at every corner
     CMFB: C_ff >= C_gp (gate capacitance of one load);  IF pole 1 / (2 pi R_side C_side) >= 20 MHz
 The transient figures (switching losses, the LO charge, the extra current the source nodes draw) are
-not in the tables: the script prints the table estimate and the design keeps the margin the scratch
-benches showed (see the datasheet and design notes).
+not in the tables: the script prints the table estimate; the benches' figures are in the design notes.
 """
 import math
 import sys
+
+import numpy as np
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -22,19 +23,16 @@ CORNERS = {"tt": (1.2, 27, 1.0), "ss_cold": (1.08, -20, 1.1), "ss_hot": (1.08, 8
 RSH_RPPD, RPPD_DW, RPPD_END = 260.0, 0.006, 35.0   # ohm/sq, um width bias, ohm.um per end (kit model)
 CMIM = 1.5e-15                                     # F/um^2
 LOAD_R_DIFF, LOAD_C = 10e3, 0.5e-12                # IF load of the macro's next stage
-I_U = 1.6e-6                                       # bias unit at 27 C (PTAT)
+I_U = 0.8e-6                                       # bias unit at 27 C (PTAT)
 N0, CODE = 14, 8
-RATIO = 8                                          # core transconductor / replica
+RATIO = 4                                          # core transconductor / replica
+W_TC, L_TC, W_SW, RD, W_P, L_P = 128.0, 0.13, 20.0, 188.0, 32.0, 1.0
 PTAT = lambda temp: (temp + 273.15) / 300.15
 
 
 def rppd(r_ohm, w_um):
     """Length of an rppd strip of width w for resistance r (two contact ends included)."""
     return (r_ohm - 2 * RPPD_END / w_um) * (w_um + RPPD_DW) / RSH_RPPD
-
-
-def rppd_r(w_um, l_um):
-    return RSH_RPPD * l_um / (w_um + RPPD_DW) + 2 * RPPD_END / w_um
 
 
 def cmim_side(c):
@@ -55,97 +53,84 @@ def ron_per_um(corner):
     return r15 * (vov - 0.075) / vov
 
 
+def at_current(kind, length, corner, current, width, vds=0.6):
+    """Table row of a device of this width carrying this current."""
+    t = gmid.table(kind, length, vds=vds, corner=corner)
+    row = t.at_vgs(_vgs_for_id(t, current / width * 10.0))
+    return row, float(np.nanmax(t.gm_id[5:]))
+
+
 def main():
     print("mixer_core sizing (tt, 1.2 V, 27 C, code 8 unless stated)")
     i_mix = I_U * (N0 + CODE)
     i_d = RATIO * i_mix
-    print(f"\nBias: VBMIX = I_u (N0 + code) = {i_mix*1e6:.1f} uA; core transconductor current I_D = {RATIO} x VBMIX = {i_d*1e6:.0f} uA")
+    print(f"\nBias: VBMIX = I_u (N0 + code) = {i_mix*1e6:.1f} uA; transconductor current I_D = {RATIO} x VBMIX = {i_d*1e6:.1f} uA")
 
-    # ---- transconductors ----
-    w_tc, l_tc = 40.0, 0.13
-    t = gmid.table("nmos", l_tc, vds=0.6, corner="tt")
-    j = i_d / w_tc * 10.0                      # A per 10 um
-    row = t.at_vgs(float(_vgs_for_id(t, j)))
-    gm = row["gm"] * w_tc / 10.0
-    cgg = row["cgg"] * w_tc / 10.0
-    print("\nTransconductors M3..M6")
-    line("W/L", f"{w_tc:g}/{l_tc:g} um, ng=8", "L minimum: least gate capacitance per gm; W from the input budget")
-    line("gm/ID, gm", f"{gm/i_d:.1f} /V, {gm*1e3:.2f} mS", "moderate inversion: weak inversion (gm/ID > 20) needs ~3x W")
-    line("Cgg (table, each)", f"{cgg*1e15:.0f} fF", "two RF gates + Rb body must stay < 100 fF at LNAOUT (77 fF simulated)")
-    line("fT", f"{row['ft']/1e9:.1f} GHz", "> 3 x 2.44 GHz, Gm holds at RF")
-
-    # ---- switches and Rd ----
-    print("\nLO switches and degeneration (DR-5)")
-    w_sw = 32.0
-    ron = {c: ron_per_um(c) / w_sw for c in ("tt", "ss_cold", "ff_cold")}
-    line("switch W/L", f"{w_sw:g}/0.13 um, ng=8", "largest that keeps LO load <= 150 fF/phase with the dummies")
-    line("Ron (table est.)", ", ".join(f"{c} {r:.0f}" for c, r in ron.items()) + " ohm",
-         "scratch bench at 5 mV: 20 / 24 / 17 ohm")
-    rd = 130.0
-    l_rd = rppd(rd, 4.0)
-    line("Rd", f"{rd:.0f} ohm: rppd w=4 l={l_rd:.2f} um", "Ron(ss_cold, 24 ohm) <= 0.2 Rd; 130 rather than 110 ohm sets the "
-         "chain CG at code 8 to ~28.8 dB at tt (DR-6; chain bench, 110 ohm gave 30.4 dB with the LNA's first cut)")
-    k = gm * (rd + 20.0)
-    gmd = gm / (1 + k)
-    line("k = gm (Rd + Ron)", f"{k:.2f}", f"gm Rd = {gm * rd:.2f}, just above DR-5's 0.3..0.5: more degeneration only adds "
-         "linearity, and the chain has gain to spare; quasi-static IIP3 >= 0.5 V at -20 C, every code (Rd 110 ohm)")
-    line("Gm = gm/(1+k)", f"{gmd*1e3:.2f} mS", "")
-    line("dummies", f"{w_sw/2:g}/0.13 um on the other phase", "cancel the switch channel charge dumped into d3..d6")
-
-    # ---- loads, CM ----
-    print("\npMOS loads and output CM (CM = VDD - VSG at the load current)")
-    w_p, l_p = 128.0, 1.0
+    print("\nTransconductors M3..M6: weak inversion, gm/ID >= 75 % of the plateau at every corner and code")
+    line("W/L", f"{W_TC:g}/{L_TC:g} um, ng=16", "L minimum: least gate capacitance for the width weak inversion needs")
     for c, (vdd, temp, _) in CORNERS.items():
-        tp = gmid.table("pmos", l_p, vds=0.6, corner=c)
-        jp = i_d * PTAT(temp) / w_p * 10.0
-        vsg = float(_vgs_for_id(tp, jp))
-        rp = tp.at_vgs(vsg)
-        line(f"{c}", f"VSG {vsg:.3f} V, CM {vdd-vsg:.3f} V", f"gm/ID {rp['gm']/rp['id']:.1f}; transient CM is 10-40 mV lower")
-    tp = gmid.table("pmos", l_p, vds=0.6, corner="tt")
-    rp = tp.at_vgs(float(_vgs_for_id(tp, i_d / w_p * 10.0)))
-    cgp = rp["cgg"] * w_p / 10.0
-    gmp = rp["gm"] * w_p / 10.0
-    line("load W/L", f"{w_p:g}/{l_p:g} um, ng=8", "J L = 2.1 uA where VSG is nearly flat with temperature; centres the CM window")
+        for code in (0, 8, 15):
+            i = RATIO * I_U * (N0 + code) * PTAT(temp)
+            row, plateau = at_current("nmos", L_TC, c, i, W_TC)
+            line(f"{c} code {code}", f"{i/W_TC*1e6:.2f} uA/um, gm/ID {row['gm_id']:.1f}", f"{100*row['gm_id']/plateau:.0f} % of the table's plateau {plateau:.1f}")
+    row, _ = at_current("nmos", L_TC, "tt", i_d, W_TC)
+    gm, cgg, gds = row["gm"] * W_TC / 10.0, row["cgg"] * W_TC / 10.0, row["gds"] * W_TC / 10.0
+    line("gm, gds", f"{gm*1e3:.2f} mS, {gds*1e6:.0f} uS", "gm/gds ~ 20: DIBL, not inversion, sets it at L = 0.13 um")
+    line("Cgg (table, each)", f"{cgg*1e15:.0f} fF", "two RF gates + Rb body ~0.28 pF at LNAOUT, absorbed by the LNA tank in place of Cd")
+
+    print("\nLO switches and degeneration (DR-5)")
+    ron = {c: ron_per_um(c) / W_SW for c in ("tt", "ss_cold", "ff_cold")}
+    line("switch W/L", f"{W_SW:g}/0.13 um, ng=4", "Ron <= 0.2 Rd; light LO gates (two switches and two dummies a phase)")
+    line("Ron (table est.)", ", ".join(f"{c} {r:.0f}" for c, r in ron.items()) + " ohm", "")
+    line("Rd", f"{RD:.0f} ohm: rppd w=4 l={rppd(RD, 4.0):.2f} um", "own resistor per transconductor (DR-5)")
+    k = gm * (RD + ron["tt"])
+    line("k = gm (Rd + Ron)", f"{k:.2f}", "third-order null of a degenerated exponential at k = 0.5: "
+         "IIP3 = 2 sqrt2 n U_T (1 + k)^1.5 / sqrt|1 - 2k|")
+    n_ut = 1.3 * 8.617e-5 * 253.15
+    for code in (0, 8, 15):
+        kc = k * (N0 + code) / (N0 + CODE)
+        line(f"IIP3 at -20 C, code {code}", f"{2*math.sqrt(2)*n_ut*(1+kc)**1.5/math.sqrt(abs(1-2*kc))*1e3:.0f} mV at the gate", f"k = {kc:.2f}")
+    gmd = gm / (1 + k)
+    line("Gm = gm/(1+k)", f"{gmd*1e3:.2f} mS", "")
+    line("dummies", f"{W_SW/2:g}/0.13 um on the other phase", "cancel the switch channel charge dumped into d3..d6")
+
+    print("\npMOS loads and output CM (CM = VDD - VSG at the load current)")
+    for c, (vdd, temp, _) in CORNERS.items():
+        rp, _ = at_current("pmos", L_P, c, i_d * PTAT(temp), W_P)
+        line(f"{c}", f"VSG {rp['vgs']:.3f} V, CM {vdd-rp['vgs']:.3f} V", f"gm/ID {rp['gm_id']:.1f}")
+    rp, _ = at_current("pmos", L_P, "tt", i_d, W_P)
+    cgp, gdsp = rp["cgg"] * W_P / 10.0, rp["gds"] * W_P / 10.0
+    line("load W/L", f"{W_P:g}/{L_P:g} um, ng=8", "J L = 2.2 uA where VSG is nearly flat with temperature")
     line("C_gp (one load)", f"{cgp*1e15:.0f} fF", "")
-    line("gm_p", f"{gmp*1e3:.2f} mS", "largest white-noise source; bounded by the CM window, not by size")
 
-    # ---- CMFB ----
     print("\nResistive CMFB (DR-2)")
-    r_cm = 100e3
+    r_cm, c_ff = 100e3, 0.3e-12
     line("R_cmfb", f"{r_cm/1e3:.0f} kohm: rppd w=0.5 l={rppd(r_cm, 0.5):.0f} um", "10 uS per side beside the 200 uS IF load")
-    c_ff = 1.26e-12
-    line("C_ff", f"{c_ff*1e12:.2f} pF: cmim {cmim_side(c_ff):.0f} x {cmim_side(c_ff):.0f} um", f">= C_gp {cgp*1e15:.0f} fF")
-    line("gate pole without C_ff", f"{1/(2*math.pi*r_cm/2*2*cgp)/1e6:.2f} MHz", "(R_cmfb/2)(2 C_gp)")
-    line("CM crossover estimate", f"{2*gmp/(2*math.pi*2*(LOAD_C+c_ff))/1e6:.0f} MHz", "2 gm_p / (2 pi C_cm); C_ff joins C_cm")
+    line("C_ff", f"{c_ff*1e12:.2f} pF: cmim {cmim_side(c_ff):.2f} um square", f">= C_gp {cgp*1e15:.0f} fF")
 
-    # ---- output network ----
-    print("\nOutput network")
-    ro_n = 1 / (row["gds"] * w_tc / 10.0) * (1 + k)
-    ro_p = 1 / (rp["gds"] * w_p / 10.0)
-    g_side = 1 / ro_n + 1 / ro_p + 1 / r_cm + 2 / LOAD_R_DIFF
-    r_side = 1 / g_side
-    line("R_side", f"{r_side:.0f} ohm", f"ro_n(1+k) {ro_n/1e3:.1f}k || ro_p {ro_p/1e3:.0f}k || R_cmfb || 5k (simulated 2.61k)")
-    a = 2 / math.pi * gmd * r_side
-    line("A = (2/pi) Gm R_side", f"{a:.2f} = {20*math.log10(a):.1f} dB", "transient at the gate: 11.2 dB (budget 10 dB)")
+    print("\nOutput network and trim reach (DR-11): gds follows the current as gm does")
+    g_fixed = 2 / LOAD_R_DIFF + 1 / r_cm
+    for code in (0, 8, 15):
+        f = (N0 + code) / (N0 + CODE)
+        kc = k * f
+        g_side = g_fixed + gds * f / (1 + kc) + gdsp * f
+        a = 2 / math.pi * gm * f / (1 + kc) / g_side
+        if code == CODE:
+            a8 = a
+        print(f"  code {code:2d}: R_side {1/g_side:.0f} ohm, A = (2/pi) Gm R_side {20*math.log10(a):.2f} dB")
+    line("reach", "see above against code 8", f"A(8) = {20*math.log10(a8):.1f} dB; static-LO .ac of the macro: -2.06 / +0.92 dB at codes 0 / 15")
     c_if = 0.15e-12
-    c_side = LOAD_C + c_ff + 2 * c_if + 0.2e-12
-    line("C_IF", f"{c_if*1e12:.2f} pF: cmim 10 x 10 um", f"IF pole {1/(2*math.pi*r_side*c_side)/1e6:.0f} MHz with C_ff and the load (>= 20 MHz)")
+    line("C_IF", f"{c_if*1e12:.2f} pF: cmim 10 x 10 um", "LO and RF ripple")
 
-    # ---- input and VBMIX ----
     print("\nRF input and VBMIX")
-    cc, rb = 3.0e-12, 100e3
-    line("Cc", f"{cc*1e12:.1f} pF: cmim {cmim_side(cc):.1f} um square", f"{1/(2*math.pi*2.445e9*cc):.0f} ohm at RF; gate/pin -0.2 dB")
-    line("Rb", f"{rb/1e3:.0f} kohm: rppd w=0.5 l={rppd(rb, 0.5):.0f} um", f"RF shunt >> 10k; Rb Cc = {rb*cc*1e6:.1f} us for start-up")
-    line("replica ratio", f"1/{RATIO}: 5/0.13 um, {RATIO} x Rd in series, 4/0.13 um switch on",
-         "same device, Rd and switch as one core finger (DR-7)")
-    w_pr = w_p / RATIO
-    line("replica load Mpr, Mpm", f"{w_pr:g}/{l_p:g} um", "one load finger: the replica drain sits at the output CM")
+    cc, rb, cb = 4.0e-12, 100e3, 3.0e-12
+    line("Cc", f"{cc*1e12:.1f} pF: cmim {cmim_side(cc):.1f} um square", f"gate/pin {20*math.log10(cc/(cc+2*cgg)):.2f} dB")
+    line("Rb", f"{rb/1e3:.0f} kohm: rppd w=0.5 l={rppd(rb, 0.5):.0f} um", f"Rb Cc = {rb*cc*1e6:.1f} us for start-up")
+    line("replica", f"1/{RATIO}: 32/0.13 um, {RATIO} x Rd in series, 5/0.13 um switch on", "same device, Rd and switch per finger (DR-7)")
+    line("Mpr, Mpm", f"{W_P/RATIO:g}/{L_P:g} um", "1/4 of a load: the replica drain sits at the output CM")
     line("Mx, Ms", "5/1 um", "1:1 mirror closing the loop; Ms sinks the bias current at VBMIX")
-    cb = 3.0e-12
-    line("C_byp (VBMIX)", f"{cb*1e12:.1f} pF: cmim {cmim_side(cb):.1f} um square",
-         f"> 10 x Cgg(M5+M6) = {20*cgg*1e12:.2f} pF; {1/(2*math.pi*2.44e9*cb):.0f} ohm at LO; loop pole")
-    i_core = 2 * i_d + 2 * i_mix
-    line("core current (static)", f"{i_core*1e6:.0f} uA", "transient adds the source-node charging: 704 uA at tt (budget 1.0 mA)")
+    line("C_byp (VBMIX)", f"{cb*1e12:.1f} pF: cmim {cmim_side(cb):.1f} um square", f">= 10 x Cgg(M5+M6) = {20*cgg*1e12:.2f} pF; loop pole")
+    line("core current (static)", f"{(2*i_d + 2*i_mix)*1e6:.0f} uA", "two conducting transconductors and the replica loop (budget 1.0 mA)")
 
 
 def _vgs_for_id(t, i_per_10um):

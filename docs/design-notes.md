@@ -60,28 +60,48 @@ specification, at tt, ss_cold, ss_hot, ff_cold; conversion by a DFT over one who
    degeneration: -0.4 dB) and the LNA's load resistor 372 -> 305 ohm (-1.1 dB); a sweep of the two
    in the chain's high-gain transient at tt gave 28.84 dB.
 
+The figures above (notes 1 to 8) are of the first cut: 40/0.13 um transconductors at 270 uA, gm/ID
+14.5 (moderate inversion), 32 um switches, loads 128/1 um, Rd 130 ohm, C_ff 1.26 pF. That core
+missed four things: weak inversion (the specification's mixer), a centred trim (-0.96 / +0.53 dB
+over codes 0..15 at tt, code 8 0.9 dB above 28 dB), a shown stability of the bias replica loop, and
+room in the LO duty. It was redesigned as follows (R-1, R-2 in doc/design_review.rst).
+
+9. Weak inversion. Cause of the first cut's moderate inversion: a 100 fF budget on the mixer's RF
+   input; the LNA tank absorbs ~0.3 pF in place of its Cd, so that budget was lifted. Fix: the
+   bias unit halved (I_u 0.8 uA, one pMOS finger a unit), the replica ratio 1/4, so each conducting
+   transconductor carries 70 uA at code 8, tt; 128/0.13 um (16 fingers of 8 um) puts it at 0.55
+   uA/um, gm/ID 25. Bench mixer_inversion (schematic, one run per corner): 78.4 % (ss_cold, code 15)
+   to 86 % of the device's own plateau at codes 8 and 15, against 75 %. Longer transconductors did
+   not pay: gm/gds in weak inversion is set by DIBL and rose only from ~18 to ~25 at L = 0.3 um,
+   for 1.5 times the gate capacitance per um (gm/ID tables, make gmid).
+10. Degeneration near the third-order null. A source-degenerated exponential has g3 proportional
+   to (1 - 2k), k = gm (Rd + Ron): its quasi-static IIP3 at the gate is 2 sqrt2 n U_T
+   (1 + k)^1.5 / sqrt|1 - 2k|. Rd 188 ohm gives k = 0.39 at code 8 (283 mV at -20 C), 0.25 at
+   code 0 (158 mV, under the 200 mV budget of DR-5; the chain's low-gain IIP3 row is judged on the
+   model in the next step) and 0.52 at code 15. Less degeneration buys trim reach upward (DR-11).
+11. First weak-inversion cut 2.3 dB short. Run: chain at tt (signoff sim, schematic) with Rd
+   220 ohm, LNA load resistor 432 ohm and Cd 88 fF: CG 26.05 dB. Cause: the mixer's static
+   Gm R_side was 11.6 dB (a static-LO .ac from an AC source at the mixer's RF pin to the IF at
+   2.5 MHz), so 7.7 dB with 2/pi; and the LNA tank, loaded by the larger mixer input (193 fF,
+   164 uS by .ac at 2.45 GHz, against 84 fF and 62 uS before), peaked at 2.52 GHz. Fix: Cd 150 fF,
+   the LNA's load resistor 553 ohm, Rd 188 ohm: chain CG 28.41 dB at tt, code 8.
+12. Trim reach. Bench trim_ends (chain at codes 0 and 15, tt, schematic): 26.42 / 29.34 dB around
+   28.41 dB at code 8 (-1.99 / +0.94 dB), against <= 27.0, >= 29.0 and 28.0..28.6. The reach upward
+   stays the smaller (DR-11): the transconductors' output conductance, 87 uS at code 8 (op), follows
+   the current; degenerated it is ~60 uS of the ~320 uS that load each side.
+13. The CMFB loop. With the lighter loads (C_gp 0.27 pF) and C_ff 0.3 pF, bench cmfb reads 105..111
+   deg at the four corners (schematic); with C_ff left out (the planted cmfb_cff_missing, applied to
+   a copy) 66.5 deg at tt, so that fault is still not caught and stays listed. The bias replica loop
+   (bench bias_loop, Tian's double injection at the gate of Ms) reads 87.2..88.5 deg, 28 dB of loop
+   gain, unity 10.8..13.6 MHz at the four corners.
+
 Open against the plan's budgets (not locked rows; listed in signoff/pending):
-- The transconductors run in moderate inversion (gm/ID ~14), not weak inversion as the
-  specification describes: weak inversion needs about three times the width, which breaks the
-  100 fF budget of the mixer's RF input on the LNA's tank.
-- Input-referred DSB noise, an estimate from .noise with the switches held and a switching factor
-  per source: 12.0 nV/rtHz at tt, 13.5 at ss_hot, against 10 (three recorded attempts: 12.8, 13.9,
-  12.0 at tt). The floor is the loads' white noise (gm fixed by the CM window), the
-  transconductors' flicker (gate area fixed by the input budget) and Rd.
-- Output CM holds 0.4..0.8 V at code 8 (0.421 V ss_hot, 0.792 V ff_cold) but not at the code
-  extremes (0.836 V at ff_cold code 0, 0.376 V at ss_hot code 15): CM = VDD - VSG moves 1:1 with
-  the supply.
-- Trim reach: the mixer gain moves only -0.96 / +0.53 dB over codes 0..15 at tt (DR-6 planned about
-  +1.7 dB upward), because the transconductors' output resistance is part of the load and falls as
-  the current rises. The same mechanism gives +/-0.43 dB over 1.08..1.32 V. This bears on the trim
-  rows of the next step.
-- The CMFB loop without C_ff: in the operating LO state (one switch of each side on) the gate
-  pole R_cmfb/2 x 2 C_gp (~1.6 MHz) is the dominant pole and the output pole lies far above the
-  crossover, so bench cmfb reads 82..89 deg without C_ff (93 deg with) at the four corners. The
-  25 degrees of DR-2 does not occur in this sizing; the planted fault cmfb_cff_missing therefore
-  is not caught and stays listed. With both LO phases at mid-rail (a stand-in LO buffer in an
-  early integration run) the loop gain rose to 40 dB and the same bench read 42 deg without
-  C_ff and 88 deg with it: the bench does see the gate pole.
+- Input-referred DSB noise: the first cut's estimate (12.0 nV/rtHz at tt, 13.5 at ss_hot, against
+  10) has not been rerun for the weak-inversion core, whose Gm is about half the first cut's; the
+  chain's DSB noise figure comes with the model (row nf_dsb).
+- Output CM, op of the macro with the LO idle (transient CM is ~25 mV lower): 0.626 V at tt code 8;
+  0.442 / 0.397 V at ss_hot codes 8 / 15; 0.809 / 0.851 V at ff_cold codes 8 / 0 against 0.4..0.8 V.
+  CM = VDD - VSG moves 1:1 with the supply, which takes 0.24 V of the 0.4 V window.
 
 ## Bias generator (cells/bias.spice)
 
