@@ -73,3 +73,19 @@ def test_chain_refuses_a_truncated_file(tmp_path):
     (tmp_path / "cut.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(measure.MeasureError):
         chain.convert(tmp_path / "cut.txt")
+
+
+def test_bias_loop_probe_moves_only_the_mirror_output_gate():
+    cmfb = load("cmfb")
+    netlist = (".subckt mixer_core VDD VSS VBMIX\n"
+               "xmx x x VSS VSS sg13_lv_nmos w=5u l=1u ng=1\n"
+               "xms VBMIX x VSS VSS sg13_lv_nmos w=5u l=1u ng=1\n"
+               "xmp x rd VDD VDD sg13_lv_pmos w=8u l=1u ng=2\n"
+               ".ends mixer_core\n")
+    text, moved = cmfb.split_at_gates(netlist, net="x", probe="x_tian", model="sg13_lv_nmos", drain="VBMIX")
+    assert moved == 1
+    assert re.search(r"^xms VBMIX x_tian VSS VSS", text, re.M)
+    assert re.search(r"^xmx x x VSS VSS", text, re.M)                 # the diode keeps its gate
+    assert "vtian x x_tian" in text
+    with pytest.raises(measure.MeasureError):
+        cmfb.split_at_gates(netlist, net="x", probe="x_tian", model="sg13_lv_nmos", drain="IFP")
