@@ -2,12 +2,7 @@
 * at code 8). Prints through trim_ends_post.py: cg_code0_db, cg_code15_db.
 .include ../cells/murfrontend.spice
 .include fixture.spice
-.param prf_dbm=-45 plo_dbm=-6 flo=2442.5meg fif=2.5meg
-vvdd vdd 0 {vdd}
-vrf rfsrc 0 dc 0 sin(0 {2*sqrt(0.1*pwr(10, prf_dbm/10))} {flo+fif})
-rrf rfsrc rfin 50
-vlo losrc 0 dc 0 sin(0 {2*sqrt(0.1*pwr(10, plo_dbm/10))} {flo})
-rlo losrc lo 50
+.include tone_sources.spice
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,70 +1,149 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-Four cases from a second reading of the plan and the specification. Each that held is restated
-here with what the project does about it and where that is shown. Figures quoted are from the runs
-named in ``docs/review.md``.
+Every failing case found in review, with its severity, the fix (or the reason for none) and the test
+or run that covers it. DR-1 to DR-16 are the plan's review (two rounds), S-1 to S-4 the second
+review's cases, R-1 to R-3 the review of the first whole chain. Figures are from the run named in
+the README's table of results unless a line names another; each says schematic or extracted.
 
-Case 1: the CMFB loop measured with its gate pole removed
----------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
 
-Held. Opening the wire between the CMFB midpoint and the pMOS load gates and driving the gates
-moves the gate capacitance to the driven side, so the midpoint is unloaded and the R_cmfb x C_gp
-pole leaves the measured loop; a core with C_ff missing would then read close to a one-pole loop
-and pass the 45 degree row.
-
-What the project does: bench ``cmfb`` (``benches/cmfb.py``) measures the closed loop by Tian's
-double injection (a series voltage probe and a shunt current probe at the same point), inserted
-between the net ``cmfb`` and the load gates in a copy of the netlist, so both sides keep their
-loads. The formula is tested in ``tests/test_measure.py`` against the return ratio of a network
-with a path across the break.
-
-The check the case asked for, removing C_ff once: in this sizing it does not bring the margin down
-to about 25 degrees. With R_cmfb = 100 kohm and 1 pF of gate per load, the gate pole (~1.6 MHz) is
-the loop's dominant pole and the output pole lies far above the crossover, so bench ``cmfb``
-reads 82..89 degrees without C_ff and 91..94 with it at the four corners, in the operating LO
-state. The planted fault ``cmfb_cff_missing`` is therefore not caught, and stays in
-``signoff/pending`` as a listed miss. In an early integration run whose stand-in LO buffer held
-both LO phases at mid-rail, the loop gain rose to 40 dB and the same bench read 42 degrees
-without C_ff: the bench does see the gate pole when it matters.
-
-Case 2: once drawn, most rows would see no wiring capacitance
--------------------------------------------------------------
-
-Held for the plan; the layout is not built yet. Only rows with ``cell = "mixer_core"`` run on the
-extracted netlist, and the plan removed the core's estimated wire loads from its schematic when it
-is drawn, so the rows on the schematic core (gain_step, power, cmfb_stability, startup, the LO
-buffer rows, and later iip3_lg, nf_dsb) would lose all wiring on the CMFB midpoint, the switch
-gates and the IF nodes just as the real wiring appears.
-
-What the project does: the rule is written into the mixer core's description
-(``cells/mixer_core.spice``): the estimated wire loads stay in the schematic that every
-non-extracted row simulates, updated from extraction once the core is drawn; only the netlist
-used for LVS drops them. The case stands in ``signoff/pending`` as ``mixer_core-wire-loads``
-until the layout exists.
-
-Case 3: two references for the RF amplitude
--------------------------------------------
-
-Held. The trim procedure on a real die can only assume the available amplitude of the tester's
-50 ohm source (1.778 mV at -45 dBm); a bench that divided by the simulated pin voltage would
-differ from it by the input mismatch (1.7 dB at a 35 ohm input, whose S11 still passes) and
-could trim a die to 26.3 dB while the row reads 28 dB.
-
-What the project does: conversion gain is defined in one place, ``murfrontend/measure.py``, as
-the IF amplitude over the available amplitude of the 50 ohm source, half its EMF. The chain bench
-reads that EMF from the source node itself (``benches/chain_post.py``), never the RFIN pin; the
-test ``test_available_amplitude_of_minus_45_dbm`` holds the 1.778 mV figure. The model, the trim
-procedure and the datasheet, when built, use the same function.
-
-Case 4: the LO buffer had no bias pin
--------------------------------------
-
-Held. With the planned ports no IREF-derived signal could reach the LO buffer's current-defined
-first stage (DR-1), so the bias and LO buffer designs could not be joined.
-
-What the project does: the bias block has two more outputs and the LO buffer two more ports,
-``VBLN`` and ``VBLP``. The bias block distributes PTAT currents (it sources 20 uA into VBLN and
-sinks 20 uA out of VBLP); the LO buffer holds the nMOS and pMOS replica devices, beside the
-devices they bias, and turns the currents into its stage-1 gate voltages. The same rule serves
-every block: VB1 and VCAS into the LNA, VBMIX into the mixer core.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - DR-1
+     - LO stage 1 self-biased at ss, -20 C, 1.08 V sits at Vtn + abs(Vtp) ~ VDD and does not amplify;
+       LOP/LON stop and CG collapses
+     - serious
+     - stage 1 current-defined: n and p gates AC-coupled apart and biased from IREF replicas (VBLN,
+       VBLP), sized at ss_cold and -9 dBm
+     - bench lo_buffer (rows lo_swing, lo_duty, lo_skew, lo_edge) at -6 and -9 dBm, every corner;
+       bench chain at ss_cold
+   * - DR-2
+     - resistive CMFB with two poles (output, load gates) near 25 deg
+     - serious
+     - cmim C_ff >= C_gp across each CMFB resistor
+     - bench cmfb (row cmfb_stability) every corner; bench core_cmfb on the extracted core alone
+       (row cmfb_core); fault cmfb_cff_missing (listed: not caught, {CFF})
+   * - DR-3
+     - cascode and steering gates not RF grounds: the gain step collapses
+     - serious
+     - cmim bypass >= 10 Cgs at each cascode gate on the LNA side of any switch; steering gate pulled
+       to VSS in high gain; VBMIX bypassed in the core
+     - bench chain (row gain_step) and lna_ac (rows s11_hg, s11_lg) every corner
+   * - DR-4
+     - input match rule Qs <= 5 fails at ff_cold with 0.9x capacitors (S11 -9.2 dB at 2400 MHz)
+     - serious
+     - Qs = 3.1 <= 3.5, resonance near band centre at tt
+     - bench lna_ac every corner; the passives-against-transistors crossings (make crossings)
+   * - DR-5
+     - a source-switched exponential has IIP3 ~80 mV at the gate; a shared switch does not
+       degenerate the difference
+     - serious
+     - own rppd Rd per transconductor, k = gm (Rd + Ron) = 0.39 at code 8, near the third-order null
+       at k = 0.5 (quasi-static IIP3 283 mV at -20 C; 158 mV at code 0, under the 200 mV budget)
+     - sizing/size_mixer.py; row iip3_lg on the model (not built yet: pending); make iip3 (next step)
+   * - DR-6
+     - trim range lopsided about code 8
+     - serious
+     - code 8 designed to 28.0..28.6 dB at tt with reach both ways (see DR-11)
+     - rows trim_centre, trim_reach_down, trim_reach_up (benches chain, trim_ends) at tt
+   * - DR-7
+     - post-trim budget omits the search step, the model error and the supply-driven drift
+     - moderate
+     - transconductor replica at the core's VDS (its drain at a replica of the output CM); the trim
+       search compares neighbouring codes (next step)
+     - cells/mixer_core.spice; trim.py tests and bench trim (next step, pending)
+   * - DR-8
+     - one session is not one die: a block-only netlist draws other mismatch
+     - moderate
+     - every bench simulates the one whole-macro netlist (cells/murfrontend.spice through
+       benches/fixture.spice)
+     - every bench; the model and trim commands' printed VBMIX pair (next step, pending)
+   * - DR-9
+     - start-up never tests a late LO: a latched regenerative pair may not release
+     - serious
+     - bench startup brings the LO 1 us after the supply ramp
+     - bench startup (row startup) every corner
+   * - DR-10
+     - CI time rests on one unmeasured transient
+     - minor
+     - trapezoidal integration at reltol 1e-3, 20 ps maximum step, saved nodes only
+     - design notes: one ss_cold chain transient timed on one thread; CI time of this run
+   * - DR-11
+     - trim reach upward under 1 dB once the transconductors' gds, which follows the current, is
+       counted
+     - serious
+     - weak inversion at 70 uA (gds a smaller share of the ~320 uS IF side), degeneration k = 0.39
+       at code 8: reach {REACH} at tt
+     - rows trim_centre, trim_reach_down, trim_reach_up; trim_monotonic (every step rising)
+   * - DR-12
+     - the extracted core moves the LO duty out of 48..52 %; the duty error also sets IIP2
+     - serious
+     - {DCC}
+     - row lo_duty (49..51 %) on the extracted core every corner; lo_duty_mismatch at ss_cold
+   * - DR-13
+     - a model with a fixed IF load mis-trims
+     - minor
+     - the model takes Gm and the IF load at each code from the same session (next step)
+     - bench model and trim (pending)
+   * - DR-14
+     - PTAT current does not hold gm flat at a fixed inversion level (+0.35 dB of CG drift)
+     - minor
+     - the drift is taken from the simulated supply and temperature points, not the equation
+     - rows cg_trimmed (pending, next step)
+   * - DR-15
+     - faults planted in a drawn block's schematic reach no bench
+     - minor
+     - later circuit faults go into blocks simulated from their schematics or into the layout script
+     - fault layout_* (row lvs of mixer_core); cmfb_cff_missing stays listed
+   * - DR-16
+     - CI time with the trim rows
+     - minor
+     - the model's parameters from analyses much shorter than a transient (next step)
+     - CI time recorded in the design notes
+   * - S-1
+     - the CMFB loop measured with its gate pole removed would pass without C_ff
+     - serious
+     - Tian's double injection at the load gates in a copy of the netlist, both sides loaded
+     - benches cmfb, core_cmfb, bias_loop; tests/test_benches.py, tests/test_measure.py
+   * - S-2
+     - once drawn, rows on the schematic core would lose all wiring capacitance
+     - moderate
+     - answered differently from the first reply: the core's layout key in the models
+       configuration makes every bench that holds the core simulate its extraction, so no row runs
+       on the schematic core and the estimated wire loads left its schematic (which LVS compares)
+     - signoff/murfrontend.toml (layout key); chain on the extraction against --schematic (design
+       notes)
+   * - S-3
+     - two references for the RF amplitude (pin voltage against available amplitude)
+     - serious
+     - CG is defined once, against the available amplitude of the 50 ohm source read at the source
+       node
+     - murfrontend/measure.py; test_available_amplitude_of_minus_45_dbm
+   * - S-4
+     - the LO buffer had no bias pin for its current-defined stage 1
+     - serious
+     - VBLN (sourced) and VBLP (sunk) from the bias block; the replicas sit in the LO buffer
+     - bench lo_buffer, startup
+   * - R-1
+     - mixer transconductors in moderate inversion (gm/ID 14.5 at tt), not the weak inversion the
+       specification describes
+     - serious
+     - 128/0.13 um at 70 uA (bias unit halved, replica 1/4); the LNA tank absorbs the 0.28 pF input
+       in place of its Cd
+     - row mixer_inversion (>= 75 % of the device's own plateau, codes 8 and 15), every corner
+   * - R-2
+     - the bias replica loop's stability only claimed in a comment
+     - moderate
+     - shown by Tian's double injection at the gate of Ms
+     - row bias_loop_stability (bench bias_loop), every corner
+   * - R-3
+     - benches on the schematic core while the core is drawn
+     - serious
+     - the core's layout key: every bench that holds the core simulates its extraction
+     - every bench of signoff/murfrontend.toml; signoff/mixer_core.toml (DRC, LVS, extraction)
