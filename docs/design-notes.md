@@ -96,9 +96,13 @@ room in the LO duty. It was redesigned as follows (R-1, R-2 in doc/design_review
    gain, unity 10.8..13.6 MHz at the four corners.
 
 Open against the plan's budgets (not locked rows; listed in signoff/pending):
-- Input-referred DSB noise: the first cut's estimate (12.0 nV/rtHz at tt, 13.5 at ss_hot, against
-  10) has not been rerun for the weak-inversion core, whose Gm is about half the first cut's; the
-  chain's DSB noise figure comes with the model (row nf_dsb).
+- Input-referred DSB noise, an estimate: 12.1 nV/rtHz at tt against 10 (first cut 12.0). Run: .noise
+  of the whole macro at 2.5 MHz, LO held (LO source at 0 V), from an AC source at the mixer's RF pin
+  to v(ifp, ifn), divided by (2/pi) x the static gain (11.87 dB). Left out: the bias path (bias
+  block, replica loop, Rb), 104 nV/rtHz of the 109 at the output in that held state, because it
+  reaches the IF pair as the difference of VBMIX and the RF gates, which the switching multiplies
+  by the LO and moves to its harmonics. What remains is led by the pMOS loads (15 nV/rtHz each at
+  the output), the conducting transconductors (12) and their Rd (9); the 10 kohm load adds 9.3.
 - Output CM, op of the macro with the LO idle (transient CM is ~25 mV lower): 0.626 V at tt code 8;
   0.442 / 0.397 V at ss_hot codes 8 / 15; 0.809 / 0.851 V at ff_cold codes 8 / 0 against 0.4..0.8 V.
   CM = VDD - VSG moves 1:1 with the supply, which takes 0.24 V of the 0.4 V window.
