@@ -73,3 +73,109 @@ def test_chain_refuses_a_truncated_file(tmp_path):
     (tmp_path / "cut.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(measure.MeasureError):
         chain.convert(tmp_path / "cut.txt")
+
+
+# ---- trim_steps: the mixer's gain at each trim code ----
+
+def write_code(path, output, drive, frequencies=(2.5e6, 3.75e6, 5e6)):
+    """One code's .ac file: the same complex IF output and RF-pin voltage at each frequency."""
+    rows = [f"{f:.10e} {f:.10e} {output.real:.10e} {output.imag:.10e} {drive.real:.10e} {drive.imag:.10e}"
+            for f in frequencies]
+    path.write_text(" frequency fr ifr ifi rfr rfi\n" + "\n".join(rows) + "\n")
+
+
+def test_trim_gain_is_if_magnitude_over_pin_magnitude(tmp_path):
+    trim = load("trim_steps_post")
+    write_code(tmp_path / "c.txt", complex(30.0, 40.0), complex(0.0, 5.0))   # |50| / |5|
+    assert trim.gain_at(tmp_path / "c.txt") == pytest.approx(20.0, abs=1e-6)
+    write_code(tmp_path / "d.txt", complex(-3.0, 0.0), complex(6.0, 0.0))    # a sign flip keeps the size
+    assert trim.gain_at(tmp_path / "d.txt") == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_trim_gain_refuses_bad_files(tmp_path):
+    trim = load("trim_steps_post")
+    with pytest.raises(measure.MeasureError):
+        trim.gain_at(tmp_path / "absent.txt")
+    write_code(tmp_path / "f.txt", complex(1, 0), complex(1, 0), frequencies=(2e6, 3e6, 4e6))
+    with pytest.raises(measure.MeasureError):                                # no 2.5 MHz point
+        trim.gain_at(tmp_path / "f.txt")
+    (tmp_path / "g.txt").write_text(" frequency fr ifr ifi rfr rfi\n2.5e6 2.5e6 1 x 1 0\n5e6 5e6 1 0 1 0\n")
+    with pytest.raises(measure.MeasureError):
+        trim.gain_at(tmp_path / "g.txt")
+    write_code(tmp_path / "z.txt", complex(0, 0), complex(1, 0))
+    with pytest.raises(measure.MeasureError):                                # nothing reached the IF
+        trim.gain_at(tmp_path / "z.txt")
+
+
+def test_trim_steps_known_answer():
+    trim = load("trim_steps_post")
+    gains = {code: 10.0 + 0.1 * code for code in range(16)}
+    gains[15] = gains[14] + 0.04
+    figures = trim.steps(gains)
+    assert figures["min_step_db"] == pytest.approx(0.04)
+    assert figures["max_step_db"] == pytest.approx(0.1)
+    assert figures["reach_up_db"] == pytest.approx(0.64)                    # code 15 less code 8
+    assert figures["reach_down_db"] == pytest.approx(-0.8)                  # code 0 less code 8
+
+
+def test_trim_steps_find_the_worst_step_at_either_end_and_keep_its_sign():
+    trim = load("trim_steps_post")
+    low = {code: 0.2 * code for code in range(16)}
+    low[2] = low[1] - 0.05                                                  # a falling step near code 0
+    high = {code: 0.2 * code for code in range(16)}
+    high[14] = high[13] + 0.01                                              # a small step near code 15
+    assert trim.steps(low)["min_step_db"] == pytest.approx(-0.05)
+    assert trim.steps(high)["min_step_db"] == pytest.approx(0.01)
+    assert trim.steps(low)["max_step_db"] == pytest.approx(0.45)
+
+
+def test_trim_steps_refuse_missing_or_non_finite_codes():
+    trim = load("trim_steps_post")
+    gains = {code: float(code) for code in range(15)}
+    with pytest.raises(measure.MeasureError):
+        trim.steps(gains)
+    gains[15] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        trim.steps(gains)
+
+
+# ---- if_offset: the IF differential DC offset ----
+
+def write_if(path, last_mv, earlier_mv, stop=80e-9, step=10e-12, seed=5):
+    """A run's IF pair: a differential DC of earlier_mv, then last_mv over the final 48 LO periods,
+    with 100 mV of LO ripple in opposite phase on each side and a common mode of 0.6 V."""
+    rng = np.random.default_rng(seed)
+    t = np.cumsum(np.concatenate(([30e-9], step * (0.5 + rng.random(int(1.2 * (stop - 30e-9) / step))))))
+    t = np.append(t[t < stop], stop)
+    switch = stop - 48 / 2442.5e6
+    dc = np.where(t >= switch, last_mv, earlier_mv) * 1e-3
+    ripple = 0.05 * np.sin(2 * np.pi * 2442.5e6 * t)
+    ifp, ifn = 0.6 + dc / 2 + ripple, 0.6 - dc / 2 - ripple
+    rows = "\n".join(f"{a:.12e} {b:.12e} {c:.12e}" for a, b, c in zip(t, ifp, ifn))
+    path.write_text(" time v(ifp) v(ifn)\n" + rows + "\n")
+
+
+def test_if_offset_known_answer_and_sign(tmp_path):
+    offset = load("if_offset_post")
+    write_if(tmp_path / "a.txt", 3.0, 5.0)
+    last, earlier = offset.offset(tmp_path / "a.txt")
+    assert last * 1e3 == pytest.approx(3.0, abs=0.02)                       # the ripple averages out
+    assert earlier * 1e3 == pytest.approx(5.0, abs=0.02)
+    write_if(tmp_path / "b.txt", -3.0, 1.0)
+    last, earlier = offset.offset(tmp_path / "b.txt")
+    assert last * 1e3 == pytest.approx(-3.0, abs=0.02)
+    assert earlier * 1e3 == pytest.approx(1.0, abs=0.02)
+
+
+def test_if_offset_refuses_bad_files(tmp_path):
+    offset = load("if_offset_post")
+    with pytest.raises(measure.MeasureError):
+        offset.offset(tmp_path / "absent.txt")
+    write_if(tmp_path / "a.txt", 3.0, 3.0)
+    lines = (tmp_path / "a.txt").read_text().split("\n")
+    (tmp_path / "short.txt").write_text("\n".join(lines[:1] + lines[-40:]) + "\n")
+    with pytest.raises(measure.MeasureError):                               # shorter than two windows
+        offset.offset(tmp_path / "short.txt")
+    (tmp_path / "garbled.txt").write_text("\n".join(lines[:5] + ["1e-8 0.6 nan"] + lines[5:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        offset.offset(tmp_path / "garbled.txt")
