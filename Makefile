@@ -36,5 +36,11 @@ signoff:
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
+# Crossings, outside CI: each block's shortest bench (and the chain once) at slow-cold high supply,
+# fast-hot low supply and passives against transistors; figures into build/crossings/figures.txt.
+.PHONY: crossings
+crossings:
+	$(PYTHON) benches/crossings.py
+
 clean:
 	rm -rf build

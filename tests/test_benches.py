@@ -179,3 +179,41 @@ def test_if_offset_refuses_bad_files(tmp_path):
     (tmp_path / "garbled.txt").write_text("\n".join(lines[:5] + ["1e-8 0.6 nan"] + lines[5:]) + "\n")
     with pytest.raises(measure.MeasureError):
         offset.offset(tmp_path / "garbled.txt")
+
+
+# ---- crossings: the kit's passive sections and the benches' printed figures ----
+
+HEADER = """* run at ss, 1.08 V, -20 C, res wcs, cap wcs, hbt wcs
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs_mismatch
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.temp -20
+"""
+
+
+def test_crossing_rewrites_only_the_passive_sections():
+    crossings = load("crossings")
+    text = crossings.with_passives(HEADER, "bcs")
+    assert ".lib /kit/models/cornerRES.lib res_bcs\n" in text
+    assert ".lib /kit/models/cornerCAP.lib cap_bcs_mismatch\n" in text      # a mismatch draw stays one
+    assert ".lib /kit/models/cornerHBT.lib hbt_bcs\n" in text
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss\n" in text              # transistors untouched
+    assert "dio_ss" in text and not [line for line in text.split("\n") if line.startswith(".lib") and "wcs" in line]
+
+
+def test_crossing_refuses_a_header_without_a_section_or_an_unknown_corner():
+    crossings = load("crossings")
+    with pytest.raises(crossings.CrossingError):
+        crossings.with_passives(HEADER.replace(".lib /kit/models/cornerCAP.lib cap_wcs_mismatch\n", ""), "bcs")
+    with pytest.raises(crossings.CrossingError):
+        crossings.with_passives(HEADER, "nokit")
+
+
+def test_crossing_reads_figures_in_order_and_refuses_none():
+    crossings = load("crossings")
+    log = "No. of Data Rows : 85\ns11_hg_db = -1.432e+01\nnoise = abc\n  duty_pct = 48.5\nduty_pct = 51.2\n"
+    assert crossings.figures(log) == [("s11_hg_db", -14.32), ("duty_pct", 48.5), ("duty_pct", 51.2)]
+    with pytest.raises(crossings.CrossingError):
+        crossings.figures("Error: no such vector\n")

@@ -159,3 +159,85 @@ output at tt, ~4.3 mA with stage 1, against the 3.5 mA budget of the LO buffer.
    sensitive. Fix: predriver pMOS 20 -> 21.5 um (p/n 1.65). A sweep of that width in the macro at
    ss_cold: 17u 56.6 %, 20u 53.3 %, 21.5u 48.4..52.0 %, 22u 47.9..48.0 %, 24u 46.4 %. The margin
    at ss_cold stays thin, and the duty moves ~3.5 % between -6 and -9 dBm there.
+
+## Trim steps and mismatch
+
+Runs: `signoff sim signoff/murfrontend.toml BENCH --corner C [--samples 3]` (schematic; seeds 1..3
+of signoff's fixed draw), on the cells of commit 66ec5a3 (weak-inversion mixer core).
+
+Bench `trim_steps` measures the mixer's gain at every trim code in one ngspice session of the whole
+macro: a static-LO .ac (LO source at 0 V, so M4 drives IFN and M6 sits on IFP) from an AC current
+injected at the mixer's RF pin (net lnaout, outside the core) to v(ifp) - v(ifn) at 2.5 MHz, taken
+as |v(if)| / |v(lnaout)|. The LNA's tank shorts lnaout to VDD at 2.5 MHz, hence the current drive
+and the ratio. It probes nets only, so it reads an extracted core the same way.
+
+1. The static-LO gain stands for the conversion gain's code dependence: the chain transient at tt
+   (schematic) gave CG 26.42 dB at code 0 and 29.34 dB at code 15 (`--at code=0,15`), and 28.41 dB
+   at code 8: reach -1.98 / +0.94 dB, against -2.06 / +0.92 dB from `trim_steps` at tt. The two
+   agree within 0.08 dB at the bottom and 0.02 dB at the top.
+2. Figures (schematic), min_step_db / reach_up_db / reach_down_db: tt 0.102 / +0.92 / -2.06;
+   ss_hot 0.060 / +0.59 / -1.57; ss_cold 0.095 / +0.85 / -1.92; ff_cold 0.136 / +1.18 / -2.43.
+   The smallest step is always the last (code 14 to 15); the largest (0.29..0.41 dB) the first.
+   With 3 seeds: tt 0.093..0.125 dB, ss_hot 0.052..0.079 dB (row trim_monotonic_mismatch, met).
+3. Row bound 0.02 dB: the trim search compares neighbouring codes by readings of the chain
+   transient, and two readings of one transient under other integration settings differ by up to
+   0.02 dB (integration study under Integration and benches, note 2).
+
+Bench `if_offset`: the IF's differential DC offset with the LO at -6 dBm running and no RF, averaged
+over 48 whole LO periods at the end of an 80 ns run (the IF settles from the operating point within
+~30 ns; drift_mv, the change between the last two 48-period windows, is <= 0.26 mV in every run).
+Nominal: 0.04 mV at tt. With 3 seeds: tt 2.69..8.72 mV, ff_cold 0.88..5.48 mV, all negative
+(v(ifp) < v(ifn)), against the 20 mV of row if_offset_mismatch (met). The limit comes from the next
+stage: about +/-200 mV of differential input range at 1.08 V, less the ~140 mV peak of the largest
+high-gain IF before the gain step, leaves ~60 mV, a third of it for the offset.
+
+LO buffer with 3 seeds at ss_cold (bench `lo_buffer`, schematic), -6 / -9 dBm:
+- duty 50.67 / 50.85 %, 46.30 / 56.73 %, 52.19 / 53.36 % for seeds 1, 2, 3 (row lo_duty_mismatch,
+  49..51 %, missed by seeds 2 and 3; nominal 48.09 / 47.95 %). The spread (10.4 % between the two
+  levels of seed 2) is the offset sensitivity noted under LO buffer note 6 acting on real draws; the
+  duty-cycle correction loop is the remedy (DR-12). Listed in signoff/pending.
+- skew 3.15 / 3.56, 2.00 / 6.02, 1.06 / 2.85 ps (row lo_skew_mismatch, <= 10 ps, met).
+- The nominal run at ss_cold on these cells reads duty 48.09 / 47.95 % and edges 44.2 / 44.6 ps: the
+  project's lo_duty row (48..52 %) now misses at -9 dBm, after the mixer core's lighter switches
+  changed the LO buffer's load (the 21.5 um predriver was tuned on the earlier core).
+
+## Crossings
+
+Run by `make crossings` (`benches/crossings.py`), outside CI, schematic, on the cells of commit
+66ec5a3. Each crossing is a locked corner moved by `signoff sim --at vdd=...,temp=...`; the two
+passive crossings then rerun the same deck (or the command bench's header) with the kit's res, cap
+and hbt sections rewritten. The crossings and why each supply and temperature:
+- ss-cold-hv: ss, -20 C, 1.32 V, wcs passives (slow and cold at the high supply).
+- ff-hot-lv: ff, 85 C, 1.08 V, bcs passives (fast and hot at the low supply).
+- ss-bcs: ss, -20 C, 1.08 V, bcs passives: low-value termination and bias resistors where the LO
+  buffer is weakest (ss_cold's supply and temperature).
+- ff-wcs: ff, -20 C, 1.32 V, wcs passives: the largest Rd, R_cmfb and tank capacitance with the
+  fastest devices, where the regenerative pair would stick (ff_cold's supply and temperature).
+
+| crossing | s11_hg / s11_lg dB | cmfb deg | bias_loop deg | lo swing % | lo duty % | lo skew ps | lo edge ps | trim min step dB | mixer gain code 8 dB |
+|---|---|---|---|---|---|---|---|---|---|
+| ss-cold-hv | -14.43 / -16.93 | 103.0 | 87.5 | 108.3 / 108.3 | 49.62 / 49.43 | 7.29 / 7.30 | 29.2 / 29.2 | 0.114 | 12.55 |
+| ff-hot-lv | -19.98 / -14.16 | 113.0 | 88.1 | 105.6 / 105.6 | 50.45 / 50.57 | 5.89 / 5.88 | 33.1 / 33.1 | 0.082 | 11.44 |
+| ss-bcs | -17.48 / -13.70 | 109.7 | 87.3 | 113.3 / 113.0 | 48.22 / 47.90 | 3.39 / 3.05 | 43.4 / 43.9 | 0.102 | 11.67 |
+| ff-wcs | -13.55 / -15.99 | 102.2 | 88.2 | 105.8 / 105.8 | 49.58 / 49.52 | 4.48 / 4.50 | 23.0 / 23.0 | 0.128 | 12.15 |
+
+LO figures are at -6 / -9 dBm. `trim_steps` ran at each crossing beside the shortest benches (its
+figures are the mixer's gain from its RF pin, not the chain's CG).
+
+The chain ran once, at ff-wcs, chosen before the run: the supply and temperature crossings are
+reached on the gain by cg_trimmed's `at` points at each process, and of the two passive crossings
+ff-wcs was expected to lose gain (wcs tank capacitance pulling the LNA's resonance below the band,
+the largest Rd degenerating the mixer) while ss-bcs gains. Chain at ff-wcs (schematic): CG 28.59 dB, low gain 11.82 dB, step
+16.77 dB, power 7.31 mW, IF CM 0.788 V; the base run of the same script at the locked ff_cold
+(bcs passives) gave 28.22 / 11.46 / 16.77 dB, 7.21 mW, 0.790 V. The wcs passives raised the gain
+by 0.37 dB rather than lowering it: with the tank retuned for the larger mixer input, the larger
+capacitance moves its resonance toward the band at ff, not away. Rows cg_corners (22..34 dB) and
+gain_step (12..18 dB) hold; the IF CM sits 12 mV under the 0.8 V top of the mixer's CM budget.
+
+Misses at the crossings (listed in signoff/pending):
+- ss-bcs, LO buffer: duty 47.90 % at -9 dBm against 48..52 % (49..51 % once tightened) and edges
+  43.4..43.9 ps against 40 ps. The same misses as at the locked ss_cold (47.95 %, 44.6 ps): the
+  bcs passives move the duty by 0.05..0.27 % and the edges by -0.8 ps, no new failure mode.
+- Everything else holds its row at every crossing; S11 is closest at ff-wcs (-13.55 dB, high gain)
+  and ss-bcs (-13.70 dB, low gain), where the tank capacitance and the transistors' Cgs pull the
+  input resonance apart (DR-4).
