@@ -1,9 +1,10 @@
 * if_offset: the IF output's differential DC offset, whole macro, LO at -6 dBm running, no RF tone,
 * high gain, code 8. Mismatch moves it: transconductor and load thresholds, Rd, the LO's duty and skew.
-* The run starts from the operating point with the LO static and lets the IF settle for 60 ns (IF pole
-* >= 20 MHz, so many time constants); if_offset_post.py averages v(ifp) - v(ifn) over whole LO
-* periods at the end of the run and prints offset_mv (its magnitude), offset_signed_mv and, for the
-* record, drift_mv (the same average 20 LO periods earlier, less the last).
+* The run starts from the operating point with the LO static; the IF settles within ~30 ns (IF pole
+* >= 20 MHz), all but a slow part through the RF gate's bias, Rb (Cc + Cgg) ~0.42 us, which the LO's
+* start kicks by ~4 mV: the 80 ns figure reads ~0.6 mV (7 %) under the value after 2 us (tt, seed 1;
+* design notes). if_offset_post.py averages v(ifp) - v(ifn) over 48 whole LO periods at the end and
+* prints offset_mv (its magnitude), offset_signed_mv and drift_mv (the 48 periods before, less the last).
 .include ../cells/murfrontend.spice
 .include fixture.spice
 .param plo_dbm=-6 flo=2442.5meg

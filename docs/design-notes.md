@@ -184,12 +184,21 @@ and the ratio. It probes nets only, so it reads an extracted core the same way.
    0.02 dB (integration study under Integration and benches, note 2).
 
 Bench `if_offset`: the IF's differential DC offset with the LO at -6 dBm running and no RF, averaged
-over 48 whole LO periods at the end of an 80 ns run (the IF settles from the operating point within
-~30 ns; drift_mv, the change between the last two 48-period windows, is <= 0.26 mV in every run).
+over 48 whole LO periods at the end of an 80 ns run (drift_mv, the change between the last two
+48-period windows, is <= 0.26 mV in every run).
+
 Nominal: 0.04 mV at tt. With 3 seeds: tt 2.69..8.72 mV, ff_cold 0.88..5.48 mV, all negative
 (v(ifp) < v(ifn)), against the 20 mV of row if_offset_mismatch (met). The limit comes from the next
 stage: about +/-200 mV of differential input range at 1.08 V, less the ~140 mV peak of the largest
 high-gain IF before the gain step, leaves ~60 mV, a third of it for the offset.
+
+4. The 80 ns reading is about 7 % low. A 2 us run of seed 1 at tt (the sample's own run.sp with a
+   longer transient, rfg and VBMIX saved) read -8.72 mV at 80 ns, -9.20 at 400 ns and -9.3 +/- 0.15
+   mV from 0.6 to 2 us. Cause: the LO's start kicks the RF gate rfg ~4.4 mV under VBMIX (the
+   transconductors' gate charge differs between the static and the switching LO), and rfg returns
+   through Rb (Cc + Cgg) with a 0.42 us time constant; the kick is common to M3 and M4, and about
+   0.14 of it reaches the differential output under mismatch. Kept at 80 ns for CI time (a settled
+   reading needs ~2 us, 25 times the run); the 20 mV limit holds the ~9.4 mV settled worst (seed 1 at tt) with margin.
 
 LO buffer with 3 seeds at ss_cold (bench `lo_buffer`, schematic), -6 / -9 dBm:
 - duty 50.67 / 50.85 %, 46.30 / 56.73 %, 52.19 / 53.36 % for seeds 1, 2, 3 (row lo_duty_mismatch,
@@ -198,8 +207,9 @@ LO buffer with 3 seeds at ss_cold (bench `lo_buffer`, schematic), -6 / -9 dBm:
   duty-cycle correction loop is the remedy (DR-12). Listed in signoff/pending.
 - skew 3.15 / 3.56, 2.00 / 6.02, 1.06 / 2.85 ps (row lo_skew_mismatch, <= 10 ps, met).
 - The nominal run at ss_cold on these cells reads duty 48.09 / 47.95 % and edges 44.2 / 44.6 ps: the
-  project's lo_duty row (48..52 %) now misses at -9 dBm, after the mixer core's lighter switches
-  changed the LO buffer's load (the 21.5 um predriver was tuned on the earlier core).
+  project's lo_duty row (48..52 %) now misses at -9 dBm. The README's run on the earlier core read
+  48.41 / 51.95 %; the likely cause is the new core's lighter switches on LOP/LON, a load the
+  21.5 um predriver was not tuned for (not isolated by a run).
 
 ## Crossings
 
@@ -227,17 +237,19 @@ figures are the mixer's gain from its RF pin, not the chain's CG).
 The chain ran once, at ff-wcs, chosen before the run: the supply and temperature crossings are
 reached on the gain by cg_trimmed's `at` points at each process, and of the two passive crossings
 ff-wcs was expected to lose gain (wcs tank capacitance pulling the LNA's resonance below the band,
-the largest Rd degenerating the mixer) while ss-bcs gains. Chain at ff-wcs (schematic): CG 28.59 dB, low gain 11.82 dB, step
-16.77 dB, power 7.31 mW, IF CM 0.788 V; the base run of the same script at the locked ff_cold
-(bcs passives) gave 28.22 / 11.46 / 16.77 dB, 7.21 mW, 0.790 V. The wcs passives raised the gain
-by 0.37 dB rather than lowering it: with the tank retuned for the larger mixer input, the larger
-capacitance moves its resonance toward the band at ff, not away. Rows cg_corners (22..34 dB) and
+the largest Rd degenerating the mixer) while ss-bcs was expected to gain. Chain at ff-wcs
+(schematic): CG 28.59 dB, low gain 11.82 dB, step 16.77 dB, power 7.31 mW, IF CM 0.788 V; the
+base run of the same script at the locked ff_cold (bcs passives) gave 28.22 / 11.46 / 16.77 dB,
+7.21 mW, 0.790 V. The wcs passives raised the gain by 0.37 dB rather than lowering it, a sign that
+with the tank retuned for the larger mixer input it resonates above the band at ff, where more
+capacitance moves it toward the band (not checked by a sweep). Rows cg_corners (22..34 dB) and
 gain_step (12..18 dB) hold; the IF CM sits 12 mV under the 0.8 V top of the mixer's CM budget.
 
 Misses at the crossings (listed in signoff/pending):
 - ss-bcs, LO buffer: duty 47.90 % at -9 dBm against 48..52 % (49..51 % once tightened) and edges
   43.4..43.9 ps against 40 ps. The same misses as at the locked ss_cold (47.95 %, 44.6 ps): the
-  bcs passives move the duty by 0.05..0.27 % and the edges by -0.8 ps, no new failure mode.
+  bcs passives move the duty by +0.13 / -0.05 % and the edges by -0.9 / -0.7 ps (-6 / -9 dBm),
+  no new failure mode.
 - Everything else holds its row at every crossing; S11 is closest at ff-wcs (-13.55 dB, high gain)
   and ss-bcs (-13.70 dB, low gain), where the tank capacitance and the transistors' Cgs pull the
   input resonance apart (DR-4).
