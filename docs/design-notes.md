@@ -174,7 +174,9 @@ and the ratio. It probes nets only, so it reads an extracted core the same way.
 1. The static-LO gain stands for the conversion gain's code dependence: the chain transient at tt
    (schematic) gave CG 26.42 dB at code 0 and 29.34 dB at code 15 (`--at code=0,15`), and 28.41 dB
    at code 8: reach -1.98 / +0.94 dB, against -2.06 / +0.92 dB from `trim_steps` at tt. The two
-   agree within 0.08 dB at the bottom and 0.02 dB at the top.
+   agree within 0.08 dB at the bottom and 0.02 dB at the top. The same three chain runs meet
+   DR-11's reach at tt (code 8 in 28.0..28.6, code 0 <= 27.0, code 15 >= 29.0 dB): 28.41 / 26.42 /
+   29.34 dB.
 2. Figures (schematic), min_step_db / reach_up_db / reach_down_db: tt 0.102 / +0.92 / -2.06;
    ss_hot 0.060 / +0.59 / -1.57; ss_cold 0.095 / +0.85 / -1.92; ff_cold 0.136 / +1.18 / -2.43.
    The smallest step is always the last (code 14 to 15); the largest (0.29..0.41 dB) the first.
