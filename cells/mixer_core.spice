@@ -70,16 +70,4 @@ xmx x x VSS VSS sg13_lv_nmos w=5u l=1u ng=1
 xms VBMIX x VSS VSS sg13_lv_nmos w=5u l=1u ng=1
 * VBMIX bypass 3 pF >= 10 Cgg(M5 + M6) (DR-3); dominant pole of the replica loop
 xcb VBMIX VSS cap_cmim w=44.7u l=44.7u
-
-* estimated wire loads of the inner nets (the core is not drawn yet)
-xw_rfg rfg VSS cparasitic c=10f
-xw_cmfb cmfb VSS cparasitic c=6f
-xw_ifp IFP VSS cparasitic c=12f
-xw_ifn IFN VSS cparasitic c=12f
-xw_d3 d3 VSS cparasitic c=2f
-xw_d4 d4 VSS cparasitic c=2f
-xw_d5 d5 VSS cparasitic c=2f
-xw_d6 d6 VSS cparasitic c=2f
-xw_lop LOP VSS cparasitic c=8f
-xw_lon LON VSS cparasitic c=8f
 .ends mixer_core
