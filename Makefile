@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all chain bench gmid sizes test pytest signoff clean
+.PHONY: all chain bench gmid sizes test pytest signoff clean gds layout-plot
 
 all: chain
 
@@ -27,7 +27,7 @@ sizes: gmid
 	@for script in sizing/size_*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
 
 # The test command: the measurement code's tests, then signoff whole on each configuration.
-test: pytest signoff
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -35,6 +35,17 @@ pytest:
 signoff:
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+
+# ---- Mixer core layout ----
+# build/gds/mixer_core.gds (never committed): kit PCells drawn one at a time by KLayout's Python
+# ($$PYTHON_EXE), placed and wired by layout/mixer_core.py (gdstk); signoff/mixer_core.toml judges it.
+PYTHON_EXE ?= python3
+gds:
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) layout/mixer_core.py
+
+# doc/mixer_core_layout.png, the layout picture of the datasheet (committed).
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py
 
 clean:
 	rm -rf build

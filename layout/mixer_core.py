@@ -442,8 +442,15 @@ def build():
     # cmfb resistors with dummy poly ends, c_ff under them, c_if lower
     TOP.add(gdstk.Reference(big, (95.0, 60.0)))
     TOP.add(gdstk.Reference(big, (112.0, 60.0)))
-    for x in (93.0, 128.0):
-        rect(POLY, x, 60.0, x + RBIG["w"], 60.0 + RBIG["l"] / RBIG["n"])
+    # dummy segments at both ends, shorted onto the end they flank (IFP, IFN)
+    seg = rppd_cell({"w": RBIG["w"], "l": RBIG["l"] / RBIG["n"]})
+    top_pad = 60.0 + RBIG["l"] / RBIG["n"] + 0.28
+    for x, strap, end in ((93.0, 92.0, 95.48), (128.0, 129.2, 126.02)):
+        TOP.add(gdstk.Reference(seg, (x, 60.0)))
+        rect(M1, min(x + 0.02, end), 59.57, max(x + 0.48, end), 59.87)
+        rect(M1, min(x + 0.02, strap), top_pad - 0.15, max(x + 0.48, strap + 0.3), top_pad + 0.15)
+        rect(M1, strap, 59.57, strap + 0.3, top_pad + 0.15)
+        rect(M1, min(strap, x), 59.57, max(strap + 0.3, x + 0.48), 59.87)
     rect(M1, 109.02, 59.57, 112.48, 59.87)
     via(x_cm, 59.72, 1, 3)
     wire(M3, [(x_cm, gmid[1]), (x_cm, 46.0)])

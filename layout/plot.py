@@ -1,0 +1,42 @@
+"""Picture of the mixer core's layout for the datasheet: doc/mixer_core_layout.png.
+
+Run in $PYTHON_EXE (KLayout's Python): reads build/gds/mixer_core.gds (make gds) and draws it with
+the kit's layer colours, text and pin layers hidden.
+usage: $PYTHON_EXE layout/plot.py [GDS] [PNG]
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parents[1]
+LYP = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+
+
+def main():
+    gds = sys.argv[1] if len(sys.argv) > 1 else str(ROOT / "build" / "gds" / "mixer_core.gds")
+    png = sys.argv[2] if len(sys.argv) > 2 else str(ROOT / "doc" / "mixer_core_layout.png")
+    if not Path(gds).exists():
+        sys.exit(f"plot: {gds} is missing (make gds)")
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(str(LYP))
+    view.max_hier()
+    hidden = {63, 51, 40, 52}
+    for layer in view.each_layer():
+        source = layer.source
+        if any(f"/{dt}@" in source or source.endswith(f"/{dt}") for dt in (2, 25)) or \
+                any(source.startswith(f"{n}/") for n in hidden):
+            layer.visible = False
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(png, 800, 900)
+    print(f"plot: {png}")
+
+
+if __name__ == "__main__":
+    main()
