@@ -46,6 +46,9 @@ NWELL, PSD = (31, 0), (14, 0)
 METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5, 6: TM1}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
+# pins: RF on the top edge, VBMIX on the left edge, the others on the bottom edge (y = EDGE)
+EDGE = 1.0
+
 LIB = gdstk.Library("mixer_core", unit=1e-6, precision=1e-9)
 TOP = LIB.new_cell("mixer_core")
 
@@ -310,8 +313,10 @@ def build():
             via(xr, y, 2, 3)
     wire(M3, [(x_a, yc - 19.0), (x_a, yc + 15.0)])
     wire(M3, [(x_b, yc - 15.0), (x_b, yc + 19.0)])
-    label(30, "LOP", x_a, yc - 19.0, port=True)
-    label(30, "LON", x_b, yc + 19.0, port=True)
+    wire(M3, [(x_a, yc - 19.0), (x_a, EDGE)])
+    wire(M3, [(x_b, yc - 15.0), (x_b, EDGE)])
+    label(30, "LOP", x_a, EDGE + 0.3, port=True)
+    label(30, "LON", x_b, EDGE + 0.3, port=True)
 
     # pmos loads above the core, gates (cmfb) joined in the middle, sources to the well tie row
     load = mos_cell("pmos", LOAD)
@@ -368,7 +373,9 @@ def build():
     y_vb = 20.0
     wire(M3, [(35.25, 84.53), (35.25, y_vb)])
     via(35.25, y_vb, 3, 4)
-    label(30, "VBMIX", 35.25, 55.0, port=True)
+    via(35.25, 52.0, 3, 4)
+    wire(M4, [(35.25, 52.0), (EDGE, 52.0)])
+    label(50, "VBMIX", EDGE + 0.3, 52.0, port=True)
 
     # cb: top plate VBMIX (TopMetal1 tab east), bottom plate VSS (Metal5 tab east to the ring)
     cb0 = (1.5, 1.5)
@@ -377,7 +384,8 @@ def build():
     via(49.0, y_vb, 4, 6)
     rect(M5, cb0[0] + CB, 39.5, 56.0, 41.0)
     via(55.5, 40.2, 1, 5)
-    label(30, "VSS", 55.5, 40.2, port=True)
+    wire(M3, [(55.5, 40.2), (55.5, EDGE)])
+    label(30, "VSS", 55.5, EDGE + 0.3, port=True)
     # vbmix: Metal4 line at y 20 from Rb to the replica; the core's riser down the channel
     wire(M4, [(35.25, y_vb), (88.73, y_vb)])
     wire(M3, [(x_vb, yc + 0.4), (x_vb, y_vb)])
@@ -416,7 +424,8 @@ def build():
     rect(M1, x_vdd - 0.2, 17.1, 78.0, 17.9)
     via(x_vdd, 17.5, 1, 3)
     wire(M3, [(x_vdd, 17.5), (x_vdd, 98.7)])
-    label(30, "VDD", x_vdd, 60.0, port=True)
+    wire(M3, [(x_vdd, 17.5), (x_vdd, EDGE)])
+    label(30, "VDD", x_vdd, EDGE + 0.3, port=True)
     # rd: mr drain, mpr drain and gate, mpm gate
     rect(M1, 80.0, mpr.dy - 0.15, 80.6, mr.dy + 0.15)
     mpr.dbar(82.36)
@@ -469,7 +478,8 @@ def build():
     rect(TM1, 96.0, 40.0 + CF - 1.0, 98.0, 57.8)
     via(97.0, 56.8, 3, 6)
     wire(M3, [(95.25, 56.8), (97.0, 56.8)])
-    label(30, "IFP", 95.25, 30.0, port=True)
+    wire(M3, [(95.25, 27.0), (95.25, EDGE)])
+    label(30, "IFP", 95.25, EDGE + 0.3, port=True)
     # ifn: down Metal3 at x 126.25 to rc2, cf2 and cif
     via(x_ifn, y_ifn, 3, 4)
     wire(M4, [(x_ifn, y_ifn), (126.25, y_ifn)])
@@ -479,7 +489,8 @@ def build():
     rect(TM1, 124.0, 40.0 + CF - 1.0, 126.0, 57.8)
     via(125.0, 56.8, 3, 6)
     wire(M3, [(125.0, 56.8), (126.25, 56.8)])
-    label(30, "IFN", 126.25, 30.0, port=True)
+    wire(M3, [(126.25, 27.0), (126.25, EDGE)])
+    label(30, "IFN", 126.25, EDGE + 0.3, port=True)
     # cif: top plate IFP (tab west), bottom plate IFN (Metal5 tab east)
     mim(CIF, 98.0, 22.0)
     rect(TM1, 94.3, 26.0, 99.0, 28.0)
