@@ -39,9 +39,11 @@ signoff:
 # ---- Mixer core layout ----
 # build/gds/mixer_core.gds (never committed): kit PCells drawn one at a time by KLayout's Python
 # ($$PYTHON_EXE), placed and wired by layout/mixer_core.py (gdstk); signoff/mixer_core.toml judges it.
+# gdstk comes from requirements.txt: the venv's Python where there is one (.ci/run makes it).
 PYTHON_EXE ?= python3
+GDS_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
 gds:
-	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) layout/mixer_core.py
+	PYTHON_EXE=$(PYTHON_EXE) $(GDS_PYTHON) layout/mixer_core.py
 
 # doc/mixer_core_layout.png, the layout picture of the datasheet (committed).
 layout-plot: gds

@@ -46,7 +46,8 @@ NWELL, PSD = (31, 0), (14, 0)
 METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5, 6: TM1}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
-# pins: RF on the top edge, VBMIX on the left edge, the others on the bottom edge (y = EDGE)
+# pins: RF on the top edge, VBMIX on the left edge, supplies and IF on the bottom edge (y = EDGE);
+# LOP, LON inside, on their risers beside the switch rows
 EDGE = 1.0
 
 LIB = gdstk.Library("mixer_core", unit=1e-6, precision=1e-9)
@@ -313,10 +314,9 @@ def build():
             via(xr, y, 2, 3)
     wire(M3, [(x_a, yc - 19.0), (x_a, yc + 15.0)])
     wire(M3, [(x_b, yc - 15.0), (x_b, yc + 19.0)])
-    wire(M3, [(x_a, yc - 19.0), (x_a, EDGE)])
-    wire(M3, [(x_b, yc - 15.0), (x_b, EDGE)])
-    label(30, "LOP", x_a, EDGE + 0.3, port=True)
-    label(30, "LON", x_b, EDGE + 0.3, port=True)
+    # lo pins at the risers' lower ends, not on the edge: each um of LO wire costs LO buffer current
+    label(30, "LOP", x_a, yc - 19.0, port=True)
+    label(30, "LON", x_b, yc - 15.0, port=True)
 
     # pmos loads above the core, gates (cmfb) joined in the middle, sources to the well tie row
     load = mos_cell("pmos", LOAD)

@@ -159,3 +159,76 @@ output at tt, ~4.3 mA with stage 1, against the 3.5 mA budget of the LO buffer.
    sensitive. Fix: predriver pMOS 20 -> 21.5 um (p/n 1.65). A sweep of that width in the macro at
    ss_cold: 17u 56.6 %, 20u 53.3 %, 21.5u 48.4..52.0 %, 22u 47.9..48.0 %, 24u 46.4 %. The margin
    at ss_cold stays thin, and the duty moves ~3.5 % between -6 and -9 dBm there.
+
+## Mixer core layout (layout/mixer_core.py)
+
+Figures in this section are from the drawn core: DRC, LVS and extraction by `signoff run
+signoff/mixer_core.toml` (kind analog: KLayout's kit deck, Magic and netgen, capacitance-only
+extraction), benches on the extraction unless marked schematic.
+
+Floor plan (128.7 x 148.8 um, 19137 um2, signoff's mixer_core.area_um2): Cc (51.6 um, RF on
+TopMetal1, rfg on the Metal5 plate) top left, the VBMIX bypass Cb (44.7 um) bottom left, Rb (eight
+serial rppd segments) between them. In the middle the transconductors as a cross-coupled quad about
+the drain channel: M3 (rfg) and M5 (VBMIX) above, M6 (VBMIX) and M4 (rfg) below, so that each pair
+sits on a diagonal and the IFP side (M3, M6) and the IFN side (M5, M4) each hold one of each;
+a same-finger dummy at each row end; the gates cross in the channel (rfg on Metal2, VBMIX on
+Metal1). Outward from each device, mirrored above and below and left and right: its Rd, its switch
+and half-size charge dummy, a substrate tie row; a ptap ring closes the cluster. The pMOS loads sit
+side by side above with their gates (cmfb) joined between them and a well tie row; the bias replica
+(Mr, the Rr serpentine, Msr, Mpr, Mpm, Mx, Ms) below. On the right Rc1 and Rc2 side by side with a
+shorted rppd dummy segment at each outer end, C_ff under them, C_IF lower. IFP, IFN, VDD and VSS
+pins are on the bottom edge, RF on the top, VBMIX on the left; LOP and LON are pins on their
+risers beside the switch rows (no wire to the edge: LO wire costs LO buffer current). Every size is
+a named value at the top of layout/mixer_core.py; the kit's PCells are drawn one at a time by
+layout/pcell.py in KLayout's Python. Picture: doc/mixer_core_layout.png (layout/plot.py).
+
+Failures met, each with its cause and fix:
+1. Off-grid and broken replica resistor (CntB.a, Sal.e, Rppd.c, Offgrid). Cause: the serpentine's
+   length was divided by its segment count twice (0.66 um segments). Fix: RR names the total
+   length of rr1..rr4 (4 x 2.63 um).
+2. A serpentine of 4 um wide rppd segments overlapped itself (seen in the PCell's dump before the
+   first DRC run). Cause: the PCell's SegmentSpacing is the segment pitch, not the gap. Fix: pitch
+   5.5 um for Rr; 2 um stays right for the 0.5 um segments of Rb, Rc1, Rc2.
+3. pSD.b at the ring corners. Cause: the ptap strips of the ring were 0.3 um apart, their pSD
+   0.24 um (rule 0.31). Fix: 0.5 um gaps, joined on Metal1.
+4. LVS: four nMOS more than the schematic and floating nets. Cause: the end dummies' bars stopped
+   0.1 um short of the ring's Metal1. Fix: bars drawn to the ring's middle; the dummies are then
+   shorted and dropped by LVS, as are the shorted rppd dummy segments.
+5. M1.b notches. Cause: 0.31 um via landing pads on 0.30 um bars and a 0.26 um wire. Fix: no
+   Metal1 pad where a via lands on Metal1 that already encloses it.
+
+Results (`signoff run signoff/mixer_core.toml -j 2`, SIGNOFF PASS): DRC 0 errors; LVS match (162
+extracted devices, finger by finger); wiring 385.5 fF (mixer_core.wiring_fF; largest nets IFN 56,
+IFP 53, rfg 45, VBMIX 40, cmfb 30, LOP and LON 12 fF against the 8 fF that the schematic carried); row cmfb_core (Tian's double injection at the load gates,
+the core alone, bench core_cmfb): 109.0 / 112.8 / 107.9 / 106.7 deg at tt / ss_hot / ss_cold /
+ff_cold (107.4 deg at tt on the schematic). The layout fault layout_lo_swapped (s3 on LON, q3 on
+LOP) is caught by LVS.
+
+The macro's benches with the core's extraction (models configuration, `signoff sim
+signoff/murfrontend.toml BENCH --corner tt`, schematic by `--schematic`):
+
+| bench | figure | schematic | extracted |
+|---|---|---|---|
+| chain | cg_db (high gain, code 8) | 28.379 | 27.689 |
+| chain | cg_lg_db | 11.690 | 11.360 |
+| chain | gain_step_db | 16.688 | 16.329 |
+| chain | power_mw | 6.250 | 6.318 |
+| chain | if_cm_v | 0.601 | 0.591 |
+| cmfb | phase_margin_deg | 107.3 | 108.9 |
+| bias_loop | phase_margin_deg | 87.90 | 87.98 |
+| lna_noise | nf_db | 3.422 | 3.429 |
+| lna_ac | s11_hg_db / s11_lg_db | -20.35 / -21.46 | -20.67 / -21.47 |
+| lo_buffer | edge_ps / duty_pct / skew_ps | | 30.9 / 49.1..49.2 / 8.0 |
+
+6. The extracted chain reads 0.69 dB less CG than the schematic at tt. The DC operating point
+   is the same to 0.1 mV (.op of the macro, LO at rest, both netlists); the supply rises 0.07 mW from
+   the LO buffer driving more capacitance. Schematic runs with single parasitics added to the core
+   (temporary copies, chain at tt): 35 fF on rfg +0.23 dB (the LNA tank moves toward the band);
+   13.5 fF from each transconductor's source to its drain (the Metal1 source and drain strips of a
+   16-finger, 8 um device, which the model does not hold) -0.27 dB; 15 fF on each switch drain
+   (d3..d6: the switch and charge dummy diffusions and the Rd-to-switch Metal1) -0.37 dB; LO wire
+   loads make up the rest. These are parasitics of the devices as drawn, not of the routing; the
+   chain still meets cg_tt (26.5..29.5 dB), but code 8 sits below the 28.0..28.6 dB design window
+   of the trim plan (open item `mixer_core-extracted-cg`).
+   An early cut with LOP/LON wired to the bottom edge (44 um more Metal3 each) read 27.70 dB and
+   6.378 mW; the LO pins were moved back onto their risers.
