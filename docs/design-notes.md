@@ -220,6 +220,12 @@ signoff/murfrontend.toml BENCH --corner tt`, schematic by `--schematic`):
 | lna_ac | s11_hg_db / s11_lg_db | -20.35 / -21.46 | -20.67 / -21.47 |
 | lo_buffer | edge_ps / duty_pct / skew_ps | | 30.9 / 49.1..49.2 / 8.0 |
 
+At the other corners on the extraction (same command, `--corner`): chain cg_db 26.81 / 27.03 /
+27.59 dB at ss_hot / ss_cold / ff_cold (ss_hot on the schematic 27.71), cg_lg_db 10.76 / 10.71 /
+10.89, gain_step_db 16.05 / 16.32 / 16.71, power_mw 5.58 / 4.65 / 7.19, if_cm_v 0.408 / 0.450 /
+0.780; cmfb 112.8 / 107.8 / 106.6 deg; bias_loop 88.6 / 88.2 / 87.3 deg; lna_noise 4.01 / 3.29 /
+3.07 dB; lna_ac s11_hg_db -14.46 / -14.49 / -19.04, s11_lg_db -18.62 / -16.85 / -14.51.
+
 6. The extracted chain reads 0.69 dB less CG than the schematic at tt. The DC operating point
    is the same to 0.1 mV (.op of the macro, LO at rest, both netlists); the supply rises 0.07 mW from
    the LO buffer driving more capacitance. Schematic runs with single parasitics added to the core
