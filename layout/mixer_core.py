@@ -24,7 +24,7 @@ OUT = ROOT / "build" / "gds"
 
 # device sizes (um): one line each, as in cells/mixer_core.spice
 GM = {"w": 128, "l": 0.13, "ng": 16}      # m3..m6 transconductors, 8 um fingers
-GM_DUMMY = {"w": 16, "l": 0.13, "ng": 2}  # end dummies of the quad rows, same finger
+GM_DUMMY = {"w": 2 * GM["w"] / GM["ng"], "l": GM["l"], "ng": 2}  # quad row end dummies, same finger
 SW = {"w": 20, "l": 0.13, "ng": 4}        # s3..s6 lo switches
 SWQ = {"w": 10, "l": 0.13, "ng": 2}       # q3..q6 half-size charge dummies
 LOAD = {"w": 32, "l": 1.0, "ng": 8}       # mp1, mp2 pmos loads
@@ -210,6 +210,20 @@ def mim(side, x, y):
     TOP.add(gdstk.Reference(pcell("cmim", {"w": um(side), "l": um(side)}), (x, y)))
 
 
+def rows():
+    """Heights in a column half, from the drain channel's middle outward (um), from the sizes."""
+    r = {"g0": 1.6}                                   # transconductor active, 0.5 um channel each side
+    r["g1"] = r["g0"] + GM["w"] / GM["ng"]
+    r["rd0"] = r["g1"] + 1.10 + 1.03                  # rd body start, its near pad on the source bar
+    r["far"] = r["rd0"] + RD["l"] + 0.13              # rd far pad, lower edge
+    r["sw0"] = r["far"] + 0.30 + 0.60 + 1.10          # switch active, drain bar 0.6 um past the pad
+    r["sw1"] = r["sw0"] + SW["w"] / SW["ng"]
+    r["near_line"], r["far_line"] = r["sw0"] - 1.49, r["sw0"] + 2.51  # lo lines on Metal2
+    r["t0"] = r["sw1"] + 1.81                         # tap row
+    r["t1"] = r["t0"] + 1.0
+    return r
+
+
 def core(xL, yc):
     """The transconductor quad with Rd, switches and tap ring; returns the nets' access points."""
     gm = mos_cell("nmos", GM)
@@ -222,6 +236,7 @@ def core(xL, yc):
     ring_l, ring_r = xL - 5.0, xR + aw + 5.0
     pts = {}
     # each half: s = +1 above the drain channel (flipped devices), -1 below
+    r = rows()
     halves = {+1: {"L": ("m3", "rfg", "LOP", "LON"), "R": ("m5", "VBMIX", "LOP", "LON")},
               -1: {"L": ("m6", "VBMIX", "LON", "LOP"), "R": ("m4", "rfg", "LON", "LOP")}}
     for s in (+1, -1):
@@ -240,12 +255,12 @@ def core(xL, yc):
             inner = "R" if side == "L" else "L"
             outer = side
             name, gate, lo_s, lo_q = halves[s][side]
-            m = Mos(gm, xcol, lo_y(1.6, 9.6), flip, pads=inner)
+            m = Mos(gm, xcol, lo_y(r["g0"], r["g1"]), flip, pads=inner)
             pts[name + "_gate"] = m.pad[inner]
             pts[name + "_drain"] = m
             # end dummy, all terminals on VSS through the ring
             dxo = xcol - 2.62 if side == "L" else xcol + aw + 1.3
-            d = Mos(dummy, dxo, lo_y(1.6, 9.6), flip, pads=outer)
+            d = Mos(dummy, dxo, lo_y(r["g0"], r["g1"]), flip, pads=outer)
             ring_x = ring_l + 0.5 if side == "L" else ring_r - 0.5
             d.dbar(ring_x)
             d.sbar(ring_x)
@@ -253,20 +268,20 @@ def core(xL, yc):
             rect(M1, ring_x, py - 0.13, px, py + 0.13)
             # rd: near pad on the source bar, far pad on the switch drains
             xrd = X((aw - RD["w"]) / 2, RD["w"])
-            TOP.add(gdstk.Reference(rd, (xrd, Y(11.73)), x_reflection=s < 0))
-            rect(M1, X(2.4), Y(10.4), X(6.0), Y(11.6))
+            TOP.add(gdstk.Reference(rd, (xrd, Y(r["rd0"])), x_reflection=s < 0))
+            rect(M1, X(2.4), Y(r["g1"] + 0.8), X(6.0), Y(r["rd0"] - 0.13))
             # switch and its charge dummy
             sw_aw, q_aw = mos_aw(SW), mos_aw(SWQ)
-            S = Mos(sw, X(1.0, sw_aw), lo_y(16.49, 21.49), flip, pads=outer)
-            Q = Mos(swq, X(5.34, q_aw), lo_y(16.49, 21.49), flip, pads=outer)
+            S = Mos(sw, X(1.0, sw_aw), lo_y(r["sw0"], r["sw1"]), flip, pads=outer)
+            Q = Mos(swq, X(5.34, q_aw), lo_y(r["sw0"], r["sw1"]), flip, pads=outer)
             Q.strap(inner)
             # d: switch drain, dummy drain, rd far pad
             rect(M1, X(1.43), S.dy - 0.15, X(6.23), S.dy + 0.15)
-            rect(M1, X(2.4), Y(14.49), X(6.0), Y(15.69))
+            rect(M1, X(2.4), Y(r["far"]), X(6.0), Y(r["sw0"] - 0.80))
             # switch source to the tap row
-            rect(M1, S.x + S.sx[0], S.sy, S.x + S.sx[1], Y(23.5))
-            # lo gates: switch down to the near line (rel 15), dummy up to the far line (rel 19)
-            for dev, net, rel in ((S, lo_s, 15.0), (Q, lo_q, 19.0)):
+            rect(M1, S.x + S.sx[0], S.sy, S.x + S.sx[1], Y(r["t0"] + 0.2))
+            # lo gates: switch down to the near line, dummy up to the far line
+            for dev, net, rel in ((S, lo_s, r["near_line"]), (Q, lo_q, r["far_line"])):
                 gx, gy = dev.pad[outer]
                 via(gx, gy, 1, 2)
                 wire(M2, [(gx, gy), (gx, Y(rel))])
@@ -274,18 +289,21 @@ def core(xL, yc):
                 pts[("lonet", s, rel)] = net
             pts[name + "_col"] = xcol
         # tap row of this half
-        tap("ptap1", ring_l, lo_y(23.3, 24.3), ring_r - ring_l if s > 0 else ring_r - ring_l + 5.2, 1.0)
+        tap("ptap1", ring_l, lo_y(r["t0"], r["t1"]), ring_r - ring_l if s > 0 else ring_r - ring_l + 5.2, 1.0)
     # ring sides
     for x in (ring_l, ring_r - 1.0):
-        tap("ptap1", x, yc - 22.8, 1.0, 45.6)
-        rect(M1, x + 0.1, yc - 23.5, x + 0.9, yc + 23.5)
+        tap("ptap1", x, yc - r["t0"] + 0.5, 1.0, 2 * r["t0"] - 1.0)
+        rect(M1, x + 0.1, yc - r["t0"] - 0.2, x + 0.9, yc + r["t0"] + 0.2)
     pts.update(xR=xR, xc=xc, aw=aw, ring_l=ring_l, ring_r=ring_r)
     return pts
 
 
 def build():
-    xL, yc = 60.0, 64.0
+    r = rows()
+    yb = 39.7                   # the core's lower tap row, over the bias replica
+    xL, yc = 60.0, yb + r["t1"]
     p = core(xL, yc)
+    near, far = r["near_line"], r["far_line"]
     xR, xc, aw = p["xR"], p["xc"], p["aw"]
     # gate cross in the channel: rfg on Metal2, VBMIX on Metal1
     tl, br, tr, bl = p["m3_gate"], p["m4_gate"], p["m5_gate"], p["m6_gate"]
@@ -305,31 +323,32 @@ def build():
     # lo lines and their Metal3 risers on the right
     x_a, x_b = p["ring_r"] + 2.0, p["ring_r"] + 3.0
     for s in (+1, -1):
-        for rel in (15.0, 19.0):
+        for rel in (near, far):
             net = p[("lonet", s, rel)]
             xs = p[("lo", s, rel)]
             y = yc + s * rel
             xr = x_a if net == "LOP" else x_b
             wire(M2, [(min(xs), y), (xr, y)])
             via(xr, y, 2, 3)
-    wire(M3, [(x_a, yc - 19.0), (x_a, yc + 15.0)])
-    wire(M3, [(x_b, yc - 15.0), (x_b, yc + 19.0)])
+    wire(M3, [(x_a, yc - far), (x_a, yc + near)])
+    wire(M3, [(x_b, yc - near), (x_b, yc + far)])
     # lo pins at the risers' lower ends, not on the edge: each um of LO wire costs LO buffer current
-    label(30, "LOP", x_a, yc - 19.0, port=True)
-    label(30, "LON", x_b, yc - 15.0, port=True)
+    label(30, "LOP", x_a, yc - far, port=True)
+    label(30, "LON", x_b, yc - near, port=True)
 
     # pmos loads above the core, gates (cmfb) joined in the middle, sources to the well tie row
     load = mos_cell("pmos", LOAD)
     la = mos_aw(LOAD)
-    y_ld = 92.5
+    y_ld = yc + r["t1"] + 4.2  # load active, over the rfg line
+    y_nt = y_ld + LOAD["w"] / LOAD["ng"] + 1.7  # well tie row
     mp1 = Mos(load, xc - 1.0 - la, y_ld, flip=True, pads="R")
     mp2 = Mos(load, xc + 1.0, y_ld, flip=True, pads="L")
     g1, g2 = mp1.pad["R"], mp2.pad["L"]
     rect(M1, g1[0], g1[1] - 0.13, g2[0], g1[1] + 0.13)
-    rect(NWELL, mp1.x - 1.5, 91.0, mp2.x + la + 1.5, 99.7)
-    tap("ntap1", mp1.x - 1.0, 98.2, la * 2 + 4.0, 1.0)
+    rect(NWELL, mp1.x - 1.5, y_ld - 1.5, mp2.x + la + 1.5, y_nt + 1.5)
+    tap("ntap1", mp1.x - 1.0, y_nt, la * 2 + 4.0, 1.0)
     for m in (mp1, mp2):
-        rect(M1, m.x + m.sx[0], m.sy, m.x + m.sx[1], 98.5)
+        rect(M1, m.x + m.sx[0], m.sy, m.x + m.sx[1], y_nt + 0.3)
     # ifp, ifn up to the load drains
     wire(M3, [(x_ifp, yc + 0.65), (x_ifp, mp1.dy)])
     via(x_ifp, mp1.dy, 1, 3, pad1=False)
@@ -337,8 +356,8 @@ def build():
     via(x_ifn, mp2.dy, 1, 3, pad1=False)
     # vdd: load tie row to the left riser
     x_vdd = xL - 7.0
-    rect(M1, x_vdd - 0.2, 98.3, mp1.x - 0.5, 99.1)
-    via(x_vdd, 98.7, 1, 3)
+    rect(M1, x_vdd - 0.2, y_nt + 0.1, mp1.x - 0.5, y_nt + 0.9)
+    via(x_vdd, y_nt + 0.5, 1, 3)
 
     # cmfb: gate join up to Metal4, east to the cmfb resistors
     x_cm = 110.75
@@ -347,8 +366,8 @@ def build():
     wire(M4, [gmid, (x_cm, gmid[1])])
     via(x_cm, gmid[1], 3, 4)
 
-    # rfg riser to Metal4 at y 89.8, west to Rb and Cc
-    y_rfg = 89.8
+    # rfg riser to Metal4 between the core and the loads, west to Rb and Cc
+    y_rfg = yc + r["t1"] + 1.5
     wire(M3, [(x_rfg, yc - 0.4), (x_rfg, y_rfg)])
     via(x_rfg, y_rfg, 3, 4)
     wire(M4, [(x_rfg, y_rfg), (49.25, y_rfg)])
@@ -382,9 +401,9 @@ def build():
     mim(CB, *cb0)
     rect(TM1, cb0[0] + CB - 1.0, 19.0, 49.8, 21.0)
     via(49.0, y_vb, 4, 6)
-    rect(M5, cb0[0] + CB, 39.5, 56.0, 41.0)
-    via(55.5, 40.2, 1, 5)
-    wire(M3, [(55.5, 40.2), (55.5, EDGE)])
+    rect(M5, cb0[0] + CB, yb - 0.2, 56.0, yb + 1.3)
+    via(55.5, yb + 0.5, 1, 5)
+    wire(M3, [(55.5, yb + 0.5), (55.5, EDGE)])
     label(30, "VSS", 55.5, EDGE + 0.3, port=True)
     # vbmix: Metal4 line at y 20 from Rb to the replica; the core's riser down the channel
     wire(M4, [(35.25, y_vb), (88.73, y_vb)])
@@ -400,7 +419,7 @@ def build():
     TOP.add(gdstk.Reference(rr, (58.0, 37.0), x_reflection=True))
     # vss: sources of msr, mx, ms up to the core's bottom tap row
     for m in (msr, mx, ms):
-        rect(M1, m.x + m.sx[0], m.sy - 0.15, m.x + m.sx[1], 40.0)
+        rect(M1, m.x + m.sx[0], m.sy - 0.15, m.x + m.sx[1], yb + 0.3)
     # rs: rr right end to mr source
     rect(M1, 77.5, 37.13, 80.3, 37.43)
     rect(M1, 79.92, 37.13, 80.3, mr.sy + 0.15)
@@ -423,7 +442,7 @@ def build():
         rect(M1, m.x + m.sx[0], 17.5, m.x + m.sx[1], m.sy + 0.15)
     rect(M1, x_vdd - 0.2, 17.1, 78.0, 17.9)
     via(x_vdd, 17.5, 1, 3)
-    wire(M3, [(x_vdd, 17.5), (x_vdd, 98.7)])
+    wire(M3, [(x_vdd, 17.5), (x_vdd, y_nt + 0.5)])
     wire(M3, [(x_vdd, 17.5), (x_vdd, EDGE)])
     label(30, "VDD", x_vdd, EDGE + 0.3, port=True)
     # rd: mr drain, mpr drain and gate, mpm gate

@@ -179,7 +179,9 @@ side by side above with their gates (cmfb) joined between them and a well tie ro
 shorted rppd dummy segment at each outer end, C_ff under them, C_IF lower. IFP, IFN, VDD and VSS
 pins are on the bottom edge, RF on the top, VBMIX on the left; LOP and LON are pins on their
 risers beside the switch rows (no wire to the edge: LO wire costs LO buffer current). Every size is
-a named value at the top of layout/mixer_core.py; the kit's PCells are drawn one at a time by
+a named value at the top of layout/mixer_core.py, and the rows' heights follow from the sizes (tried
+in a copy with its schematic changed alike: Rd 3.1 um long, Cb 42 um, M3..M6 144 um wide stay DRC
+and LVS clean); the kit's PCells are drawn one at a time by
 layout/pcell.py in KLayout's Python. Picture: doc/mixer_core_layout.png (layout/plot.py).
 
 Failures met, each with its cause and fix:
