@@ -235,8 +235,13 @@ At the other corners on the extraction (same command, `--corner`): chain cg_db 2
    13.5 fF from each transconductor's source to its drain (the Metal1 source and drain strips of a
    16-finger, 8 um device, which the model does not hold) -0.27 dB; 15 fF on each switch drain
    (d3..d6: the switch and charge dummy diffusions and the Rd-to-switch Metal1) -0.37 dB; LO wire
-   loads make up the rest. These are parasitics of the devices as drawn, not of the routing; the
-   chain still meets cg_tt (26.5..29.5 dB), but code 8 sits below the 28.0..28.6 dB design window
+   loads make up the rest. The switch-drain part is partly the extraction's: it gives each charge
+   dummy (q3..q6, source on its own drain) 12.35 um2 and 90 um of source diffusion on top of its
+   drain's, 15 um2 on each d node from that device, where the GDS holds 5.3 um2 for the whole
+   dummy (Activ less GatPoly in the dummy's box, measured with gdstk), so the extracted netlist
+   carries about 10 um2 of junction more on each d node than the drawing (open item
+   `mixer_core-extraction-sd-dummies`; the GDS measurement stands in). The rest are parasitics
+   of the devices as drawn, not of the routing; the chain still meets cg_tt (26.5..29.5 dB), but code 8 sits below the 28.0..28.6 dB design window
    of the trim plan (open item `mixer_core-extracted-cg`).
    An early cut with LOP/LON wired to the bottom edge (44 um more Metal3 each) read 27.70 dB and
    6.378 mW; the LO pins were moved back onto their risers.
