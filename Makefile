@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all chain bench gmid sizes test pytest signoff clean
+.PHONY: all chain bench gmid sizes test pytest signoff clean gds layout-plot
 
 all: chain
 
@@ -27,7 +27,7 @@ sizes: gmid
 	@for script in sizing/size_*.py; do echo "== $$script"; $(PYTHON) $$script || exit 1; done
 
 # The test command: the measurement code's tests, then signoff whole on each configuration.
-test: pytest signoff
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +41,19 @@ signoff:
 .PHONY: crossings
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# ---- Mixer core layout ----
+# build/gds/mixer_core.gds (never committed): kit PCells drawn one at a time by KLayout's Python
+# ($$PYTHON_EXE), placed and wired by layout/mixer_core.py (gdstk); signoff/mixer_core.toml judges it.
+# gdstk comes from requirements.txt: the venv's Python where there is one (.ci/run makes it).
+PYTHON_EXE ?= python3
+GDS_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
+gds:
+	PYTHON_EXE=$(PYTHON_EXE) $(GDS_PYTHON) layout/mixer_core.py
+
+# doc/mixer_core_layout.png, the layout picture of the datasheet (committed).
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py
 
 clean:
 	rm -rf build
