@@ -55,13 +55,13 @@ xsp g2s CTRLG VCAS VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xsn g2s CTRLG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * ---- load tank ----
-* Ld 8 nH: large L keeps the loaded tank Q ~ 2.5, so cmim +/-10 % moves the 2.44 GHz gain by < 0.2 dB; carries the DC to VDD
+* Ld 8 nH: large L keeps the loaded tank Q ~ 3, so cmim +/-10 % moves the 2.44 GHz gain by < 0.3 dB; carries the DC to VDD
 xld VDD LNAOUT ind_q10 l=8n
 * Cd 150 fF: tunes Ld with M2's drain, the mixer input (0.19 pF) and wire
 xcd VDD LNAOUT cap_cmim w=10u l=10u
-* Rd ~305 ohm rppd: sets Rp ~ 240 ohm for HG ~18.3 dB at tt and de-Qs the tank; 305 rather than 372 ohm
-*   (HG 19.4 dB) brings the chain CG at code 8 to ~28.8 dB at tt (DR-6)
-xrd VDD LNAOUT VSS rppd w=2u l=4u
+* Rd ~630 ohm rppd: de-Qs the tank and sets the chain CG at code 8 to 28.4 dB at tt with the mixer core's
+*   extraction (DR-6, DR-11); ~21 dB from the pin to the mixer gate
+xrd VDD LNAOUT VSS rppd w=2u l=4.6u
 
 * ---- estimated wire loads of the inner nets (kit cparasitic; the LNA is not drawn yet) ----
 * g1: Lg's end to M1's gate fingers and Cex, ~40 um
