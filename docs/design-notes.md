@@ -365,3 +365,9 @@ At the other corners on the extraction (same command, `--corner`): chain cg_db 2
    of the trim plan (open item `mixer_core-extracted-cg`).
    An early cut with LOP/LON wired to the bottom edge (44 um more Metal3 each) read 27.70 dB and
    6.378 mW; the LO pins were moved back onto their risers.
+7. Fix for note 6: the LNA's load resistor 553 -> 630 ohm (rppd l 4.0 -> 4.6 um), +0.67 dB from the
+   pin to the mixer gate. Chain on the extraction at tt (`signoff sim ... chain --corner tt`): CG
+   28.36 dB at code 8, gain step 16.29 dB, 6.32 mW; bench trim_ends on the extraction: 26.26 / 29.39
+   dB at codes 0 / 15; trim_steps on the extraction: reach +0.92 / -2.06 dB, smallest step 0.10 dB.
+   lna_ac on the extraction: S11 at most -14.43 dB (high gain) and -14.51 dB (low gain) at the four
+   corners. The open item `mixer_core-extracted-cg` is closed by this.
