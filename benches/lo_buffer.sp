@@ -1,6 +1,7 @@
 * lo_buffer: the LO buffer in the whole macro, LO at -6 dBm and then at -9 dBm (DR-1); no RF tone.
 * Prints through lo_buffer_post.py, for each level: swing_pct, duty_pct, skew_ps, edge_ps at LOP/LON
-* (the mixer's switch gates), over the last 10 ns of a 30 ns run.
+* (the mixer's switch gates), over the last 10 ns of a 450 ns run (5 ps maximum step): the duty loop starts wound up (at the
+* operating point the LO is at rest and the loop's amplifier saturates) and settles within ~350 ns.
 .include ../cells/murfrontend.spice
 .include fixture.spice
 .param plo_dbm=-6 flo=2442.5meg
@@ -13,11 +14,11 @@ rlo losrc lo 50
 set wr_vecnames
 set wr_singlescale
 save v(vdd) v(xdut.lop) v(xdut.lon)
-tran 2p 30n 15n 2p
+tran 2p 450n 430n 5p
 wrdata lo_m6.txt v(vdd) v(xdut.lop) v(xdut.lon)
 alterparam plo_dbm=-9
 reset
 save v(vdd) v(xdut.lop) v(xdut.lon)
-tran 2p 30n 15n 2p
+tran 2p 450n 430n 5p
 wrdata lo_m9.txt v(vdd) v(xdut.lop) v(xdut.lon)
 .endc

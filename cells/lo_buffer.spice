@@ -16,6 +16,10 @@
 * Output: LOP, LON each drive the mixer switch gates (<= 150 fF) plus 15 fF of wire.
 * Pins: VBLN sits at ~0.66 V, VBLP at ~0.44 V at ss_cold 1.08 V (compliance: <= VDD-0.3, >= 0.3 V).
 * With no LO the pair XA latches (LOP/LON at the rails); the LO overturns it on its first cycles (DR-9).
+* Duty loop (DR-12): LOP and LON, low-passed, feed an error amplifier that integrates on VC; VC sets a
+*       pull-up branch of IA2, so it moves the rise of A2 and with it LOP - LON. It trims edge timing, not
+*       a threshold: the static state does not depend on VC, so with the LO at rest the loop is open (the
+*       amplifier saturates, VC at VDD) and the operating point is the latched one. Stability: bench dcc_loop.
 *
 .subckt lo_buffer VDD VSS LO LOP LON VBLN VBLP
 
@@ -41,11 +45,27 @@ XMTN  VM VM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1          ; shorted replica 
 XMTP  VM VM VDD VDD sg13_lv_pmos w=1.1u l=0.13u ng=1          ; shorted replica of IA1 (p), same 2.2 ratio as IA1
 XCVM  VM VSS cap_cmim w=10u l=10u                             ; 150 fF holds VM against the LO current that XRY returns
 
+* ---- duty-cycle correction loop (DR-12) ----
+* sense: rppd/cmim low-pass per output; SP - SN = (2D - 1) VDD, input CM VDD/2
+XRSP  LOP SP VSS rppd w=0.5u l=30u                           ; 15.7 k
+XRSN  LON SN VSS rppd w=0.5u l=30u                           ; mirror of the LOP side
+XCSP  SP VSS cap_cmim w=8u l=8u                              ; 96 fF + the pair gate: pole ~75 MHz, LO ripple ~25 mV on SP
+XCSN  SN VSS cap_cmim w=8u l=8u                              ; as XCSP
+* error amplifier: nMOS pair, pMOS mirror; VC falls as SP - SN rises
+XET   ET VBLN VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1          ; tail on the VBLN replica: 1.3..1.6 uA PTAT at every corner
+XEA   EA SN ET VSS sg13_lv_nmos w=4u l=2u ng=1               ; pair, LON side (diode side): weak inversion, tail VDS ~0.2 V at ss_cold
+XEB   VC SP ET VSS sg13_lv_nmos w=4u l=2u ng=1               ; pair, LOP side, drain on the output VC
+XEMA  EA EA VDD VDD sg13_lv_pmos w=1u l=4u ng=1              ; mirror diode: VSG ~0.65 V, EA near VC (0.39..0.65 V): low systematic offset
+XEMB  VC EA VDD VDD sg13_lv_pmos w=1u l=4u ng=1              ; mirror output
+XCVC  VC VSS cap_cmim w=18u l=18u                            ; 0.49 pF integrator: crossover 2.7..12.8 MHz (dcc_loop)
+
 * ---- stage 2: squaring trunk ----
 XA1N  A1 Y VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1           ; IA1: light load on Y so stage 1 still squares at -11 dBm
 XA1P  A1 Y VDD VDD sg13_lv_pmos w=2.86u l=0.13u ng=2          ; IA1 p/n 2.2: rise and fall balanced on the slow sine at Y
 XA2N  A2 A1 VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2          ; IA2: FO ~2 from IA1, rail-to-rail edges at small size
-XA2P  A2 A1 VDD VDD sg13_lv_pmos w=3.38u l=0.13u ng=4         ; chain p/n 1.54 (bench-balanced duty, less gate charge)
+XA2P  A2 A1 VDD VDD sg13_lv_pmos w=2.8u l=0.13u ng=2         ; fixed pull-up, p/n 1.27: A2 still toggles with the loop's branch off
+XA2C  A2 A1 S2 VDD sg13_lv_pmos w=3u l=0.13u ng=2             ; loop's pull-up branch, fed through XA2S
+XA2S  S2 VC VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2            ; actuator: VC low -> A2 rises faster -> LOP duty shorter
 
 * ---- stage 2: complementary split (two inverters against one) ----
 XPAN  PA A2 VSS VSS sg13_lv_nmos w=2.75u l=0.13u ng=1         ; PA: FO 1.5 into P2, so PA + P2 match the delay of N2
@@ -73,9 +93,9 @@ XXBP2 P3 N3 VDD VDD sg13_lv_pmos w=1.69u l=0.13u ng=2         ; mirror half of X
 
 * ---- output drivers (165 fF each) ----
 XDPN  LON P3 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16         ; 32 um: largest that keeps the tt current <= 3.5 mA (3.3 mA); fall 10-90 % 33 ps tt, 48 ps ss_cold
-XDPP  LON P3 VDD VDD sg13_lv_pmos w=52.8u l=0.13u ng=32       ; p/n 1.65, a little above the chain: rise and fall edges closer
+XDPP  LON P3 VDD VDD sg13_lv_pmos w=56.4u l=0.13u ng=32       ; p/n 1.76: centres the common duty of both outputs; the loop sets LOP - LON
 XDNN  LOP N3 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16         ; identical to the LON driver
-XDNP  LOP N3 VDD VDD sg13_lv_pmos w=52.8u l=0.13u ng=32       ; identical to the LON driver
+XDNP  LOP N3 VDD VDD sg13_lv_pmos w=56.4u l=0.13u ng=32       ; identical to the LON driver
 
 * ---- estimated wire loads of the inner nets (kit cparasitic; the buffer is not drawn yet) ----
 xw_x  X  VSS cparasitic c=4f                                  ; stage-1 output to XCY and the feedback resistors
@@ -85,4 +105,8 @@ xw_p2 P2 VSS cparasitic c=3f                                  ; split to pair XA
 xw_n2 N2 VSS cparasitic c=3f                                  ; split to pair XA and predriver
 xw_p3 P3 VSS cparasitic c=5f                                  ; predriver to the 32 um driver gates
 xw_n3 N3 VSS cparasitic c=5f                                  ; predriver to the 32 um driver gates
+xw_sp SP VSS cparasitic c=2f                                  ; duty loop: sense to the amplifier
+xw_sn SN VSS cparasitic c=2f                                  ; duty loop: sense to the amplifier
+xw_vc VC VSS cparasitic c=3f                                  ; duty loop: integrator to XA2S
+xw_s2 S2 VSS cparasitic c=1f                                  ; IA2's loop branch
 .ends lo_buffer

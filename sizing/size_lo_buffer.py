@@ -17,6 +17,8 @@ Circuit (one line a node):
   Y -> IA1 -> A1 -> IA2 -> A2 -> {PA -> P2 | N2}   2-versus-1 inverter split
   P2 <-> N2 cross-coupled inverter pair XA (aligns the split)
   P2 -> P3 -> LON driver,  N2 -> N3 -> LOP driver,  P3 <-> N3 second, weaker pair XB
+  LOP, LON --rppd/cmim-- SP, SN -> error amplifier -> VC (cmim integrator) -> XA2S: pull-up of IA2
+                                                                               (duty-cycle correction loop)
 """
 
 import math
@@ -43,10 +45,16 @@ C_CMIM = 1.5e-15              # F/um^2
 CELL = {
     "wrn": 1.0, "wrp": 2.0, "nst": 10,
     "wcc": 20.0, "lrb": 30.0, "lrf": 120.0, "wcy": 16.0, "lry": 40.0, "wtn": 0.5, "wcvm": 10.0,
-    "rr": 1.54, "ra1": 2.2, "rd": 1.65, "r3": 21.5 / 13.0,
+    "rr": 1.54, "ra1": 2.2, "rd": 56.4 / 32.0, "r3": 21.5 / 13.0,
     "wa1": 1.3, "wa2": 2.2, "wpa": 2.75, "wp2": 4.23, "wn2": 2.7, "wx": 1.0,
     "w3": 13.0, "wy": 1.1, "wd": 32.0,
+    # duty-cycle correction loop
+    "lrs": 30.0, "wcs": 8.0, "wet": 0.3, "let": 4.0, "wea": 4.0, "lea": 2.0, "wem": 2.0, "lem": 2.0,
+    "wcvc": 18.0, "wa2f": 2.8, "wa2c": 3.0, "wa2s": 6.0,
 }
+# Loop figures from the simulations of the whole macro (bench dcc_loop, LO at -9 dBm, schematic):
+# the loop gain at 1 MHz, which with the integrator's 0.49 pF gives k_loop = |T| w C / Gm.
+DCC_SIM = {"tt": {"t1mhz_db": 8.44, "unity_mhz": 2.65}, "ss_cold": {"t1mhz_db": 23.84, "unity_mhz": 12.81}}
 
 
 def i_unit(corner):
@@ -173,8 +181,9 @@ def main():
     t_edge = 0.8 * VDD["ss_cold"] * c_out / (0.8 * ion)
     say("drivers XDPN/XDPP, XDNN/XDNP", f"n {wd:g}u, p {wd * c['rd']:.1f}u",
         f"165 fF + own drain ~{c_out * 1e15:.0f} fF; ideal-step 10-90 % at ss_cold ~{t_edge * 1e12:.0f} ps"
-        f" ({ion * 1e3:.1f} mA on-current); p/n {c['rd']:g}, above the chain's, evens rise and fall;"
-        " wider does not fit the tt budget (see current below): simulated 10-90 % is ~51 ps at ss_cold, 55 ps at ss_hot")
+        f" ({ion * 1e3:.1f} mA on-current); p/n {c['rd']:.2f}, above the chain's: the rise is the slow edge, and"
+        " this ratio centres the common duty of both outputs (the duty loop sets only LOP - LON);"
+        " wider drivers fed by these predrivers were slower (design notes): simulated 10-90 % ~49 ps at ss_cold, ~51 ps at ss_hot")
     say("P3/N3 predrivers", f"n {w3:g}u, p {w3 * c['r3']:.1f}u", f"FO {cin(wd, c['rd']) / cin(w3, c['r3']):.1f} into the driver;"
         f" p/n {c['r3']:.2f}: in the macro with the inner wire loads p 20u gave a duty of 53.3 % at ss_cold, 24u 46.4 %,"
         " 21.5u 48.4..52.0 % (bench lo_buffer, -6 and -9 dBm)")
@@ -183,7 +192,7 @@ def main():
     say("N2 (1-inverter path)", f"n {c['wn2']:g}u",
         f"FO {cin(w3, c['rr']) / cin(c['wn2'], c['rr']):.1f}: one slow inverter with the delay of PA+P2"
         " (p + F = 2p + f1 + f2, so F ~ p + f1 + f2), balanced in the bench")
-    say("A2 = IA2", f"n {c['wa2']:g}u", f"FO {(cin(c['wpa'], c['rr']) + cin(c['wn2'], c['rr'])) / cin(c['wa2'], c['rr']):.1f}"
+    say("A2 = IA2", f"n {c['wa2']:g}u, p {c['wa2f']:g}u + loop branch {c['wa2c']:g}u", f"FO {(cin(c['wpa'], c['rr']) + cin(c['wn2'], c['rr'])) / cin(c['wa2'], c['rr']):.1f}"
         " into PA + N2")
     say("A1 = IA1", f"n {c['wa1']:g}u", f"FO {cin(c['wa2'], c['rr']) / cin(c['wa1'], c['ra1']):.1f}; small, so stage 1 sees"
         " a light load and still squares at -11 dBm")
@@ -191,6 +200,8 @@ def main():
         f"{c['wx'] / min(c['wp2'], c['wn2']):.2f} of the weaker inverter it must overturn (N2): aligns the split,"
         " cannot hold against its drivers, so it neither latches nor sticks (ff_cold checked)")
     say("pair XB at P3/N3", f"n {c['wy']:g}u", f"{c['wy'] / w3:.2f} of P3/N3: trims the residual skew at the predrivers")
+
+    duty_loop(c)
 
     # switched capacitance at tt: every gate and drain of stage 2 plus the loads, charged once a period
     widths = [c["wa1"] * (1 + c["ra1"])] + [w * (1 + c["rr"]) for w in (c["wa2"], c["wpa"], c["wp2"], c["wn2"],
@@ -201,6 +212,39 @@ def main():
     print(f"\n  current estimate at tt: switched {c_sw * 1e15:.0f} fF x 1.2 V x 2.44 GHz = {i_dyn * 1e3:.2f} mA"
           f" + stage 1 and pMOS replica {i_static * 1e3:.2f} mA + crowbar (~10 %) -> ~{(1.1 * i_dyn + i_static) * 1e3:.2f} mA"
           " (budget 3.5 mA; simulated figure in the report)")
+
+
+def duty_loop(c):
+    """The duty-cycle correction loop (DR-12): sense, error amplifier, integrator, actuator."""
+    print("\nDuty-cycle correction loop (DR-12): LOP - LON averaged trims the rise of A2")
+    rs = rppd_value(c["lrs"], 0.5)
+    cs = C_CMIM * c["wcs"] ** 2 + 40e-15                     # + the pair's gate (~40 fF)
+    pole = 1 / (2 * math.pi * rs * cs)
+    ripple = (2 / math.pi) * VDD["tt"] * pole / F_LO
+    say("XRSP/XRSN rppd, XCSP/XCSN cmim", f"w=0.5u l={c['lrs']:g}u ({rs / 1e3:.1f} k), w=l={c['wcs']:g}u",
+        f"sense low-pass at {pole / 1e6:.0f} MHz (with ~40 fF of pair gate): SP - SN = (2D - 1) VDD,"
+        f" so 1 % of duty is {2 * VDD['tt'] * 10:.0f} mV at tt; LO ripple ~{ripple * 1e3:.0f} mV on each input")
+    say("XET tail nMOS", f"w={c['wet']:g}u l={c['let']:g}u", "on the VBLN replica: 1.3..1.6 uA PTAT (DC deck at the corners);"
+        " long, so its VDS of ~0.2 V at ss_cold 1.08 V (input CM VDD/2) keeps it a current source")
+    for corner in ("tt", "ss_cold"):
+        ut = 8.617e-5 * (TEMP[corner] + 273.15)
+        gm = 0.5 * 1.4e-6 * (TEMP[corner] + 273.15) / 300.15 / (1.35 * ut)
+        sim = DCC_SIM[corner]
+        k_loop = 10 ** (sim["t1mhz_db"] / 20) * 2 * math.pi * 1e6 * C_CMIM * c["wcvc"] ** 2 / gm
+        print(f"    {corner:8s} pair gm ~ I/(n U_T) = {gm * 1e6:.0f} uS (flat: PTAT current over U_T);"
+              f" simulated |T(1 MHz)| {sim['t1mhz_db']:.1f} dB -> k_loop = dI/dVC path {k_loop:.1f} V/V,"
+              f" unity {sim['unity_mhz']:.1f} MHz")
+    say("XEA/XEB pair nMOS", f"w={c['wea']:g}u l={c['lea']:g}u", "weak inversion (VGS ~0.33 V at ss_cold), 8 um2 of gate for"
+        " a low random offset; long against DIBL: the two sides sit at different VDS (systematic offset)")
+    say("XEMA/XEMB mirror pMOS", f"w={c['wem']:g}u l={c['lem']:g}u", "diode voltage near the output's (VC ~0.3..0.7 V)")
+    cvc = C_CMIM * c["wcvc"] ** 2
+    say("XCVC cmim", f"w=l={c['wcvc']:g}u ({cvc * 1e12:.2f} pF)",
+        "integrator: crossover k_loop Gm / (2 pi C) between 2.7 MHz (tt) and 12.8 MHz (ss_cold, the steepest"
+        " duty against VC), below the sense pole; slew I_tail / C ~3 V/us from the wound-up operating point")
+    say("XA2P fixed pull-up of IA2", f"w={c['wa2f']:g}u", "p/n 1.27: A2 still toggles with the loop's branch off (VC at VDD)")
+    say("XA2C/XA2S loop branch", f"w={c['wa2c']:g}u / {c['wa2s']:g}u",
+        "in parallel with XA2P; XA2S's gate is VC: VC low -> A2 rises sooner -> LOP duty shorter. It trims edge"
+        " timing only, so the static state does not depend on VC and the loop is open at the operating point")
 
 
 if __name__ == "__main__":

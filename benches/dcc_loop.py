@@ -1,0 +1,193 @@
+"""Bench dcc_loop: loop gain and phase margin of the LO buffer's duty-cycle correction loop.
+
+The loop (cells/lo_buffer.spice): LOP and LON, each low-passed (rppd, cmim), drive an nMOS error
+amplifier whose output current integrates on the cmim at VC; VC feeds the pull-up branch of IA2
+(XA2S/XA2C), so it moves the rising edge of A2 and with it the duty of LOP and LON. The loop holds a
+switching circuit, so an .ac at the operating point can't see its gain: there the LO is at rest,
+the chain is latched and VC has no effect on its static state (by design: the loop is open at the
+operating point). The gain is therefore taken from a transient with the LO running, by Middlebrook's
+current injection at the amplifier's output:
+
+- In a copy of the cells' netlist the drains of the amplifier's output devices (the MOS inside
+  lo_buffer with the drain on VC) move to a new net vc_dcc, and a 0 V probe joins vc_dcc to VC.
+- The whole macro runs with the LO at -9 dBm (the level of the smaller stage-1 swing, where the loop
+  gain is highest) until the loop has settled from the operating point (T_STEP), then a small
+  current step I0 is injected into vc_dcc.
+- KCL at vc_dcc: i_inj + i_amp = i_probe, and the loop gain is T = -i_amp / i_probe =
+  i_inj / i_probe - 1. In the frequency domain, with the step's transform I0 / (j w) and P(f) the
+  transform of the probe current after the step (its value before the step taken off),
+  T(f) = I0 / (j w P(f)) - 1.
+- The probe current is first averaged over exactly one LO period (exact integrals on the simulator's
+  points), which removes the LO-rate ripple and leaves the loop's own, slow, linear response.
+- A single current injection reads T correctly where the driving side's impedance (the amplifier's
+  output resistance, megohms) is far above the driven side's (the integrating cmim at VC, ~30 kohm
+  at 10 MHz): the error is their ratio, a few per cent at the crossover.
+
+The phase margin is 180 deg + the phase of T where |T| first falls through 1, the phase unwrapped
+from the lowest frequency (the loop is an integrator there: -90 deg). The row dcc_loop_stability
+holds it to >= 45 deg at every corner. Also printed: unity_mhz, loop_gain_1mhz_db, i0_na (the step).
+
+Run as a signoff command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR,
+and exits non-zero when a simulation or a measurement fails.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from murfrontend import measure  # noqa: E402
+
+F_LO = 2442.5e6
+CELL, NET, PROBE = "lo_buffer", "VC", "vc_dcc"
+I0 = 0.4e-6             # step: ~16 mV of amplifier input offset, ~0.7 % of duty: small, and far above the residual drift
+T_STEP = 700e-9         # the loop has settled from the operating point (wound up there) by then at every corner
+T_STOP = 1100e-9
+PLO_DBM = -9
+
+
+def insert_probe(netlist, i0=I0, t0=T_STEP, cell=CELL, net=NET, probe=PROBE):
+    """The netlist with the drains on `net` of MOS devices inside `cell` moved to `probe`, and the probe added.
+
+    Adds a 0 V source from `probe` to `net` (its current is the current into `net`) and a current
+    source into `probe` with the step. Raises when the cell or a drain on `net` is missing.
+    """
+    lines = netlist.replace("\n+", " ").split("\n")
+    inside, found, moved, out = False, False, 0, []
+    for line in lines:
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == cell
+            found = found or inside
+        elif inside and first.startswith(".ends"):
+            if moved == 0:
+                raise measure.MeasureError(f"no MOS in {cell} has its drain on {net}")
+            out += [f"vdcc {probe} {net} dc 0", f"idcc 0 {probe} dc 0 pwl(0 0 {t0:.6g} 0 {t0 + 0.1e-9:.6g} {i0:.6g})"]
+            inside = False
+        elif (inside and first[:1] in ("x", "m") and len(words) > 5 and words[5].lower().startswith("sg13_lv_")
+              and words[1].lower() == net.lower()):
+            words[1] = probe
+            line = " ".join(words)
+            moved += 1
+        out.append(line)
+    if not found:
+        raise measure.MeasureError(f"the netlist has no .subckt {cell}")
+    return "\n".join(out), moved
+
+
+DECK = """* dcc_loop: current step into the duty loop's integrator, LO at {plo} dBm
+.include {header}
+.include cells_dcc.spice
+.include {root}/cells/murfrontend.spice
+.include {root}/benches/fixture.spice
+.param plo_dbm={plo} flo=2442.5meg
+vvdd vdd 0 {{vdd}}
+vrf rfsrc 0 dc 0
+rrf rfsrc rfin 50
+vlo losrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, plo_dbm/10))}} {{flo}})
+rlo losrc lo 50
+.control
+set wr_vecnames
+set wr_singlescale
+save i(v.xdut.xlo.vdcc) v(xdut.xlo.vc)
+tran 5p {stop} {start} 5p
+let iprobe = i(v.xdut.xlo.vdcc)
+let vc = v(xdut.xlo.vc)
+wrdata dcc.txt iprobe vc
+.endc
+.end
+"""
+
+
+def loop_gain(t, i_probe, i0, t0, frequency, f_lo=F_LO):
+    """Loop gain T(f) = i0 / (j w P(f)) - 1 from the probe current after a step of i0 at t0.
+
+    i_probe is averaged over one LO period; its mean over the 20 LO periods before t0 is taken off,
+    and P(f) is its transform from t0 to the record's end. Raises on a record that does not hold
+    the step with room on both sides, or a probe current that did not follow the step.
+    """
+    t, i_probe = np.asarray(t, float), np.asarray(i_probe, float)
+    period = 1.0 / f_lo
+    if t[0] > t0 - 21 * period or t[-1] < t0 + 100 * period:
+        raise measure.MeasureError("the record must hold 21 LO periods before the step and 100 after")
+    grid, smooth = measure.moving_average(t, i_probe, period, period / 8.0)
+    # the average ending at g covers g - period .. g: shift to the window's centre
+    centre = grid - period / 2.0
+    before = (centre > t0 - 20 * period) & (centre < t0 - period)
+    if before.sum() < 10:
+        raise measure.MeasureError("too few averaged points before the step")
+    response = smooth - smooth[before].mean()
+    after = centre >= t0
+    tc, rc = centre[after], response[after]
+    if abs(rc[: max(3, len(rc) // 100)]).max() < 0.3 * abs(i0):
+        raise measure.MeasureError("the probe current did not follow the step: the probe is not in the loop")
+    f = np.asarray(frequency, float)
+    kernel = np.exp(-2j * np.pi * np.outer(f, tc - t0))
+    p = np.trapezoid(rc[None, :] * kernel, tc, axis=1)
+    return i0 / (2j * np.pi * f * p) - 1.0
+
+
+def margin(frequency, loop):
+    """(phase margin in degrees, unity-gain frequency) where |T| first falls through 1.
+
+    The phase is unwrapped from the lowest frequency; a loop whose gain there is below 1, or whose
+    phase there is not within -180..0 deg (positive feedback or a reversed probe), raises.
+    """
+    f = np.asarray(frequency, float)
+    gain = np.asarray(loop, complex)
+    if f.ndim != 1 or f.shape != gain.shape or len(f) < 3 or np.any(np.diff(f) <= 0):
+        raise measure.MeasureError("a loop gain needs a rising frequency axis and one value per frequency")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1.0:
+        raise measure.MeasureError(f"|T| = {magnitude[0]:.3g} at {f[0]:.3g} Hz: no loop gain at the lowest frequency")
+    phase = np.unwrap(np.angle(gain))
+    if not -math.pi <= phase[0] <= 0.05:
+        raise measure.MeasureError(f"T starts at {math.degrees(phase[0]):.0f} deg: positive feedback or a reversed probe")
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if len(below) == 0:
+        raise measure.MeasureError(f"|T| never falls to 1 below {f[-1]:.3g} Hz")
+    k = below[0]
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = y0 / (y0 - y1)
+    unity = math.exp(x0 + share * (x1 - x0))
+    angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + math.degrees(angle), unity
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        text, moved = insert_probe(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        (folder / "cells_dcc.spice").write_text(text)
+        deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], root=ROOT, plo=PLO_DBM, stop=T_STOP, start=T_STEP - 30e-9)
+        (folder / "dcc.sp").write_text(deck)
+        (folder / "dcc.txt").unlink(missing_ok=True)
+        done = subprocess.run(["ngspice", "-b", "dcc.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "dcc_ngspice.log").write_text(log)
+        errors = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|error:)", line)]
+        if done.returncode or errors:
+            raise measure.MeasureError(f"ngspice failed (exit {done.returncode}): {errors[:2]}")
+        table = measure.read_table(folder / "dcc.txt", ["iprobe", "vc"])
+        frequency = np.logspace(math.log10(0.2e6), math.log10(200e6), 121)
+        loop = loop_gain(table["time"], table["iprobe"], I0, T_STEP, frequency)
+        pm, unity = margin(frequency, loop)
+        print(f"probe moved {moved} drains from {NET} to {PROBE}")
+        print(f"i0_na = {I0 * 1e9:.1f}")
+        print(f"loop_gain_1mhz_db = {20 * math.log10(abs(np.interp(1e6, frequency, np.abs(loop)))):.3f}")
+        print(f"unity_mhz = {unity / 1e6:.3f}")
+        print(f"phase_margin_deg = {pm:.3f}")
+    except measure.MeasureError as error:
+        sys.exit(f"dcc_loop: {error}")
+
+
+if __name__ == "__main__":
+    main()

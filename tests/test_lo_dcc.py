@@ -1,0 +1,125 @@
+"""Tests of bench dcc_loop's own code: the probe insertion, the loop gain from a step, the margin."""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from murfrontend import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+F_LO = 2442.5e6
+
+CELL = """.subckt lo_buffer VDD VSS LO LOP LON VBLN VBLP
+XEB   VC SP ET VSS sg13_lv_nmos w=4u l=2u ng=1
+XEMB  VC EA VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+XA2S  S2 VC VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XCVC  VC VSS cap_cmim w=18u l=18u
+.ends lo_buffer
+.subckt other A VC
+XO VC A 0 0 sg13_lv_nmos w=1u l=1u ng=1
+.ends other
+"""
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("dcc_loop", ROOT / "benches" / "dcc_loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_probe_moves_only_the_drains_on_vc_inside_the_buffer():
+    dcc = load()
+    text, moved = dcc.insert_probe(CELL, i0=2e-7, t0=5e-7)
+    assert moved == 2
+    assert "XEB vc_dcc SP ET VSS" in text and "XEMB vc_dcc EA VDD VDD" in text
+    assert "XA2S  S2 VC VDD VDD" in text                    # gate on VC: the driven side keeps it
+    assert "XCVC  VC VSS cap_cmim" in text                  # the integrating capacitor stays on VC
+    assert "XO VC A 0 0" in text                            # another subcircuit: untouched
+    probe = text.index("vdcc vc_dcc VC dc 0")
+    assert text.index(".subckt lo_buffer") < probe < text.index(".ends lo_buffer")
+    assert "idcc 0 vc_dcc dc 0 pwl(0 0 5e-07 0 5.001e-07 2e-07)" in text
+
+
+def test_probe_refuses_a_netlist_without_the_loop():
+    dcc = load()
+    with pytest.raises(measure.MeasureError):
+        dcc.insert_probe(".subckt lo_buffer a b\nXR a b 0 rppd w=1u l=1u\n.ends lo_buffer\n")
+    with pytest.raises(measure.MeasureError):
+        dcc.insert_probe(".subckt mixer_core a b\n.ends mixer_core\n")
+
+
+def step_record(gain_bandwidth, t0=300e-9, stop=900e-9, i0=2e-7, ripple=5e-8, delay=0.0):
+    """Probe current of an integrator loop T = wu/s (optionally with a loop delay) after a step of i0.
+
+    The probe current into the integrator is i0 / (1 + T), i.e. i0 exp(-wu t) for T = wu/s; an LO-rate
+    ripple of `ripple` rides on it, as in the simulation. With a delay tau the response is computed by
+    stepping the loop: i = i0 - wu * integral of i(t - tau).
+    """
+    t = np.arange(0.0, stop, 1.0 / F_LO / 40.0)
+    wu = 2 * math.pi * gain_bandwidth
+    if delay == 0.0:
+        response = np.where(t >= t0, i0 * np.exp(-wu * np.clip(t - t0, 0, None)), 0.0)
+    else:
+        dt = t[1] - t[0]
+        lag = int(round(delay / dt))
+        response, integral = np.zeros_like(t), np.zeros_like(t)
+        for k in range(1, len(t)):
+            integral[k] = integral[k - 1] + (response[k - 1 - lag] if k - 1 - lag >= 0 else 0.0) * dt
+            response[k] = (i0 if t[k] >= t0 else 0.0) - wu * integral[k]
+    return t, response + ripple * np.sin(2 * math.pi * F_LO * t)
+
+
+def test_loop_gain_of_a_pure_integrator_has_90_degrees():
+    dcc = load()
+    t, probe = step_record(5e6)
+    f = np.logspace(5.5, 8, 60)
+    loop = dcc.loop_gain(t, probe, 2e-7, 300e-9, f)
+    k = np.argmin(abs(f - 1e6))
+    assert abs(loop[k]) == pytest.approx(5.0, rel=0.03)       # wu / w at 1 MHz: catches a factor of 2
+    pm, unity = dcc.margin(f, loop)
+    assert unity == pytest.approx(5e6, rel=0.03)
+    assert pm == pytest.approx(90.0, abs=2.0)
+
+
+def test_loop_delay_costs_its_phase():
+    dcc = load()
+    t, probe = step_record(5e6, delay=10e-9)
+    f = np.logspace(5.5, 8, 80)
+    pm, unity = dcc.margin(f, dcc.loop_gain(t, probe, 2e-7, 300e-9, f))
+    assert pm == pytest.approx(90.0 - 360.0 * unity * 10e-9, abs=3.0)   # 72 deg at 5 MHz
+    assert unity == pytest.approx(5e6, rel=0.05)
+
+
+def test_a_reversed_probe_raises():
+    dcc = load()
+    t, probe = step_record(5e6)
+    f = np.logspace(5.5, 8, 60)
+    with pytest.raises(measure.MeasureError):
+        dcc.margin(f, dcc.loop_gain(t, probe, -2e-7, 300e-9, f))
+
+
+def test_a_probe_that_saw_no_step_raises():
+    dcc = load()
+    t, probe = step_record(5e6, i0=0.0)
+    with pytest.raises(measure.MeasureError):
+        dcc.loop_gain(t, probe, 2e-7, 300e-9, np.logspace(5.5, 8, 30))
+
+
+def test_a_record_without_room_before_the_step_raises():
+    dcc = load()
+    t, probe = step_record(5e6, t0=5e-9)
+    with pytest.raises(measure.MeasureError):
+        dcc.loop_gain(t, probe, 2e-7, 5e-9, np.logspace(5.5, 8, 30))
+
+
+def test_margin_needs_gain_and_a_crossing():
+    dcc = load()
+    f = np.logspace(5, 8, 20)
+    with pytest.raises(measure.MeasureError):
+        dcc.margin(f, 0.5 / (1j * f / 1e5))                  # below 1 everywhere
+    with pytest.raises(measure.MeasureError):
+        dcc.margin(f, 1e4 / (1j * f / 1e6))                  # never falls to 1
