@@ -49,7 +49,7 @@ CELL = {
     "wa1": 1.3, "wa2": 2.2, "wpa": 2.75, "wp2": 4.23, "wn2": 2.7, "wx": 1.0,
     "w3": 13.0, "wy": 1.1, "wd": 32.0,
     # duty-cycle correction loop
-    "lrs": 30.0, "wcs": 8.0, "wet": 0.3, "let": 4.0, "wea": 4.0, "lea": 2.0, "wem": 2.0, "lem": 2.0,
+    "lrs": 30.0, "wcs": 8.0, "wet": 0.3, "let": 4.0, "wea": 4.0, "lea": 2.0, "wem": 1.0, "lem": 4.0,
     "wcvc": 18.0, "wa2f": 2.8, "wa2c": 3.0, "wa2s": 6.0,
 }
 # Loop figures from the simulations of the whole macro (bench dcc_loop, LO at -9 dBm, schematic):
@@ -232,11 +232,12 @@ def duty_loop(c):
         sim = DCC_SIM[corner]
         k_loop = 10 ** (sim["t1mhz_db"] / 20) * 2 * math.pi * 1e6 * C_CMIM * c["wcvc"] ** 2 / gm
         print(f"    {corner:8s} pair gm ~ I/(n U_T) = {gm * 1e6:.0f} uS (flat: PTAT current over U_T);"
-              f" simulated |T(1 MHz)| {sim['t1mhz_db']:.1f} dB -> k_loop = dI/dVC path {k_loop:.1f} V/V,"
+              f" simulated |T(1 MHz)| {sim['t1mhz_db']:.1f} dB -> k_loop = d(SP - SN)/dVC = {k_loop:.1f} V/V,"
               f" unity {sim['unity_mhz']:.1f} MHz")
     say("XEA/XEB pair nMOS", f"w={c['wea']:g}u l={c['lea']:g}u", "weak inversion (VGS ~0.33 V at ss_cold), 8 um2 of gate for"
         " a low random offset; long against DIBL: the two sides sit at different VDS (systematic offset)")
-    say("XEMA/XEMB mirror pMOS", f"w={c['wem']:g}u l={c['lem']:g}u", "diode voltage near the output's (VC ~0.3..0.7 V)")
+    say("XEMA/XEMB mirror pMOS", f"w={c['wem']:g}u l={c['lem']:g}u", "VSG ~0.65 V: EA near VC (0.39..0.65 V), both sides at one VDS; w=2u l=2u left EA 0.15 V above VC at"
+        " ss_cold and LOP - LON at +0.6 % (design notes)")
     cvc = C_CMIM * c["wcvc"] ** 2
     say("XCVC cmim", f"w=l={c['wcvc']:g}u ({cvc * 1e12:.2f} pF)",
         "integrator: crossover k_loop Gm / (2 pi C) between 2.7 MHz (tt) and 12.8 MHz (ss_cold, the steepest"

@@ -159,3 +159,90 @@ output at tt, ~4.3 mA with stage 1, against the 3.5 mA budget of the LO buffer.
    sensitive. Fix: predriver pMOS 20 -> 21.5 um (p/n 1.65). A sweep of that width in the macro at
    ss_cold: 17u 56.6 %, 20u 53.3 %, 21.5u 48.4..52.0 %, 22u 47.9..48.0 %, 24u 46.4 %. The margin
    at ss_cold stays thin, and the duty moves ~3.5 % between -6 and -9 dBm there.
+
+## LO buffer, duty loop and edges
+
+Runs: the whole macro (schematic), bench lo_buffer (LO at -6 and -9 dBm), bench dcc_loop (the duty
+loop's gain), and scratch decks of the whole macro with a changed lo_buffer at one corner and level
+(ngspice transients of 150..450 ns from the operating point, 5 ps maximum step). With the lighter
+mixer switches (20/0.13 um plus 10/0.13 um dummies) and no loop, bench lo_buffer (30 ns runs, 2 ps
+step) read duty 47.95..51.66 % at ss_cold (LOP 51.31 / 51.66 %, LON 48.10 / 47.97 % at -6 / -9 dBm),
+49.22..50.02 % at tt, 48.89..49.86 % at ss_hot, 49.53..50.28 % at ff_cold; edges 44.6 ps at
+ss_cold, 48.7 ps at ss_hot, 31.5 ps at tt, 22.7 ps at ff_cold. Split into a difference and a common
+part: (LOP - LON)/2 was +1.6..+1.8 % at ss_cold and within 0.4 % elsewhere; (LOP + LON)/2 - 50 was
+-0.1..-0.4 %. Row lo_duty is now 49..51 % (DR-12).
+
+1. The duty loop acting on VM (the bias of Y), first cut: a pMOS pair behind a 1:2 divider, its
+   output at VM ~0.6 V, left the output-side pMOS at 0.15 V of VSD: 13 mV of systematic offset, LOP
+   50.7 % and LON 48.5 % at tt (scratch). An nMOS pair on the plain low-pass (input CM VDD/2), tail
+   w=0.3u l=4u on VBLN (1.3..1.6 uA) and long pair and mirror devices brought it to a few mV.
+2. A threshold actuator closes the loop at DC through the static chain. Cause: with the LO at rest
+   the only operating point left is the balanced one (LOP = LON near mid-rail, the pairs XA/XB at
+   their metastable point); gmin stepping failed at every corner, source stepping failed at ss_cold
+   (scratch .op), so every bench of the macro would have lost its operating point at ss_cold, and
+   the cmfb and bias_loop benches would have measured with LOP = LON near mid-rail. Fix: the loop
+   trims edge timing instead: VC feeds a pull-up branch of IA2 (XA2S in series with XA2C, beside a
+   fixed XA2P), which moves the rise of A2 and so LOP - LON, but not the static state. At the
+   operating point the amplifier saturates (VC at VDD) and the chain latches as before (scratch
+   .op converged at the four corners: LOP 0 V, LON at VDD). The price: the loop starts wound up and
+   slews VC at I_tail / C ~ 3 V/us for ~200 ns; bench lo_buffer now runs 450 ns (5 ps maximum step).
+3. The first edge actuator (XA2P's source fed through a starving pMOS, no parallel branch) was too
+   weak: LOP stuck high at ss_cold -9 dBm while VC was high, and at tt the range ran out with the
+   duty at 59.5 % (scratch). Fix: a fixed pull-up (2.8 um, p/n 1.27) that toggles alone, plus the
+   branch 3u / 6u; the loop then settles with VC at 0.39..0.65 V.
+4. Loop gain spread. The duty's slope against the actuator is steepest at ss_cold: with the VM
+   actuator and 0.94 pF the crossover was 10.4 MHz at ss_cold -9 dBm (41.7 deg and, after a gm
+   change, 37 deg) against 7.2 MHz at tt (62 deg). With the edge actuator and 0.49 pF: 14.3 MHz and
+   62 deg at ss_cold, 2.8 MHz and 85 deg at tt (bench dcc_loop, LO at -9 dBm, before note 5). The
+   sense pole (15.7 k with ~136 fF, ~75 MHz) and XRY's pole are the extra phase.
+5. Systematic offset of the amplifier: the mirror diode (EA ~0.55 V) sat above VC (0.40 V) at
+   ss_cold, and LOP - LON read +0.6 % at ss_cold and ss_hot, +0.36 % at tt (bench lo_buffer). Fix:
+   mirror w=1u l=4u (VSG ~0.65 V), EA next to VC: LOP - LON within 0.2 %.
+6. The common duty error is outside the loop (it senses LOP - LON; IIP2 depends on that difference,
+   while the row holds each output). Cause: the drivers' rise is slower than their fall (47 / 40 ps
+   LOP at ss_cold). Driver pMOS 52.8 -> 64 um with predriver nMOS 13 -> 15 um overshot (52.3..52.6 %
+   on both outputs at ss_cold and ss_hot, skew 11 ps; scratch); 55.2 um alone holds the common part
+   within -0.6..+0.3 %.
+
+Edges (row lo_edge), fourth attempt, spending current within the power margin and the lighter
+switch gates: (a) drivers 44 / 72.6 um with predrivers 17 / 28.1 um read 50.8 ps at ss_hot -6 dBm
+(scratch, 5 ps step), slower than the 32 um drivers: the predrivers, fed by the unchanged split at
+a higher fanout, slowed the drivers' input edge, and the common duty fell to 48.2..48.8 %; (b) the
+64 um driver pMOS of note 6 gave 45.4 ps at ss_cold and 48.9 ps at ss_hot (scratch) with the duty
+and skew out of their rows. The row stays missed (best figures in signoff/pending). Analysis: the
+slow edge is the rise; the driver's own drain and the predriver's edge take as much as the load, so
+a taper that scales the split, the predrivers and the drivers together (fanout <= 2.5 at each step)
+is the remaining route, at about +1 mA at tt. In the final runs below the slow edge is LOP's rise
+(51.3 ps at ss_hot -9 dBm against 44.5 ps for LON's rise): LOP comes through the single-inverter
+path N2, which drives its predriver at fanout ~5, so that path is where the taper must start.
+
+Stability of the duty loop (bench dcc_loop, LO at -9 dBm, schematic): the loop holds a switching
+circuit, so its gain comes from a transient: a 0.4 uA current step into the amplifier's output,
+after the loop has settled (700 ns), the probe current averaged over whole LO periods, and
+T(f) = I0 / (j w P(f)) - 1 (Middlebrook's current injection; the driven side, 0.49 pF, is far below
+the amplifier's output resistance). Phase margin 85.1 deg at tt (unity 2.65 MHz), 58.4 deg at ss_cold
+(12.8 MHz), 69.9 deg at ss_hot (6.4 MHz), 90.4 deg at ff_cold (2.07 MHz; a read above 90 deg shows
+the method's error, about 1 deg). Row dcc_loop_stability holds it to >= 45 deg at every corner. One
+run takes 3.5..4 min on one thread.
+
+Final figures of this section (bench lo_buffer, schematic, 450 ns runs, 5 ps maximum step, -6 / -9
+dBm; LOP and LON duty separately in brackets):
+
+| corner | swing % | duty % | skew ps | edge ps |
+|---|---|---|---|---|
+| tt | 106.5 / 106.5 | 50.16 / 50.22 (50.09, 50.15 / 50.10, 50.21) | 7.1 / 7.3 | 32.0 / 32.0 |
+| ss_hot | 107.7 / 107.5 | 49.88 / 49.80 (49.89, 49.90 / 49.81, 49.90) | 1.4 / 2.2 | 50.6 / 51.4 |
+| ss_cold | 111.7 / 111.3 | 49.46 / 49.44 (49.66, 49.47 / 49.61, 49.45) | 3.9 / 5.6 | 47.1 / 48.5 |
+| ff_cold | 105.2 / 105.2 | 50.35 / 50.37 (50.27, 50.34 / 50.29, 50.36) | 6.1 / 6.3 | 23.7 / 23.8 |
+
+LOP - LON stays within 0.2 % at every corner and level, where it was 3.7 % at ss_cold before the
+loop; the rest is the common part outside the loop. The regenerative pairs neither stick at
+ss_cold -9 dBm nor latch at ff_cold 1.32 V (full swing at both). The 5 ps step reads edges up to
+~1 ps slower than a 2 ps step (an estimate from two close sizings of the loop at tt: 31.8 ps at 2 ps,
+32.4 ps at 5 ps); a 450 ns run at 2 ps took over 10 minutes a level.
+
+Start-up (bench startup, schematic, LO at -6 dBm arriving 1 us after the ramp): settle_us 1.334 at
+tt, 1.504 at ss_cold, 1.591 at ss_hot, 1.097 at ff_cold, each set by the IF common mode. The loop
+waits wound up (VC at VDD) until the LO arrives; at ss_cold LOP then swings short of 95 % for
+~160 ns while VC unwinds (settled at 2.159 us, LO at 2.0 us), and at the other corners LOP and LON
+swing fully from the LO's first periods.
