@@ -246,3 +246,6 @@ tt, 1.504 at ss_cold, 1.591 at ss_hot, 1.097 at ff_cold, each set by the IF comm
 waits wound up (VC at VDD) until the LO arrives; at ss_cold LOP then swings short of 95 % for
 ~160 ns while VC unwinds (settled at 2.159 us, LO at 2.0 us), and at the other corners LOP and LON
 swing fully from the LO's first periods.
+
+Power (bench chain at tt, schematic, after the changes of this section): power_mw 6.439 (6.31 mW
+before: +0.13 mW for the driver pMOS and the loop), cg_db 28.232, gain_step_db 16.247.
