@@ -10,9 +10,10 @@ current injection at the amplifier's output:
 
 - In a copy of the cells' netlist the drains of the amplifier's output devices (the MOS inside
   lo_buffer with the drain on VC) move to a new net vc_dcc, and a 0 V probe joins vc_dcc to VC.
-- The whole macro runs with the LO at -9 dBm (the level of the smaller stage-1 swing, where the loop
-  gain is highest) until the loop has settled from the operating point (T_STEP), then a small
-  current step I0 is injected into vc_dcc.
+- The whole macro runs with the LO at -9 dBm (the smallest level the buffer must square; the loop
+  acts on A2, already rail to rail, so its gain depends on the corner far more than on the level;
+  -6 dBm was not run here) until the loop has settled from the operating point (T_STEP), then a
+  small current step I0 is injected into vc_dcc.
 - KCL at vc_dcc: i_inj + i_amp = i_probe, and the loop gain is T = -i_amp / i_probe =
   i_inj / i_probe - 1. In the frequency domain, with the step's transform I0 / (j w) and P(f) the
   transform of the probe current after the step (its value before the step taken off),
