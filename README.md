@@ -15,7 +15,7 @@ RFIN --(Q10)----|  lna: cascode CS  |--------->|  mixer_core: Cc, M3..M6|----> I
   (C_dc inside) |  Ls, Cex, Ld||Cd, |          |  own rppd Rd each, LO  |----> IFN (0.5 pF/side
                 |  steering M2s     |          |  switches in sources,  |      + 10 kohm load)
                 +-------------------+          |  pMOS loads, R-CMFB    |
-                  ^ VB1   ^ VCAS   ^ CTRLG     |  with C_ff, C_IF       |
+                  ^ VB1   ^ VCAS   ^ CTRLG     |  with C_ff, C_IF; drawn|
                   |       |            VBMIX ->+------------------------+
   IREF ------> bias: cascoded PTAT mirrors           ^ LOP        ^ LON
   TRIM3..0 --> (currents out: VB1, VCAS,       +------------------------+
