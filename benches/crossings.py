@@ -40,7 +40,7 @@ CROSSINGS = {
     # with the fastest devices, where the regenerative pair is most likely to stick
     "ff-wcs": ("ff_cold", 1.32, -20, "wcs"),
 }
-BENCHES = ["lna_ac", "cmfb", "bias_loop", "lo_buffer", "trim_steps"]
+BENCHES = ["lna_ac", "cmfb", "bias_loop", "lo_buffer", "dcc_loop", "trim_steps"]
 # the chain runs once, where the gain is most at risk (design notes, "Crossings")
 CHAIN_AT = "ff-wcs"
 LOCKED_PASSIVES = {"ss_cold": "wcs", "ff_cold": "bcs"}

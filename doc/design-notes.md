@@ -1,8 +1,10 @@
 # murfrontend design notes
 
 Each design failure met while building the blocks, with its cause and fix, and the measured times
-that the CI budget rests on. Figures name the run that made them; all are from the schematic
-(no block is drawn yet).
+that the CI budget rests on. Figures name the run that made them and say schematic or extracted:
+the sections up to "Crossings" were run on the schematic (before the mixer core was drawn); from
+"Mixer core layout" on, the core's extraction unless marked schematic. The review cases (DR-n,
+S-n, R-n) are in doc/design_review.rst.
 
 ## LNA (cells/lna.spice)
 
