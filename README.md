@@ -6,7 +6,9 @@ differential 2.5 MHz IF with a production-trimmed conversion gain of 28 dB, from
 supply at -20..85 C. Four blocks at transistor level (sg13_lv MOS, rppd, rsil and cap_cmim; lumped
 Q = 10 inductors outside the drawn core): a cascode common-source LNA with a current-steering gain
 step, a PTAT bias generator with a 4-bit trim of the mixer current, a regenerative LO buffer and a
-switched-transconductor mixer. The topology follows "2.4-GHz Single-ended Input Low-Power
+switched-transconductor mixer whose transconductors run in weak inversion. The mixer core is
+drawn (layout/mixer_core.py), DRC-clean and LVS-matched, and every bench simulates its extraction.
+The topology follows "2.4-GHz Single-ended Input Low-Power
 Low-Voltage Active Front-end for ZigBee Applications in 90 nm CMOS" (Fiorelli et al.), Section II.
 
 ```
@@ -22,7 +24,8 @@ RFIN --(Q10)----|  lna: cascode CS  |--------->|  mixer_core: Cc, M3..M6|----> I
                VBMIX = I_u (14 + code),  LO -->| lo_buffer: 50 ohm rppd,|
                VBLN in, VBLP out) ------------>| stage 1 current-defined|
                                                | (VBLN/VBLP replicas),  |
-                                               | split + regenerative   |
+                                               | split + regenerative,  |
+                                               | duty-cycle loop        |
                                                +------------------------+
 ```
 
@@ -69,32 +72,38 @@ Design notes: `docs/design-notes.md`; review tables: `docs/review.md` and `doc/d
 
 ## Set-up
 
-Tools the project needs: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
-numpy (pytest for the tests), make, and `signoff`, the sign-off command. The last line of
-`signoff run` decides: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that
-failed is on the pending list).
+Tools the project needs: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python with
+the kit's PCells as `$PYTHON_EXE`, Magic and netgen (for signoff's DRC, LVS and extraction),
+Python 3.11 with numpy and gdstk (pytest for the tests), make, and `signoff`, the sign-off command.
+The last line of `signoff run` decides: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means
+that all that failed is on the pending list).
 
 The main job, the whole chain at the typical corner, printing the conversion gain, the gain step
 and the power:
 
     make chain
 
-The tests, as CI runs them (pytest of the measurement code, then `signoff run` whole on each
-configuration in `signoff/`):
+The tests, as CI runs them (pytest of the measurement code, the mixer core's layout into
+build/gds/, then `signoff run` whole on each configuration in `signoff/`):
 
     make test
 
-`.ci/run` installs what the tests use (a Python venv with numpy and pytest) and calls `make test`.
-`make bench BENCH=lna_ac CORNER=ss_cold` runs one bench at one corner; `make sizes` prints every
-block's sizes with their reasons from the gm/ID tables (`make gmid`).
+`.ci/run` installs what the tests use (a Python venv with numpy, pytest and gdstk) and calls
+`make test`. `make bench BENCH=lna_ac CORNER=ss_cold` runs one bench at one corner; `make sizes`
+prints every block's sizes with their reasons from the gm/ID tables (`make gmid`); `make gds`
+draws the mixer core; `make layout-plot` redraws doc/mixer_core_layout.png; `make crossings`
+runs each block's shortest bench at the crossings of the ranges (outside CI; results in the
+design notes).
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `cells/` | one block a file (`lna`, `bias`, `lo_buffer`, `mixer_core`, `ind_q10`) and the top `murfrontend.spice`, which only wires them and carries the estimated wire loads between them |
-| `benches/` | plain ngspice decks of the whole macro (`chain`, `lna_ac`, `lna_noise`, `startup`, `lo_buffer`), their post-scripts, and `cmfb.py` (Tian's double injection at the CMFB loop) |
+| `layout/` | `mixer_core.py` (gdstk: the core placed and wired by hand-written coordinates), `pcell.py` (the kit's PCells, one at a time, in KLayout's Python), `plot.py` (the layout picture) |
+| `benches/` | plain ngspice decks of the whole macro and their post-scripts (`chain`, `trim_ends`, `trim_steps`, `lna_ac`, `lna_noise`, `startup`, `lo_buffer`, `if_offset`, `mixer_inversion`), the loop benches (`cmfb.py`, `bias_loop.py`, `dcc_loop.py`, `core_cmfb.py`) and `crossings.py` |
 | `murfrontend/` | the Python package: `measure.py` (tones, S11, NF, loop gain, LO edges, settling) |
 | `sizing/` | `gmid_sweep.sp` and `gmid.py` (gm/ID tables into `build/gmid/`), one `size_<block>.py` a block |
-| `signoff/` | the locked limits (`murfrontend.limits.toml`, a copy of the project's lock), `murfrontend.toml`, `pending` |
+| `signoff/` | the locked limits (`murfrontend.limits.toml`, `mixer_core.limits.toml`, copies of the project's lock), `murfrontend.toml` (kind models: every row, the core simulated from its extraction), `mixer_core.toml` (kind analog: DRC, LVS, extraction of the drawn core), `pending` |
+| `doc/` | `design-notes.md` (every design failure, cause and fix, with its run), `design_review.rst` (the review table), `mixer_core_layout.png` |
 | `tests/` | pytest cases; `faults/` holds the planted faults (patches applied to a copy) |

@@ -463,3 +463,23 @@ swing fully from the LO's first periods.
 
 Power (bench chain at tt, schematic, after the changes of this section): power_mw 6.439 (6.31 mW
 before: +0.13 mW for the driver pMOS and the loop), cg_db 28.232, gain_step_db 16.247.
+
+## LO buffer under mismatch, with the duty loop and the extracted core
+
+Run: `signoff sim signoff/murfrontend.toml lo_buffer --corner ss_cold --samples 3` (mixer core
+extracted, duty loop in place; seeds 1..3 of signoff's fixed draw), -6 / -9 dBm:
+
+| run | duty % | skew ps | edge ps |
+|---|---|---|---|
+| nominal | 49.23 / 49.21 | 4.92 / 6.72 | 46.6 / 47.9 |
+| seed 1 | 49.51 / 49.49 | 1.66 / 2.46 | |
+| seed 2 | 48.69 / 48.75 | 10.97 / 11.96 | |
+| seed 3 | 49.39 / 49.43 | 3.23 / 5.63 | |
+
+The loop took the seeds' duty spread from 46.30..56.73 % (no loop, schematic core, section "Trim
+steps and mismatch") to 48.69..49.51 %. What is left is outside the loop: it senses LOP - LON, so
+the part of the duty common to both outputs (-0.8 % at ss_cold nominal on the extracted core,
+-0.55 % on the schematic) and its spread over seeds are not corrected, and seed 2 falls 0.31 %
+under 49 %. The same seed's crossing skew is 11.96 ps against 10 ps. Both rows stay listed
+(lo_duty_mismatch, lo_skew_mismatch). The next remedy is a loop on the common part as well (each
+output's average against VDD/2 steering the drivers' rise), not yet tried.
