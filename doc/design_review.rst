@@ -28,7 +28,7 @@ the README's table of results unless a line names another; each says schematic o
      - serious
      - cmim C_ff >= C_gp across each CMFB resistor
      - bench cmfb (row cmfb_stability) every corner; bench core_cmfb on the extracted core alone
-       (row cmfb_core); fault cmfb_cff_missing (listed: not caught, {CFF})
+       (row cmfb_core); fault cmfb_cff_missing (listed: the patch reaches no bench once the core is drawn, DR-15; on the schematic 66.5 deg without C_ff, not caught either)
    * - DR-3
      - cascode and steering gates not RF grounds: the gain step collapses
      - serious
@@ -79,13 +79,17 @@ the README's table of results unless a line names another; each says schematic o
        counted
      - serious
      - weak inversion at 70 uA (gds a smaller share of the ~320 uS IF side), degeneration k = 0.39
-       at code 8: reach {REACH} at tt
+       at code 8: reach -2.10 / +1.03 dB at tt about 28.36 dB (extracted)
      - rows trim_centre, trim_reach_down, trim_reach_up; trim_monotonic (every step rising)
    * - DR-12
      - the extracted core moves the LO duty out of 48..52 %; the duty error also sets IIP2
      - serious
-     - {DCC}
-     - row lo_duty (49..51 %) on the extracted core every corner; lo_duty_mismatch at ss_cold
+     - a duty-cycle correction loop: LOP and LON low-passed into an nMOS error amplifier that
+       integrates on 0.49 pF and steers a pull-up branch of the second inverter (the rise of A2);
+       the project's row lo_duty tightened to 49..51 %; the part common to both outputs stays
+       outside the loop
+     - row lo_duty (49..51 %) on the extracted core every corner; row dcc_loop_stability (bench
+       dcc_loop); lo_duty_mismatch and lo_skew_mismatch at ss_cold (listed: seed 2 misses)
    * - DR-13
      - a model with a fixed IF load mis-trims
      - minor
