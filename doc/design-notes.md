@@ -483,3 +483,40 @@ the part of the duty common to both outputs (-0.8 % at ss_cold nominal on the ex
 under 49 %. The same seed's crossing skew is 11.96 ps against 10 ps. Both rows stay listed
 (lo_duty_mismatch, lo_skew_mismatch). The next remedy is a loop on the common part as well (each
 output's average against VDD/2 steering the drivers' rise), not yet tried.
+
+## Crossings with the duty loop and the extracted core
+
+Run: `python3 benches/crossings.py CROSSING` for each crossing (four processes side by side), mixer
+core extracted, duty loop in place; the same crossings as above. -6 / -9 dBm for the LO figures.
+
+| crossing | s11_hg / s11_lg dB | cmfb deg | bias_loop deg | dcc_loop deg | lo duty % | lo skew ps | lo edge ps | trim min step dB |
+|---|---|---|---|---|---|---|---|---|
+| ss-cold-hv | -14.57 / -16.93 | 104.5 | 87.6 | 83.3 | 49.88 / 49.94 | 6.95 / 6.94 | 29.4 / 29.5 | 0.115 |
+| ff-hot-lv | -20.19 / -14.16 | 114.6 | 88.2 | 89.2 | 50.59 / 50.65 | 8.39 / 8.57 | 33.2 / 33.2 | 0.083 |
+| ss-bcs | -17.55 / -13.70 | 111.4 | 87.4 | not finished | 49.26 / 49.23 | 4.72 / 8.30 | 46.0 / 48.6 | (see log) |
+| ff-wcs | -13.68 / -15.99 | 103.6 | 88.2 | 91.2 | 50.28 / 50.33 | 5.90 / 6.18 | 23.5 / 23.5 | (see log) |
+
+The duty loop brings ss-bcs inside 49..51 % (47.90 % before it). The edges at ss-bcs still miss
+40 ps, as at the locked ss_cold. The dcc_loop run at ss-bcs and the chain at ff-wcs had not
+finished when these figures were taken; they are not recorded here.
+
+## The whole sign-off run of this step
+
+Run: `.ci/run` in a fresh clone (commit fb29757) with ../shared beside it, while the crossings
+above ran on the same 8 cores (so 10..14 ngspice processes shared them). `signoff run
+signoff/mixer_core.toml`: SIGNOFF PASS (DRC 0, LVS match, core_cmfb 106.6..112.8 deg, the layout
+fault caught). `signoff run signoff/murfrontend.toml` took 2777 s for its spec group and ended
+SIGNOFF FAIL on three causes:
+1. startup at ff_cold and dcc_loop at tt and one more corner passed their time limits (15 and 20
+   minutes) under that load; the other startup runs took 13..14 minutes. Fix: both limits 30
+   minutes. Not rerun.
+2. trim_steps and if_offset at tt, seed 1: no operating point (gmin stepping, source stepping and
+   the transient op all fail). A nodeset of the LO buffer's rest state (LOP low, LON high) found it
+   at 12 of the 16 trim codes (failing 1, 2, 9, 13), with the inner latch nodes added at 11, and
+   higher iteration limits (itl1 500, 100 gmin and source steps) at none. Not mended: both rows are
+   listed.
+3. lo_duty_mismatch and lo_skew_mismatch at ss_cold seed 2 (listed; section above).
+Chain on the extracted core in that run: CG 28.11 / 26.21 / 26.26 / 27.92 dB at tt / ss_hot /
+ss_cold / ff_cold, low gain 11.92 / 8.63 / 10.47 / 11.27 dB, 6.44 mW at tt. With the duty loop
+in, the slow corners lost 1.2 dB of CG against the runs before it (27.43 dB at ss_hot); the
+cause is not isolated yet (listed as cg-ss-untrimmed).
