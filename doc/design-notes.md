@@ -493,12 +493,13 @@ core extracted, duty loop in place; the same crossings as above. -6 / -9 dBm for
 |---|---|---|---|---|---|---|---|---|
 | ss-cold-hv | -14.57 / -16.93 | 104.5 | 87.6 | 83.3 | 49.88 / 49.94 | 6.95 / 6.94 | 29.4 / 29.5 | 0.115 |
 | ff-hot-lv | -20.19 / -14.16 | 114.6 | 88.2 | 89.2 | 50.59 / 50.65 | 8.39 / 8.57 | 33.2 / 33.2 | 0.083 |
-| ss-bcs | -17.55 / -13.70 | 111.4 | 87.4 | not finished | 49.26 / 49.23 | 4.72 / 8.30 | 46.0 / 48.6 | (see log) |
-| ff-wcs | -13.68 / -15.99 | 103.6 | 88.2 | 91.2 | 50.28 / 50.33 | 5.90 / 6.18 | 23.5 / 23.5 | (see log) |
+| ss-bcs | -17.55 / -13.70 | 111.4 | 87.4 | 54.9 | 49.26 / 49.23 | 4.72 / 8.30 | 46.0 / 48.6 | 0.103 |
+| ff-wcs | -13.68 / -15.99 | 103.6 | 88.2 | 91.2 | 50.28 / 50.33 | 5.90 / 6.18 | 23.5 / 23.5 | 0.128 |
 
 The duty loop brings ss-bcs inside 49..51 % (47.90 % before it). The edges at ss-bcs still miss
-40 ps, as at the locked ss_cold. The dcc_loop run at ss-bcs and the chain at ff-wcs had not
-finished when these figures were taken; they are not recorded here.
+40 ps, as at the locked ss_cold. The duty loop's margin is smallest at ss-bcs (54.9 deg), where
+the low-value sense resistors and the slow devices give it the most gain. The chain at ff-wcs: CG
+28.03 dB at code 8.
 
 ## The whole sign-off run of this step
 
