@@ -508,8 +508,9 @@ above ran on the same 8 cores (so 10..14 ngspice processes shared them). `signof
 signoff/mixer_core.toml`: SIGNOFF PASS (DRC 0, LVS match, core_cmfb 106.6..112.8 deg, the layout
 fault caught). `signoff run signoff/murfrontend.toml` took 2777 s for its spec group and ended
 SIGNOFF FAIL on three causes:
-1. startup at ff_cold and dcc_loop at tt and one more corner passed their time limits (15 and 20
-   minutes) under that load; the other startup runs took 13..14 minutes. Fix: both limits 30
+1. startup at ff_cold and dcc_loop at tt and ss_cold passed their time limits (15 and 20
+   minutes) under that load; the other startup runs took 13..14 minutes (settle 1.34 / 1.60 / 1.51 us
+   at tt / ss_hot / ss_cold; dcc_loop 69.9 deg at ss_hot, 90.4 at ff_cold). Fix: both limits 30
    minutes. Not rerun.
 2. trim_steps and if_offset at tt, seed 1: no operating point (gmin stepping, source stepping and
    the transient op all fail). A nodeset of the LO buffer's rest state (LOP low, LON high) found it
