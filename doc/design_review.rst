@@ -79,7 +79,7 @@ the README's table of results unless a line names another; each says schematic o
        counted
      - serious
      - weak inversion at 70 uA (gds a smaller share of the ~320 uS IF side), degeneration k = 0.39
-       at code 8: reach -2.10 / +1.03 dB at tt about 28.36 dB (extracted)
+       at code 8: reach -2.16 / +0.99 dB at tt about 28.11 dB (extracted)
      - rows trim_centre, trim_reach_down, trim_reach_up; trim_monotonic (every step rising)
    * - DR-12
      - the extracted core moves the LO duty out of 48..52 %; the duty error also sets IIP2
