@@ -43,7 +43,8 @@ LVS-matched), the LNA, bias and LO buffer from their schematics. Corners tt (1.2
 differential IF amplitude at 2.5 MHz over the available amplitude of the 50 ohm source (1.778 mV
 at -45 dBm), by a DFT over one whole IF period. That run ended SIGNOFF FAIL on the items marked
 "no value" below (two time limits, since raised, and one seed's operating point); every other
-failing item is on the pending list.
+failing item is on the pending list. The runs that timed out were rerun alone afterwards with
+`signoff sim` (figures in brackets).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -55,7 +56,7 @@ failing item is on the pending list.
 | s11_lg: the same, low gain | <= -10 dB | -21.5 | -18.6 | -16.8 | -14.5 | met |
 | lna_nf: LNA noise figure at 2.44 GHz (lna_noise) | <= 5 dB | 3.40 | 3.98 | 3.27 | 3.05 | met |
 | cmfb_stability: CMFB phase margin, Tian (cmfb) | >= 45 deg | 108.9 | 112.8 | 107.8 | 106.6 | met |
-| startup: settling, LO 1 us late (startup) | <= 5 us | 1.34 | 1.60 | 1.51 | no value | ff_cold passed its time limit (15 min) under load; raised to 30 min |
+| startup: settling, LO 1 us late (startup) | <= 5 us | 1.34 | 1.60 | 1.51 | no value (1.12 rerun alone) | ff_cold passed its time limit (15 min) under load; raised to 30 min |
 | trim_centre: CG at code 8 (chain), project row | 28.0..28.6 dB at tt | 28.11 | | | | met |
 | trim_reach_down: CG at code 0 (trim_ends), project row | <= 27.0 dB at tt | 25.95 | | | | met |
 | trim_reach_up: CG at code 15 (trim_ends), project row | >= 29.0 dB at tt | 29.10 | | | | met |
@@ -67,7 +68,7 @@ failing item is on the pending list.
 | lo_duty, -6 / -9 dBm, project row | 49..51 % | 49.94 / 50.07 | 49.64 / 49.56 | 49.23 / 49.21 | 50.26 / 50.28 | met |
 | lo_skew, -6 / -9 dBm, project row | <= 10 ps | 6.8 / 6.9 | 2.4 / 3.2 | 4.9 / 6.7 | 5.8 / 6.0 | met |
 | lo_edge, -6 / -9 dBm, project row | <= 40 ps | 31.5 / 31.5 | 50.2 / 50.9 | 46.6 / 47.9 | 23.2 / 23.2 | pending: missed at ss, four attempts |
-| dcc_loop_stability: duty loop phase margin, project row | >= 45 deg | no value | 69.9 | no value | 90.4 | tt and ss_cold passed their time limit (20 min) under load; raised to 30 min |
+| dcc_loop_stability: duty loop phase margin, project row | >= 45 deg | no value (85.1 rerun alone) | 69.9 | no value (58.4 rerun alone) | 90.4 | tt and ss_cold passed their time limit (20 min) under load; raised to 30 min |
 | lo_duty_mismatch, 3 seeds at ss_cold, project row | 49..51 % | | | 48.69..49.51 | | pending: seed 2 |
 | lo_skew_mismatch, 3 seeds at ss_cold, project row | <= 10 ps | | | 1.7..12.0 | | pending: seed 2 |
 | if_offset_mismatch, 3 seeds at tt and ff_cold, project row | <= 20 mV | no value (seed 1) | | | | pending: no operating point at tt seed 1 |

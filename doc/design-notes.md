@@ -511,7 +511,9 @@ SIGNOFF FAIL on three causes:
 1. startup at ff_cold and dcc_loop at tt and ss_cold passed their time limits (15 and 20
    minutes) under that load; the other startup runs took 13..14 minutes (settle 1.34 / 1.60 / 1.51 us
    at tt / ss_hot / ss_cold; dcc_loop 69.9 deg at ss_hot, 90.4 at ff_cold). Fix: both limits 30
-   minutes. Not rerun.
+   minutes. Rerun alone (`signoff sim`, three runs side by side on the otherwise idle machine):
+   startup at ff_cold 1.118 us in 11.0 min; dcc_loop 85.1 deg at tt in 18.7 min and 58.4 deg at
+   ss_cold in 16.5 min (1.1 us at a 5 ps step on the extracted core).
 2. trim_steps and if_offset at tt, seed 1: no operating point (gmin stepping, source stepping and
    the transient op all fail). A nodeset of the LO buffer's rest state (LOP low, LON high) found it
    at 12 of the 16 trim codes (failing 1, 2, 9, 13), with the inner latch nodes added at 11, and
