@@ -138,29 +138,11 @@ def loop_gain(t, i_probe, i0, t0, frequency, f_lo=F_LO):
 def margin(frequency, loop):
     """(phase margin in degrees, unity-gain frequency) where |T| first falls through 1.
 
-    The phase is unwrapped from the lowest frequency; a loop whose gain there is below 1, or whose
-    phase there is not within -180..0 deg (positive feedback or a reversed probe), raises.
+    measure.phase_margin with the start window of an integrating loop: the phase at the lowest
+    frequency must lie within -180..0 deg (+0.05 rad of numerical slack); outside it (positive
+    feedback or a reversed probe), or with no gain there, it raises.
     """
-    f = np.asarray(frequency, float)
-    gain = np.asarray(loop, complex)
-    if f.ndim != 1 or f.shape != gain.shape or len(f) < 3 or np.any(np.diff(f) <= 0):
-        raise measure.MeasureError("a loop gain needs a rising frequency axis and one value per frequency")
-    magnitude = np.abs(gain)
-    if magnitude[0] <= 1.0:
-        raise measure.MeasureError(f"|T| = {magnitude[0]:.3g} at {f[0]:.3g} Hz: no loop gain at the lowest frequency")
-    phase = np.unwrap(np.angle(gain))
-    if not -math.pi <= phase[0] <= 0.05:
-        raise measure.MeasureError(f"T starts at {math.degrees(phase[0]):.0f} deg: positive feedback or a reversed probe")
-    below = np.nonzero(magnitude <= 1.0)[0]
-    if len(below) == 0:
-        raise measure.MeasureError(f"|T| never falls to 1 below {f[-1]:.3g} Hz")
-    k = below[0]
-    x0, x1 = math.log(f[k - 1]), math.log(f[k])
-    y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
-    share = y0 / (y0 - y1)
-    unity = math.exp(x0 + share * (x1 - x0))
-    angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + math.degrees(angle), unity
+    return measure.phase_margin(frequency, loop, start_deg=(-180.0, math.degrees(0.05)))
 
 
 def main():

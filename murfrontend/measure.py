@@ -153,11 +153,12 @@ def tian_loop_gain(vx_voltage_run, vy_voltage_run, probe_current_current_run):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
-def phase_margin(frequency, loop_gain):
+def phase_margin(frequency, loop_gain, start_deg=(-90.0, 90.0)):
     """(phase margin in degrees, unity-gain frequency) of a loop gain T(f) that falls through 1.
 
     The margin is 180 + angle(T) at the first frequency where |T| falls through 1, with the phase
-    unwrapped from the lowest frequency, where a negative-feedback loop has T near +|T|.
+    unwrapped from the lowest frequency, where a negative-feedback loop has T near +|T|: its angle
+    there must lie within start_deg (an integrating loop starts near -90 deg and passes a wider window).
     """
     f = np.asarray(frequency, float)
     gain = np.asarray(loop_gain, complex)
@@ -166,8 +167,9 @@ def phase_margin(frequency, loop_gain):
     magnitude = np.abs(gain)
     if magnitude[0] <= 1.0:
         raise MeasureError(f"|T| = {magnitude[0]:.3g} at {f[0]:.3g} Hz: the loop has no gain to lose")
-    if abs(np.angle(gain[0], deg=True)) > 90.0:
-        raise MeasureError("T starts with a phase beyond 90 degrees: positive feedback, or the probe is reversed")
+    if not start_deg[0] <= np.angle(gain[0], deg=True) <= start_deg[1]:
+        raise MeasureError(f"T starts at {np.angle(gain[0], deg=True):.0f} deg, outside {start_deg}: "
+                           "positive feedback, or the probe is reversed")
     below = np.nonzero(magnitude <= 1.0)[0]
     if len(below) == 0:
         raise MeasureError(f"|T| never falls to 1 below {f[-1]:.3g} Hz: widen the sweep")
