@@ -1,13 +1,15 @@
 * trim_steps: the mixer's gain at every trim code 0..15 in one ngspice session of the whole macro.
-* What it measures: the small-signal gain from the mixer's RF pin (net lnaout, outside the core) to
+* What it measures: the small-signal gain from the transconductors' gate (xdut.xmix.rfg) to
 * v(ifp) - v(ifn) at 2.5 MHz, with the LO source at 0 V, so the LO buffer idles with LOP low and LON
 * high: M4 (RF gate, switch on LON) drives IFN and M6 (VBMIX gate) sits on IFP, one transconductor
 * of each side on. That gain is Gm(code) R_side(code), each transconductor's output conductance and
 * the IF pole included. Switching only chops the same current: with an ideal switch the conversion
 * gain is (2/pi) Gm R_side, so the code dependence of this gain is that of the conversion gain.
-* Why at the RF pin: the LNA's tank shorts lnaout to VDD at 2.5 MHz, so the drive is an AC current
-* into lnaout and the gain is v(if) / v(lnaout), independent of what drives the pin. Only nets are
-* probed (no device parameters), so the bench reads an extracted core the same way.
+* Why at the gate: Rb and Cc make a high-pass at 3.7 MHz between the RF pin and the gate, so the pin
+* does not drive the gate at 2.5 MHz as it does at RF; the drive is an AC current into the gate and
+* the gain is v(if) / (v(rfg) - v(vbmix)), independent of what drives it: M4 (rfg) on IFN works against
+* M6 (VBMIX) on IFP, and the test current reaches VBMIX too, through Rb. Only nets are probed (no device
+* parameters), so the bench reads an extracted core the same way (rfg is labelled in the layout).
 * Writes trim_code_N.txt (N = 0..15); trim_steps_post.py prints min_step_db, max_step_db,
 * reach_up_db and reach_down_db (codes 15 and 0 against code 8).
 .include ../cells/murfrontend.spice
@@ -17,8 +19,8 @@ vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
 vlo losrc 0 dc 0
 rlo losrc lo 50
-* test current into the mixer's rf pin (1 A ac; the gain is a ratio of node voltages)
-iinj 0 xdut.lnaout dc 0 ac 1
+* test current into the transconductors' gate (1 A ac; the gain is a ratio of node voltages)
+iinj 0 xdut.xmix.rfg dc 0 ac 1
 .control
 set wr_vecnames
 set wr_singlescale
@@ -29,8 +31,8 @@ foreach trim_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let fr = real(frequency)
   let ifr = real(v(ifp) - v(ifn))
   let ifi = imag(v(ifp) - v(ifn))
-  let rfr = real(v(xdut.lnaout))
-  let rfi = imag(v(xdut.lnaout))
+  let rfr = real(v(xdut.xmix.rfg) - v(xdut.vbmix))
+  let rfi = imag(v(xdut.xmix.rfg) - v(xdut.vbmix))
   wrdata trim_code_{$trim_code}.txt fr ifr ifi rfr rfi
 end
 .endc

@@ -1,7 +1,7 @@
 """Post-script of bench trim_steps: the mixer's gain at each trim code and the steps between codes.
 
 Reads trim_code_N.txt (N = 0..15), each an .ac of the whole macro with the LO static: the complex
-v(ifp) - v(ifn) and v(lnaout) at 2.5 MHz. The gain at a code is |v(if)| / |v(lnaout)| in dB, which
+v(ifp) - v(ifn) and v(rfg) - v(vbmix) at 2.5 MHz. The gain at a code is |v(if)| / |v(rfg) - v(vbmix)|, which
 follows Gm R_side of the mixer (conversion = 2/pi of it for an ideal switch). Prints min_step_db (the
 smallest rise from one code to the next; negative when a step falls), max_step_db, reach_up_db
 (code 15 against code 8), reach_down_db (code 0 against code 8) and, for the record, gain_code8_db.
@@ -21,7 +21,7 @@ CENTRE = 8
 
 
 def gain_at(path, frequency=F_IF):
-    """Gain in dB from v(lnaout) to v(ifp) - v(ifn) at `frequency`, from one code's .ac file."""
+    """Gain in dB from v(rfg) - v(vbmix) to v(ifp) - v(ifn) at `frequency`, from one code's .ac file."""
     table = measure.read_table(path, ["fr", "ifr", "ifi", "rfr", "rfi"])
     row = [i for i, f in enumerate(table["fr"]) if abs(f - frequency) <= 1e-6 * frequency]
     if len(row) != 1:

@@ -59,9 +59,9 @@ xsn g2s CTRLG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xld VDD LNAOUT ind_q10 l=8n
 * Cd 150 fF: tunes Ld with M2's drain, the mixer input (0.19 pF) and wire
 xcd VDD LNAOUT cap_cmim w=10u l=10u
-* Rd ~630 ohm rppd: de-Qs the tank and sets the chain CG at code 8 to 28.4 dB at tt with the mixer core's
-*   extraction (DR-6, DR-11); ~21 dB from the pin to the mixer gate
-xrd VDD LNAOUT VSS rppd w=2u l=4.6u
+* Rd ~655 ohm rppd: de-Qs the tank and sets the chain CG at code 8 to ~28.3 dB at tt with the mixer core's
+*   extraction and its 10 kohm Rb (DR-6, DR-11); ~21 dB from the pin to the mixer gate
+xrd VDD LNAOUT VSS rppd w=2u l=4.8u
 
 * ---- estimated wire loads of the inner nets (kit cparasitic; the LNA is not drawn yet) ----
 * g1: Lg's end to M1's gate fingers and Cex, ~40 um

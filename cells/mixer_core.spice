@@ -8,10 +8,11 @@
 .subckt mixer_core VDD VSS RF VBMIX LOP LON IFP IFN
 
 * rf input
-* Cc 4 pF: gate/pin -0.6 dB against the 0.28 pF input; corner with Rb 0.4 MHz
+* Cc 4 pF: gate/pin -0.6 dB against the 0.28 pF input
 xcc RF rfg cap_cmim w=51.6u l=51.6u
-* Rb 100 kohm >> the 3.6 kohm IF side; Rb Cc = 0.4 us for start-up; body adds ~7 fF
-xrb VBMIX rfg VSS rppd w=0.5u l=194u
+* Rb 10 kohm: Rb (Cc + Cgg) = 43 ns, so the gate's dc settles from the lo's start-up kick (~6 mV)
+* within 100 ns (with 100 kohm it took ~1 us); 40 x the gate's 0.23 kohm at rf: -0.2 dB
+xrb VBMIX rfg VSS rppd w=0.5u l=19.4u
 
 * transconductors 128/0.13 um, 16 fingers of 8 um: 0.55 uA/um, gm/ID 25 = 91 % of the
 * weak-inversion plateau (83 % at ss_cold code 15); gm 1.77 mS; Cgg 131 fF, two on rfg

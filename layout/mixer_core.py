@@ -34,7 +34,8 @@ MPR = {"w": 8, "l": 1.0, "ng": 2}         # mpr, mpm replica loads
 MX = {"w": 5, "l": 1.0, "ng": 1}          # mx, ms mirror
 RD = {"w": 4, "l": 2.63}                  # rd3..rd6 degeneration
 RR = {"w": 4, "l": 4 * 2.63, "n": 4}      # rr1..rr4 in series, 2.63 um each, one serpentine
-RBIG = {"w": 0.5, "l": 194, "n": 8}       # rb, rc1, rc2: 8 serial segments each
+RB = {"w": 0.5, "l": 19.4, "n": 8}        # rb: 8 serial segments, the same ends as rc1, rc2
+RBIG = {"w": 0.5, "l": 194, "n": 8}       # rc1, rc2: 8 serial segments each
 CC = 51.6                                 # cc side, 4 pF
 CB = 44.7                                 # cb side, 3 pF
 CF = 14.14                                # cf1, cf2 side, 0.3 pF
@@ -384,8 +385,7 @@ def build():
     label(30, "RF", 26.5, cc0[1] + CC + 2.0, port=True)
 
     # rb: serpentine with both ends on top; right end rfg, left end VBMIX
-    big = rppd_cell(RBIG)
-    TOP.add(gdstk.Reference(big, (35.0, 84.25), x_reflection=True))
+    TOP.add(gdstk.Reference(rppd_cell(RB), (35.0, 84.25), x_reflection=True))
     via(49.25, 84.53, 1, 4)
     wire(M4, [(49.25, 84.53), (49.25, y_rfg)])
     via(35.25, 84.53, 1, 3)
@@ -468,6 +468,7 @@ def build():
     via(ms.d[0], y_vb, 3, 4)
 
     # cmfb resistors with dummy poly ends, c_ff under them, c_if lower
+    big = rppd_cell(RBIG)
     TOP.add(gdstk.Reference(big, (95.0, 60.0)))
     TOP.add(gdstk.Reference(big, (112.0, 60.0)))
     # dummy segments at both ends, shorted onto the end they flank (IFP, IFN)

@@ -23,18 +23,19 @@ class MeasureError(RuntimeError):
 
 # ---- waveform files ----
 
-def read_table(path, names):
+def read_table(path, names, min_rows=2):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale, by vector name.
 
     Returns {name: array} for 'time' (or 'frequency') and each requested name. Raises MeasureError on a
-    missing or empty file, a missing column, a non-numeric or non-finite value, or a ragged row.
+    missing or empty file, fewer than min_rows rows, a missing column, a non-numeric or non-finite
+    value, or a ragged row.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
     lines = path.read_text(errors="replace").strip().split("\n")
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: holds {len(lines)} lines, too few for a waveform")
+    if len(lines) < 1 + max(1, min_rows):
+        raise MeasureError(f"{path}: holds {len(lines)} lines, fewer than {min_rows} rows under the header")
     header = lines[0].split()
     lowered = [name.lower() for name in header]
     wanted = [name.lower() for name in names]

@@ -1,0 +1,57 @@
+"""One whole-chain transient of the macro in its own ngspice session, high gain, at a trim code.
+
+The deck is bench chain's high-gain run (benches/tone_sources.spice, 500 ns, DFT over the last IF
+period) with the netlist and header that signoff gives a command bench. Before it, the same session
+prints the die pair (VBMIX and the bias current into it) at code 8, 27 C and 1.2 V, which the model's
+session prints too (DR-8); then it moves to the point's supply and temperature and the given code.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import chain_post  # noqa: E402
+import model_session  # noqa: E402
+
+DECK = """* whole-chain transient of murfrontend, high gain, code {code}, {vdd:g} V, {temp:g} C
+.include {header}
+.include {netlist}
+.include {root}/cells/murfrontend.spice
+.include {root}/benches/fixture.spice
+.include {root}/benches/tone_sources.spice
+.control
+set wr_vecnames
+set wr_singlescale
+* the die pair at code 8, 27 c, 1.2 v
+alterparam code=8
+alterparam vdd=1.2
+reset
+option temp=27
+op
+let die_vbmix = v(xdut.vbmix)
+let die_branch = {branch}
+echo "die_vbmix = $&die_vbmix"
+echo "die_branch = $&die_branch"
+* the point
+alterparam code={code}
+alterparam vdd={vdd}
+reset
+option temp={temp}
+save v(ifp) v(ifn) v(rfsrc) v(vdd) i(vvdd)
+tran 10p 500n 90n 20p
+wrdata chain_hg.txt v(ifp) v(ifn) v(rfsrc) v(vdd) i(vvdd)
+.endc
+.end
+"""
+
+
+def run(folder, header, netlist, code, vdd, temp):
+    """(CG in dB, IF common mode in V, die pair) of the transient at `code`, `vdd`, `temp`."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    branch = " + ".join(f"@n.xdut.xbias.{name}.nsg13_lv_pmos[ids]" for name in model_session.BRANCH)
+    text = DECK.format(header=header, netlist=netlist, root=model_session.ROOT, code=code, vdd=vdd,
+                       temp=temp, branch=branch)
+    values = model_session.run(folder, text, name="chain_transient")
+    cg, _, cm, _, _ = chain_post.convert(folder / "chain_hg.txt")
+    return cg, cm, model_session.die_pair(values)

@@ -1,0 +1,57 @@
+"""Bench model: the cascade model at this corner and seed, beside one whole-chain transient.
+
+The model's block figures come from one ngspice session of the whole macro (model_session.py); the
+transient is bench chain's high-gain run at code 8 in a second session of the same netlist, header
+and seed, which must be the same die (the pair VBMIX and branch current, DR-8). Prints cg_model_db,
+cg_tran_db, cg_error_db (magnitude), iip3_lg_dbm, nf_dsb_db (an estimate from .noise: the mixer is
+clocked), and for the record cg_model_lg_db, iip2_dbm, the block figures and both die pairs. Exits
+non-zero when a simulation or a figure fails.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import chain_transient  # noqa: E402
+import model_session  # noqa: E402
+from murfrontend import measure, model, trim  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    try:
+        values = model_session.run(folder, model_session.deck(header, netlist, noise=True))
+        fig = model_session.figures(folder, values, Path(netlist).read_text()).check()
+        cg_model = model.cg_db(fig, "hg", 8)
+        cg_tran, cm, tran_pair = chain_transient.run(folder / "transient", header, netlist, 8, vdd, temp)
+        model_pair = model_session.die_pair(values)
+        print(f"die_model_vbmix_v = {model_pair[0]:.6f}")
+        print(f"die_model_branch_ua = {1e6 * model_pair[1]:.5f}")
+        print(f"die_tran_vbmix_v = {tran_pair[0]:.6f}")
+        print(f"die_tran_branch_ua = {1e6 * tran_pair[1]:.5f}")
+        trim.same_die(model_pair, tran_pair)
+        print(f"cg_model_db = {cg_model:.4f}")
+        print(f"cg_tran_db = {cg_tran:.4f}")
+        print(f"cg_error_db = {abs(cg_model - cg_tran):.4f}")
+        print(f"cg_model_lg_db = {model.cg_db(fig, 'lg', 8):.4f}")
+        print(f"iip3_lg_dbm = {model.iip3_dbm(fig, 'lg', 8):.3f}")
+        print(f"nf_dsb_db = {model.nf_dsb_db(fig):.3f}")
+        print(f"iip2_dbm = {model.iip2_dbm(fig):.3f}")
+        print(f"mixer_noise_nv = {model.mixer_noise_nv(fig):.3f}")
+        print(f"f_lna_db = {10 * __import__('math').log10(fig.f_lna):.3f}")
+        print(f"a_lna_hg_db = {measure.gain_db(fig.a_lna['hg'], 1.0):.4f}")
+        print(f"a_lna_lg_db = {measure.gain_db(fig.a_lna['lg'], 1.0):.4f}")
+        print(f"k_lo_db = {measure.gain_db(fig.k_lo, 1.0):.4f}")
+        print(f"duty_lop_pct = {100 * fig.duty['P']:.3f}")
+        print(f"duty_lon_pct = {100 * fig.duty['N']:.3f}")
+        print(f"if_cm_tran_v = {cm:.4f}")
+    except measure.MeasureError as error:
+        sys.exit(f"model: {error}")
+
+
+if __name__ == "__main__":
+    main()

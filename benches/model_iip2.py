@@ -1,0 +1,41 @@
+"""Bench model_iip2: the cascade model's IIP2 for this corner and mismatch seed, high gain, code 8.
+
+Tones at fLO + 10 and fLO + 12.5 MHz, IM2 at 2.5 MHz. The model takes each RF transconductor's a2
+(a .dc sweep of the whole macro with the IF held, LO held each way) and the LOP/LON duty cycles,
+which the duty-cycle loop sets only after ~350 ns (bench lo_buffer): this session's transient runs
+450 ns before its window of 100 LO periods, where the model bench's needs 100 ns. Prints iip2_dbm
+and, for the record, both duty cycles and each transconductor's a1 and a2.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import model_session  # noqa: E402
+from murfrontend import measure, model  # noqa: E402
+
+SETTLE_DUTY = 450e-9
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        text = model_session.deck(header, netlist, codes=[8], tran_stop=SETTLE_DUTY + model_session.WINDOW)
+        values = model_session.run(folder, text)
+        fig = model_session.figures(folder, values).check(every_code=False)
+        print(f"iip2_dbm = {model.iip2_dbm(fig):.3f}")
+        print(f"duty_lop_pct = {100 * fig.duty['P']:.3f}")
+        print(f"duty_lon_pct = {100 * fig.duty['N']:.3f}")
+        for state, name in (("P", "m3"), ("N", "m4")):
+            a1, a2, _ = fig.mixer_poly[state]
+            print(f"a1_{name}_ms = {1e3 * a1:.5f}")
+            print(f"a2_{name}_ma_per_v2 = {1e3 * a2:.5f}")
+    except measure.MeasureError as error:
+        sys.exit(f"model_iip2: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,368 @@
+"""The cascade model's block figures: one ngspice session of the whole macro, probed in place.
+
+The session's netlist is the one that every bench simulates (signoff's $SIGNOFF_NETLIST with the
+drawn core's extraction, cells/murfrontend.spice, benches/fixture.spice), with the corner's header,
+so one seed is one die (DR-8). Probes added at the top level draw no mismatch: a test current into
+the mixer's RF gate, dc currents into the two RF gates, and IF and LO holds, each a source behind 1 Tohm
+that an `alter` turns into a 10 mohm hold after the operating point. In order:
+
+1. op at code 8: the die pair (VBMIX, and the branch current that the bias block sources into it);
+2. .ac from the RF source, high then low gain: the LNA's gain, the pin-to-gate ratio, the LNA's
+   gate-source ratio;
+3. .ac from a test current at the transconductors' gate, LO held, at each code: Gm(code) R_side(code)
+   as the IF over the gate's difference from VBMIX (the held state sets M4 on IFN against M6 on IFP,
+   and the test current reaches VBMIX too through Rb); at the gate, since Rb and Cc make a high-pass
+   at the RF pin for 2.5 MHz;
+4. .noise, LO held (optional): the LNA's noise factor to the mixer gate, the mixer's IF noise;
+5. .dc sweeps with the IF held: each RF transconductor (LO held one way, then the other) and the
+   LNA's input device;
+6. a transient with the LO running and a probe tone at fLO x 101/100, whose IF (fLO/100) and RF fit
+   a window of 100 LO periods after the settle: the LNA's gain and k_LO as switched, and LOP/LON.
+"""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from murfrontend import measure, model
+
+ROOT = Path(__file__).resolve().parents[1]
+F_LO = 2442.5e6
+F_TONE = F_LO + 2.5e6
+N_PROBE = 100                      # probe at fLO (N + 1) / N: IF fLO / N, window N LO periods
+F_PROBE = F_LO * (N_PROBE + 1) / N_PROBE
+F_IF_PROBE = F_LO / N_PROBE
+F_IIP2 = F_LO + 11.25e6            # middle of the IIP2 tones (fLO + 10 and + 12.5 MHz)
+WINDOW = N_PROBE / F_LO
+SETTLE = 100e-9                    # as bench chain: the gate's dc settles from the LO's kick (Rb Cc 43 ns)
+BRANCH = ["xmpc4", "xmtc0", "xmtc1", "xmtc2", "xmtc3"]   # bias cascodes sourcing VBMIX
+SWEEP_MIX = (10e-6, 0.25e-6)       # +/- current into rfg through Rb (10 kohm): +/- 100 mV
+SWEEP_LNA = (5e-6, 0.125e-6)       # +/- current into g1 through R_B and VB1 (~25 kohm): +/- 125 mV
+SPAN_MIX, SPAN_LNA = 0.06, 0.08    # fit spans at the gates, V
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.#-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+CIRCUIT = """* model session of murfrontend: block figures of the whole macro, one die
+.include {header}
+.include {netlist}
+.include {root}/cells/murfrontend.spice
+.include {root}/benches/fixture.spice
+.param flo={flo} fprobe={fprobe} prf_dbm=-45 plo_dbm=-6 acrf=1 acif=0
+vvdd vdd 0 {{vdd}}
+vrf rfsrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, prf_dbm/10))}} {{fprobe}}) ac {{acrf}}
+rrf rfsrc rfin 50 temp=16.85
+vlo losrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, plo_dbm/10))}} {{flo}})
+rlo losrc lo 50
+* probes at rest
+iinj 0 xdut.xmix.rfg dc 0 ac {{acif}}
+iqm 0 xdut.xmix.rfg dc 0
+iql 0 xdut.xlna.g1 dc 0
+vhp hp 0 dc 0
+rhp ifp hp 1e12
+vhn hn 0 dc 0
+rhn ifn hn 1e12
+vfp fp 0 dc {{vdd}}
+rfp xdut.lop fp 1e12
+vfn fn 0 dc 0
+rfn xdut.lon fn 1e12
+"""
+
+CONTROL_OP = """.control
+set wr_vecnames
+set wr_singlescale
+op
+let die_vbmix = v(xdut.vbmix)
+let die_branch = {branch}
+echo "die_vbmix = $&die_vbmix"
+echo "die_branch = $&die_branch"
+"""
+
+CONTROL_RF = """* rf gain from the source (ac emf 1 V, available 0.5 V), {mode}
+alterparam hg={hg}
+alterparam code=8
+reset
+"""
+
+CONTROL_RF_POINT = """ac lin 1 {frequency} {frequency}
+let alna = mag(v(xdut.lnaout))/0.5
+let hgate = mag(v(xdut.xmix.rfg))/mag(v(xdut.lnaout))
+let hgs = mag(v(xdut.xlna.g1) - v(xdut.xlna.s1))/0.5
+echo "alna_{mode}_{point} = $&alna"
+echo "hgate_{mode}_{point} = $&hgate"
+echo "hgs_{mode}_{point} = $&hgs"
+"""
+
+CONTROL_IF = """* mixer gain from its rf gate, lo held, at each code
+alterparam hg=1
+alterparam acrf=0
+alterparam acif=1
+foreach trim_code {codes}
+  alterparam code = $trim_code
+  reset
+  ac lin 1 2.5meg 2.5meg
+  let ifgain = mag(v(ifp) - v(ifn))/mag(v(xdut.xmix.rfg) - v(xdut.vbmix))
+  echo "a_static_$trim_code = $&ifgain"
+end
+alterparam code=8
+reset
+ac lin 1 {fifprobe} {fifprobe}
+let ifgain = mag(v(ifp) - v(ifn))/mag(v(xdut.xmix.rfg) - v(xdut.vbmix))
+echo "a_static_probe = $&ifgain"
+ac lin 1 {fifiip2} {fifiip2}
+let ifgain = mag(v(ifp) - v(ifn))/mag(v(xdut.xmix.rfg) - v(xdut.vbmix))
+echo "a_static_iip2 = $&ifgain"
+"""
+
+CONTROL_NOISE = """* noise with the lo held, code 8, high gain: the mixer's if noise by device, then the lna's
+noise v(ifp, ifn) iinj lin 1 2.5meg 2.5meg 1
+print all
+alterparam acrf=1
+alterparam acif=0
+reset
+noise v(xdut.xmix.rfg) vrf lin 1 2.44g 2.44g
+let f_lna = inoise_spectrum^2/(4*1.380649e-23*290*50)
+echo "f_lna = $&f_lna"
+"""
+
+CONTROL_DC = """* quasi-static polynomials, if held at its operating point, code 8, high gain
+alterparam code=8
+alterparam acrf=1
+alterparam acif=0
+reset
+op
+let hold_p = v(ifp)
+let hold_n = v(ifn)
+alter vhp dc = hold_p
+alter vhn dc = hold_n
+alter rhp = 0.01
+alter rhn = 0.01
+dc iqm -{mix_i} {mix_i} {mix_step}
+wrdata dc_mix_n.txt v(xdut.xmix.rfg) i(vhp) i(vhn)
+alter rfp = 0.01
+alter rfn = 0.01
+dc iqm -{mix_i} {mix_i} {mix_step}
+wrdata dc_mix_p.txt v(xdut.xmix.rfg) i(vhp) i(vhn)
+alter rfp = 1e12
+alter rfn = 1e12
+alter rhp = 1e12
+alter rhn = 1e12
+dc iql -{lna_i} {lna_i} {lna_step}
+wrdata dc_lna.txt v(xdut.xlna.g1) v(xdut.xlna.s1) l.xdut.xlna.xls.l1#branch
+"""
+
+CONTROL_TRAN = """* lo running, probe tone at flo x 101/100, code {code}
+alterparam code={code}
+alterparam acrf=1
+alterparam acif=0
+reset
+save v(rfsrc) v(xdut.lnaout) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(vdd)
+tran 10p {stop} {start} 20p
+wrdata tran.txt v(rfsrc) v(xdut.lnaout) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(vdd)
+"""
+
+
+class SessionError(measure.MeasureError):
+    """The session's simulation failed or left a figure out."""
+
+
+def header_at(header_text, temp=None, vdd=None):
+    """The corner's header with its temperature and supply set to another point (the trim point)."""
+    text = header_text
+    for pattern, value, line in ((r"^\.temp\s+\S+", temp, f".temp {temp:g}"),
+                                 (r"^\.param\s+vdd\s*=\s*\S+", vdd, f".param vdd={vdd:g}")):
+        if value is None:
+            continue
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise SessionError(f"the header has {count} lines matching {pattern!r}, not one")
+    return text
+
+
+def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=SETTLE + WINDOW, code=8):
+    """The session's deck: the circuit, then the analyses that the model needs."""
+    branch = " + ".join(f"@n.xdut.xbias.{name}.nsg13_lv_pmos[ids]" for name in BRANCH)
+    parts = [CIRCUIT.format(header=header, netlist=netlist, root=ROOT, flo=F_LO, fprobe=F_PROBE),
+             CONTROL_OP.format(branch=branch)]
+    for mode, hg in (("hg", 1), ("lg", 0)):
+        parts.append(CONTROL_RF.format(hg=hg, mode=mode))
+        for point, frequency in (("tone", F_TONE), ("probe", F_PROBE), ("iip2", F_IIP2)):
+            parts.append(CONTROL_RF_POINT.format(mode=mode, point=point, frequency=frequency))
+    parts.append(CONTROL_IF.format(codes=" ".join(str(c) for c in codes), fifprobe=F_IF_PROBE,
+                                   fifiip2=F_IIP2 - F_LO))
+    if noise:
+        parts.append(CONTROL_NOISE)
+    if sweeps:
+        parts.append(CONTROL_DC.format(mix_i=SWEEP_MIX[0], mix_step=SWEEP_MIX[1],
+                                       lna_i=SWEEP_LNA[0], lna_step=SWEEP_LNA[1]))
+    parts.append(CONTROL_TRAN.format(code=code, stop=tran_stop, start=tran_stop - WINDOW - 1e-9))
+    parts.append(".endc\n.end\n")
+    return "".join(parts)
+
+
+def run(folder, text, name="model_session"):
+    """Run the deck in `folder`; returns {name: value} of what it echoed. Raises on any failure."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|error:)", line)
+              or "simulation(s) aborted" in line or "doAnalyses:" in line]
+    if done.returncode or errors:
+        raise SessionError(f"ngspice failed (exit {done.returncode}): {errors[:3]}; see {folder / (name + '.log')}")
+    if "Transient op" in log:
+        raise SessionError(f"no operating point was found (a transient op stood in); see {folder / (name + '.log')}")
+    values = {}
+    for line in done.stdout.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def duty(t, v, level, frequency):
+    """Mean duty cycle (0..1) of v above `level` over its whole periods in the record."""
+    rises = measure.crossings(t, v, level, True)
+    falls = measure.crossings(t, v, level, False)
+    shares = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        if abs((end - begin) * frequency - 1.0) > 0.25:
+            raise SessionError(f"a period of {1e12 * (end - begin):.0f} ps, not {1e12 / frequency:.0f} ps")
+        fall = falls[(falls > begin) & (falls < end)]
+        if len(fall) != 1:
+            raise SessionError(f"{len(fall)} falling crossings in one period")
+        shares.append((fall[0] - begin) / (end - begin))
+    if len(shares) < 10:
+        raise SessionError(f"only {len(shares)} whole LO periods in the record")
+    return float(np.mean(shares))
+
+
+def mixer_signal_devices(netlist, cell="mixer_core", start=("ifp", "ifn"), stop=("vdd", "vss")):
+    """Instance names inside `cell` on the mixer's signal path (lower case).
+
+    The path is every net reached from the IF pins through resistor terminals and MOS drains and
+    sources, stopping at the supplies; a device with such a terminal is on it. The rest of the core
+    (Rb, the bias replica loop, Cb) is its bias path.
+    """
+    lines = netlist.replace("\n+", " ").split("\n")
+    devices, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif first.startswith(".ends"):
+            inside = False
+        elif inside and first[0] == "x" and len(words) > 3:
+            nets = [w.lower() for w in words[1:] if "=" not in w]
+            kind = nets[-1]
+            if "rppd" in kind or "rsil" in kind:
+                conducting = nets[0:2]
+            elif "mos" in kind:
+                conducting = [nets[0], nets[2]]
+            else:
+                conducting = []
+            devices.append((first, conducting))
+    if not devices:
+        raise SessionError(f"the netlist has no devices in .subckt {cell}")
+    reached = set(start)
+    for _ in range(len(devices)):
+        grown = set(reached)
+        for _, nets in devices:
+            if any(n in reached for n in nets):
+                grown.update(n for n in nets if n not in stop)
+        if grown == reached:
+            break
+        reached = grown
+    return {name for name, nets in devices if any(n in reached for n in nets)}
+
+
+def mixer_if_noise(values, signal_devices, path="xdut.xmix"):
+    """IF noise density (V/rtHz) of the mixer's signal-path devices, from the per-device .noise print."""
+    total, found = 0.0, 0
+    for name, density in values.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        parts = name[len("onoise_"):].split(".")
+        if len(parts) < 4 or ".".join(parts[1:3]) != path:
+            continue
+        if parts[3] in signal_devices:
+            total += density ** 2
+            found += 1
+    if found == 0:
+        raise SessionError("the noise print holds no generator of the mixer's signal path")
+    return math.sqrt(total)
+
+
+def figures(folder, values, netlist=None):
+    """BlockFigures from the session's files and echoed values; raises SessionError on a gap."""
+    folder = Path(folder)
+
+    def need(name):
+        if name not in values or not math.isfinite(values[name]):
+            raise SessionError(f"the session printed no {name}")
+        return values[name]
+
+    tran = measure.read_table(folder / "tran.txt", ["v(rfsrc)", "v(xdut.lnaout)", "v(ifp)", "v(ifn)",
+                                                   "v(xdut.lop)", "v(xdut.lon)", "v(vdd)"])
+    t = tran["time"]
+    start = t[-1] - WINDOW
+    available = abs(measure.tone(t, tran["v(rfsrc)"], F_PROBE, start, N_PROBE + 1)) / 2.0
+    pin = abs(measure.tone(t, tran["v(xdut.lnaout)"], F_PROBE, start, N_PROBE + 1))
+    if_probe = abs(measure.differential_tone(t, tran["v(ifp)"], tran["v(ifn)"], F_IF_PROBE, start))
+    a_lna_probe = pin / available
+    # the transient's gain moved from the probe to the tone, and to low gain, by the .ac ratios
+    a_lna = {"hg": a_lna_probe * need("alna_hg_tone") / need("alna_hg_probe")}
+    a_lna["lg"] = a_lna["hg"] * need("alna_lg_tone") / need("alna_hg_tone")
+    k_lo = (if_probe / pin) / (model.TWO_OVER_PI * need("hgate_hg_probe") * need("a_static_probe"))
+    a_static = {int(name.rsplit("_", 1)[1]): value for name, value in values.items()
+                if re.fullmatch(r"a_static_\d+", name)}
+    vdd = measure.average(t, tran["v(vdd)"], start, t[-1])
+    fig = model.BlockFigures(
+        a_lna=a_lna,
+        a_lna_iip2=a_lna["hg"] * need("alna_hg_iip2") / need("alna_hg_tone"),
+        h_gate=need("hgate_hg_tone"),
+        a_static=a_static,
+        k_lo=k_lo,
+        mixer_poly={},
+        lna_poly=(math.nan, math.nan, math.nan),
+        h_gs_lna=need("hgs_lg_tone"),
+        if_ratio_iip2=need("a_static_iip2") / a_static[8] if 8 in a_static else math.nan,
+        duty={"P": duty(t, tran["v(xdut.lop)"], vdd / 2, F_LO), "N": duty(t, tran["v(xdut.lon)"], vdd / 2, F_LO)},
+        f_lna=values.get("f_lna", math.nan),
+    )
+    if (folder / "dc_mix_n.txt").is_file():
+        for state, current in (("N", "i(vhn)"), ("P", "i(vhp)")):
+            table = measure.read_table(folder / f"dc_mix_{state.lower()}.txt", ["v(xdut.xmix.rfg)", current])
+            gate, drain = table["v(xdut.xmix.rfg)"], table[current]
+            rest = middle(gate)
+            a1, a2, a3 = model.taylor(gate - gate[rest], drain - drain[rest], SPAN_MIX)
+            # the transconductor's drain current is what its hold source supplies: i = -(d i_hold)
+            fig.mixer_poly[state] = (abs(a1), a2 * np.sign(a1), a3 * np.sign(a1))
+        table = measure.read_table(folder / "dc_lna.txt", ["v(xdut.xlna.g1)", "v(xdut.xlna.s1)", "l.xdut.xlna.xls.l1#branch"])
+        vgs = table["v(xdut.xlna.g1)"] - table["v(xdut.xlna.s1)"]
+        drain = table["l.xdut.xlna.xls.l1#branch"]
+        rest = middle(vgs)
+        a1, a2, a3 = model.taylor(vgs - vgs[rest], drain - drain[rest], SPAN_LNA)
+        fig.lna_poly = (abs(a1), a2 * np.sign(a1), a3 * np.sign(a1))
+    if netlist is not None and any(name.startswith("onoise_") for name in values):
+        fig.v_n_mix_out = mixer_if_noise(values, mixer_signal_devices(netlist))
+    return fig
+
+
+def middle(sweep):
+    """Index of the sweep's rest point: the middle of a symmetric sweep of an odd number of points."""
+    if len(sweep) < 9 or len(sweep) % 2 == 0:
+        raise SessionError(f"a sweep of {len(sweep)} points has no middle rest point")
+    return len(sweep) // 2
+
+
+def die_pair(values):
+    """(VBMIX, branch current) that the session printed at its operating point."""
+    if "die_vbmix" not in values or "die_branch" not in values:
+        raise SessionError("the session printed no die pair (die_vbmix, die_branch)")
+    return values["die_vbmix"], values["die_branch"]

@@ -1,0 +1,234 @@
+"""Tests of the cascade model (murfrontend/model.py) and its session's readers (benches/model_session.py)."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import model_session  # noqa: E402
+from murfrontend import measure, model  # noqa: E402
+
+
+def figures(**changes):
+    fig = model.BlockFigures(
+        a_lna={"hg": 10.0, "lg": 2.0}, a_lna_iip2=10.0, h_gate=0.5,
+        a_static={code: 4.0 + 0.1 * code for code in range(16)}, k_lo=0.8,
+        mixer_poly={"P": (1e-3, 2e-3, -4e-3), "N": (1e-3, 2e-3, -4e-3)},
+        lna_poly=(0.02, 0.0, -1e-9), h_gs_lna=1.0, if_ratio_iip2=1.0,
+        duty={"P": 0.5, "N": 0.5}, f_lna=2.0, v_n_mix_out=1e-8)
+    for name, value in changes.items():
+        setattr(fig, name, value)
+    return fig
+
+
+# ---- conversion gain ----
+
+def test_cg_is_the_product_of_the_block_gains():
+    fig = figures()
+    expected = 20 * math.log10(10.0 * 0.5 * (2 / math.pi) * 0.8 * 4.8)
+    assert model.cg_db(fig, "hg", 8) == pytest.approx(expected, abs=1e-9)
+    # a 4/pi switching factor in place of 2/pi would read 6.02 dB high
+    assert abs(model.cg_db(fig, "hg", 8) - (expected + 6.0206)) > 6.0
+
+
+def test_cg_follows_mode_and_code():
+    fig = figures()
+    assert model.cg_db(fig, "hg", 8) - model.cg_db(fig, "lg", 8) == pytest.approx(20 * math.log10(5.0))
+    assert model.cg_db(fig, "hg", 15) > model.cg_db(fig, "hg", 8) > model.cg_db(fig, "hg", 0)
+
+
+def test_if_amplitude_is_a_peak_over_the_available_amplitude():
+    fig = figures()
+    amplitude = model.if_amplitude(fig, 8)
+    assert measure.gain_db(amplitude, measure.available_amplitude(-45)) == pytest.approx(model.cg_db(fig, "hg", 8))
+    assert amplitude == pytest.approx(1.7783e-3 * 10 ** (model.cg_db(fig, "hg", 8) / 20), rel=1e-4)
+
+
+# ---- polynomials and linearity ----
+
+def test_taylor_recovers_a_known_polynomial():
+    x = np.linspace(-0.1, 0.1, 81)
+    y = 2e-3 * x + 3e-3 * x ** 2 - 5e-3 * x ** 3 + 1e-3 * x ** 5
+    a1, a2, a3 = model.taylor(x, y, 0.06)
+    assert (a1, a2, a3) == pytest.approx((2e-3, 3e-3, -5e-3), rel=1e-6)
+
+
+def test_taylor_refuses_a_short_or_one_sided_sweep():
+    with pytest.raises(model.ModelError):
+        model.taylor(np.linspace(-0.01, 0.01, 5), np.zeros(5), 0.06)
+    x = np.linspace(0.0, 0.1, 41)
+    with pytest.raises(model.ModelError):
+        model.taylor(x, x, 0.06)
+
+
+def two_tone_iip3(a1, a3):
+    """IIP3 amplitude of i = a1 v + a3 v^3 from a sampled two-tone test (DFT of IM3 and fundamental)."""
+    t = np.linspace(0.0, 1.0, 4001)
+    amplitude = 0.01
+    v = amplitude * (np.cos(2 * np.pi * 20 * t) + np.cos(2 * np.pi * 23 * t))
+    i = a1 * v + a3 * v ** 3
+    fundamental = abs(measure.tone(t, i, 20.0, 0.0, 20))
+    im3 = abs(measure.tone(t, i, 17.0, 0.0, 17))
+    return amplitude * math.sqrt(fundamental / im3)
+
+
+def test_iip3_amplitude_matches_a_two_tone_test():
+    assert model.iip3_amplitude(1e-3, -0.75e-3) == pytest.approx(4.0 / 3.0)
+    assert model.iip3_amplitude(1e-3, -0.75e-3) == pytest.approx(two_tone_iip3(1e-3, -0.75e-3), rel=1e-3)
+
+
+def test_amplitude_dbm():
+    assert model.amplitude_dbm(1.0) == pytest.approx(10.0)
+    assert model.amplitude_dbm(measure.available_amplitude(-45)) == pytest.approx(-45.0)
+    with pytest.raises(model.ModelError):
+        model.amplitude_dbm(0.0)
+
+
+def test_iip3_of_the_chain_with_the_mixer_alone():
+    fig = figures(lna_poly=(0.02, 0.0, 0.0))
+    gate = model.iip3_amplitude(1e-3, -4e-3)
+    expected = model.amplitude_dbm(gate / 0.5 / 2.0)
+    assert model.iip3_dbm(fig, "lg") == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("P", "N"), ("N", "P")])
+def test_iip3_takes_the_worse_transconductor_in_both_orders(order):
+    weak, strong = order
+    fig = figures(lna_poly=(0.02, 0.0, 0.0), mixer_poly={weak: (1e-3, 0.0, -16e-3), strong: (1e-3, 0.0, -1e-3)})
+    expected = model.amplitude_dbm(model.iip3_amplitude(1e-3, -16e-3) / 0.5 / 2.0)
+    assert model.iip3_dbm(fig, "lg") == pytest.approx(expected)
+
+
+def test_iip3_adds_the_lna_as_the_cascade_rule_says():
+    mixer_only = model.iip3_dbm(figures(lna_poly=(0.02, 0.0, 0.0)), "lg")
+    # an lna whose own IIP3 at RFIN equals the mixer's referred there: 3.01 dB worse
+    a3_mix_rf = model.iip3_amplitude(1e-3, -4e-3) / 0.5 / 2.0
+    a3 = 0.02 * 4.0 / 3.0 / a3_mix_rf ** 2
+    both = model.iip3_dbm(figures(lna_poly=(0.02, 0.0, -a3)), "lg")
+    assert mixer_only - both == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_iip2_from_duty_and_mismatch():
+    # a2 equal, duty 51/49 %: IM2 = a2 (0.51 - 0.49) A^2
+    fig = figures(mixer_poly={"P": (1e-3, 2e-3, 0.0), "N": (1e-3, 2e-3, 0.0)}, duty={"P": 0.51, "N": 0.49})
+    gate = (2 / math.pi) * 0.8 * 1e-3 / (2e-3 * 0.02)
+    assert model.iip2_dbm(fig) == pytest.approx(model.amplitude_dbm(gate / (0.5 * 10.0)))
+    # the same imbalance the other way round reads the same
+    swapped = figures(mixer_poly=fig.mixer_poly, duty={"P": 0.49, "N": 0.51})
+    assert model.iip2_dbm(swapped) == pytest.approx(model.iip2_dbm(fig))
+    # a2 mismatch at an exact 50 % duty
+    mismatch = figures(mixer_poly={"P": (1e-3, 2.1e-3, 0.0), "N": (1e-3, 1.9e-3, 0.0)})
+    assert model.iip2_dbm(mismatch) == pytest.approx(model.amplitude_dbm((2 / math.pi) * 0.8 * 1e-3 / 1e-4 / 5.0))
+
+
+def test_nf_dsb():
+    source = model.BOLTZMANN * model.T0 * model.R_SOURCE
+    conversion = 0.5 * (2 / math.pi) * 0.8 * 4.8
+    # mixer term equal to one: F = F_lna + 1 = 3
+    v_n_out = math.sqrt(2 * 10.0 ** 2 * source) * conversion
+    fig = figures(v_n_mix_out=v_n_out)
+    assert model.nf_dsb_db(fig) == pytest.approx(10 * math.log10(3.0))
+    assert model.mixer_noise_nv(fig) == pytest.approx(1e9 * v_n_out / conversion)
+    with pytest.raises(model.ModelError):
+        model.nf_dsb_db(figures(f_lna=0.5))
+    with pytest.raises(model.ModelError):
+        model.nf_dsb_db(figures(v_n_mix_out=math.nan))
+
+
+def test_check_refuses_gaps():
+    figures().check()
+    with pytest.raises(model.ModelError):
+        figures(k_lo=math.nan).check()
+    with pytest.raises(model.ModelError):
+        figures(k_lo=2.0).check()
+    with pytest.raises(model.ModelError):
+        figures(a_static={8: 4.0}).check()
+    figures(a_static={8: 4.0}).check(every_code=False)
+    with pytest.raises(model.ModelError):
+        figures(mixer_poly={"N": (1e-3, 0.0, 0.0)}).check()
+    figures(mixer_poly={}).check(polynomials=False)
+
+
+# ---- the session's readers ----
+
+HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.option seed=1 reltol=1e-3
+.temp 85
+.param vdd=1.08
+"""
+
+
+def test_header_at_moves_temperature_and_supply():
+    moved = model_session.header_at(HEADER, 27, 1.2)
+    assert ".temp 27\n" in moved and ".param vdd=1.2\n" in moved
+    assert ".temp 85" not in moved and "vdd=1.08" not in moved
+    assert ".option seed=1" in moved
+    with pytest.raises(model_session.SessionError):
+        model_session.header_at("* no temperature\n.param vdd=1.2\n", 27, 1.2)
+
+
+@pytest.mark.parametrize("share", [0.45, 0.55])
+def test_duty_of_a_known_square_wave(share):
+    f = 2442.5e6
+    t = np.linspace(0.0, 40 / f, 40001)
+    v = np.where((t * f) % 1.0 < share, 1.2, 0.0)
+    assert model_session.duty(t, v, 0.6, f) == pytest.approx(share, abs=2e-3)
+
+
+CORE = """.subckt mixer_core VDD VSS RF VBMIX LOP LON IFP IFN
+X1 IFP rfg s3 VSS sg13_lv_nmos w=8u l=0.13u
+X2 s3 d3 VSS rppd l=2.63u w=4u b=0
+X3 d3 LOP VSS VSS sg13_lv_nmos w=5u l=0.13u
+X4 IFP cmfb VDD VDD sg13_lv_pmos w=4u l=1u
+X5 IFP n1 VSS rppd l=24u w=0.5u b=0
+X6 n1 cmfb VSS rppd l=24u w=0.5u b=0
+X7 VBMIX rfg VSS rppd l=2.4u w=0.5u b=0
+X8 rd VBMIX rs VSS sg13_lv_nmos w=8u l=0.13u
+X9 rd rd VDD VDD sg13_lv_pmos w=2u l=1u
+.ends mixer_core
+"""
+
+
+def test_mixer_signal_devices_leave_the_bias_path_out():
+    signal = model_session.mixer_signal_devices(CORE)
+    assert signal == {"x1", "x2", "x3", "x4", "x5", "x6"}
+    with pytest.raises(model_session.SessionError):
+        model_session.mixer_signal_devices(".subckt other A B\nX1 A B VSS rppd l=1u w=1u\n.ends\n")
+
+
+def test_mixer_if_noise_sums_the_signal_path_only():
+    values = {"onoise_spectrum": 1.0,
+              "onoise_n.xdut.xmix.x1.nsg13_lv_nmos_idid": 3e-9,
+              "onoise_r.xdut.xmix.x2.rrppd": 4e-9,
+              "onoise_n.xdut.xmix.x8.nsg13_lv_nmos_idid": 50e-9,
+              "onoise_n.xdut.xbias.xmn0.nsg13_lv_nmos_idid": 70e-9}
+    assert model_session.mixer_if_noise(values, {"x1", "x2"}) == pytest.approx(5e-9)
+    with pytest.raises(model_session.SessionError):
+        model_session.mixer_if_noise({"onoise_spectrum": 1.0}, {"x1"})
+
+
+def test_figures_refuse_a_missing_or_garbled_session(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model_session.figures(tmp_path, {})
+    (tmp_path / "tran.txt").write_text(" time v(rfsrc)\n 0 x\n 1 y\n")
+    with pytest.raises(measure.MeasureError):
+        model_session.figures(tmp_path, {})
+
+
+def test_die_pair_needs_both_values():
+    assert model_session.die_pair({"die_vbmix": 0.36, "die_branch": 1.7e-5}) == (0.36, 1.7e-5)
+    with pytest.raises(model_session.SessionError):
+        model_session.die_pair({"die_vbmix": 0.36})
+
+
+def test_deck_holds_the_probes_and_the_trim_point_codes():
+    text = model_session.deck("h.spice", "n.spice", codes=[3, 8], sweeps=False)
+    assert "iinj 0 xdut.xmix.rfg" in text and "foreach trim_code 3 8" in text
+    assert "dc iqm" not in text and "noise " not in text
+    assert "tran 10p" in text
