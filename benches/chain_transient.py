@@ -1,9 +1,9 @@
 """One whole-chain transient of the macro in its own ngspice session, high gain, at a trim code.
 
 The deck is bench chain's high-gain run (benches/tone_sources.spice, 500 ns, DFT over the last IF
-period) with the netlist and header that signoff gives a command bench. Before it, the same session
-prints the die pair (VBMIX and the bias current into it) at code 8, 27 C and 1.2 V, which the model's
-session prints too (DR-8); then it moves to the point's supply and temperature and the given code.
+period) with the netlist and header that signoff gives a command bench, at the header's supply and
+temperature. After it, the same session moves to code 8, 27 C and 1.2 V and prints the die pair
+(VBMIX and the bias current into it), which the model's session prints too (DR-8).
 """
 
 import sys
@@ -22,6 +22,11 @@ DECK = """* whole-chain transient of murfrontend, high gain, code {code}, {vdd:g
 .control
 set wr_vecnames
 set wr_singlescale
+* the point: op at code 8, then the code by alters (the op starts from it)
+op
+{levels}save v(ifp) v(ifn) v(rfsrc) v(vdd) i(vvdd)
+tran 10p 500n 90n 20p
+wrdata chain_hg.txt v(ifp) v(ifn) v(rfsrc) v(vdd) i(vvdd)
 * the die pair at code 8, 27 c, 1.2 v
 alterparam code=8
 alterparam vdd=1.2
@@ -32,14 +37,6 @@ let die_vbmix = v(xdut.vbmix)
 let die_branch = {branch}
 echo "die_vbmix = $&die_vbmix"
 echo "die_branch = $&die_branch"
-* the point
-alterparam code={code}
-alterparam vdd={vdd}
-reset
-option temp={temp}
-save v(ifp) v(ifn) v(rfsrc) v(vdd) i(vvdd)
-tran 10p 500n 90n 20p
-wrdata chain_hg.txt v(ifp) v(ifn) v(rfsrc) v(vdd) i(vvdd)
 .endc
 .end
 """
@@ -50,8 +47,11 @@ def run(folder, header, netlist, code, vdd, temp):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     branch = " + ".join(f"@n.xdut.xbias.{name}.nsg13_lv_pmos[ids]" for name in model_session.BRANCH)
+    point = model_session.header_vdd(Path(header).read_text())
+    if abs(point - vdd) > 1e-9:
+        raise model_session.SessionError(f"the header's supply {point:g} V is not the point's {vdd:g} V")
     text = DECK.format(header=header, netlist=netlist, root=model_session.ROOT, code=code, vdd=vdd,
-                       temp=temp, branch=branch)
+                       temp=temp, branch=branch, levels=model_session.levels(vdd, code=code))
     values = model_session.run(folder, text, name="chain_transient")
     cg, _, cm, _, _ = chain_post.convert(folder / "chain_hg.txt")
     return cg, cm, model_session.die_pair(values)

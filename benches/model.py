@@ -4,10 +4,11 @@ The model's block figures come from one ngspice session of the whole macro (mode
 transient is bench chain's high-gain run at code 8 in a second session of the same netlist, header
 and seed, which must be the same die (the pair VBMIX and branch current, DR-8). Prints cg_model_db,
 cg_tran_db, cg_error_db (magnitude), iip3_lg_dbm, nf_dsb_db (an estimate from .noise: the mixer is
-clocked), and for the record cg_model_lg_db, iip2_dbm, the block figures and both die pairs. Exits
-non-zero when a simulation or a figure fails.
+clocked), and for the record cg_model_lg_db, the block figures and both die pairs (IIP2 needs the
+duty loop settled: bench model_iip2). Exits non-zero when a simulation or a figure fails.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -40,14 +41,11 @@ def main():
         print(f"cg_model_lg_db = {model.cg_db(fig, 'lg', 8):.4f}")
         print(f"iip3_lg_dbm = {model.iip3_dbm(fig, 'lg', 8):.3f}")
         print(f"nf_dsb_db = {model.nf_dsb_db(fig):.3f}")
-        print(f"iip2_dbm = {model.iip2_dbm(fig):.3f}")
         print(f"mixer_noise_nv = {model.mixer_noise_nv(fig):.3f}")
-        print(f"f_lna_db = {10 * __import__('math').log10(fig.f_lna):.3f}")
+        print(f"f_lna_db = {10 * math.log10(fig.f_lna):.3f}")
         print(f"a_lna_hg_db = {measure.gain_db(fig.a_lna['hg'], 1.0):.4f}")
         print(f"a_lna_lg_db = {measure.gain_db(fig.a_lna['lg'], 1.0):.4f}")
         print(f"k_lo_db = {measure.gain_db(fig.k_lo, 1.0):.4f}")
-        print(f"duty_lop_pct = {100 * fig.duty['P']:.3f}")
-        print(f"duty_lon_pct = {100 * fig.duty['N']:.3f}")
         print(f"if_cm_tran_v = {cm:.4f}")
     except measure.MeasureError as error:
         sys.exit(f"model: {error}")

@@ -49,14 +49,14 @@ CIRCUIT = """* model session of murfrontend: block figures of the whole macro, o
 .include {netlist}
 .include {root}/cells/murfrontend.spice
 .include {root}/benches/fixture.spice
-.param flo={flo} fprobe={fprobe} prf_dbm=-45 plo_dbm=-6 acrf=1 acif=0
+.param flo={flo} fprobe={fprobe} prf_dbm=-45 plo_dbm=-6
 vvdd vdd 0 {{vdd}}
-vrf rfsrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, prf_dbm/10))}} {{fprobe}}) ac {{acrf}}
+vrf rfsrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, prf_dbm/10))}} {{fprobe}}) ac 1
 rrf rfsrc rfin 50 temp=16.85
 vlo losrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, plo_dbm/10))}} {{flo}})
 rlo losrc lo 50
 * probes at rest
-iinj 0 xdut.xmix.rfg dc 0 ac {{acif}}
+iinj 0 xdut.xmix.rfg dc 0 ac 0
 iqm 0 xdut.xmix.rfg dc 0
 iql 0 xdut.xlna.g1 dc 0
 vhp hp 0 dc 0
@@ -67,6 +67,8 @@ vfp fp 0 dc {{vdd}}
 rfp xdut.lop fp 1e12
 vfn fn 0 dc 0
 rfn xdut.lon fn 1e12
+* the duty loop's integrator starts within its settled range (as benches/tone_sources.spice)
+.ic v(xdut.xlo.vc)=0.5
 """
 
 CONTROL_OP = """.control
@@ -79,12 +81,6 @@ echo "die_vbmix = $&die_vbmix"
 echo "die_branch = $&die_branch"
 """
 
-CONTROL_RF = """* rf gain from the source (ac emf 1 V, available 0.5 V), {mode}
-alterparam hg={hg}
-alterparam code=8
-reset
-"""
-
 CONTROL_RF_POINT = """ac lin 1 {frequency} {frequency}
 let alna = mag(v(xdut.lnaout))/0.5
 let hgate = mag(v(xdut.xmix.rfg))/mag(v(xdut.lnaout))
@@ -94,43 +90,22 @@ echo "hgate_{mode}_{point} = $&hgate"
 echo "hgs_{mode}_{point} = $&hgs"
 """
 
-CONTROL_IF = """* mixer gain from its rf gate, lo held, at each code
-alterparam hg=1
-alterparam acrf=0
-alterparam acif=1
-foreach trim_code {codes}
-  alterparam code = $trim_code
-  reset
-  ac lin 1 2.5meg 2.5meg
-  let ifgain = mag(v(ifp) - v(ifn))/mag(v(xdut.xmix.rfg) - v(xdut.vbmix))
-  echo "a_static_$trim_code = $&ifgain"
-end
-alterparam code=8
-reset
-ac lin 1 {fifprobe} {fifprobe}
+CONTROL_IF_POINT = """ac lin 1 {frequency} {frequency}
 let ifgain = mag(v(ifp) - v(ifn))/mag(v(xdut.xmix.rfg) - v(xdut.vbmix))
-echo "a_static_probe = $&ifgain"
-ac lin 1 {fifiip2} {fifiip2}
-let ifgain = mag(v(ifp) - v(ifn))/mag(v(xdut.xmix.rfg) - v(xdut.vbmix))
-echo "a_static_iip2 = $&ifgain"
+echo "a_static_{name} = $&ifgain"
 """
 
 CONTROL_NOISE = """* noise with the lo held, code 8, high gain: the mixer's if noise by device, then the lna's
 noise v(ifp, ifn) iinj lin 1 2.5meg 2.5meg 1
 print all
-alterparam acrf=1
-alterparam acif=0
-reset
+alter vrf acmag=1
+alter iinj acmag=0
 noise v(xdut.xmix.rfg) vrf lin 1 2.44g 2.44g
 let f_lna = inoise_spectrum^2/(4*1.380649e-23*290*50)
 echo "f_lna = $&f_lna"
 """
 
 CONTROL_DC = """* quasi-static polynomials, if held at its operating point, code 8, high gain
-alterparam code=8
-alterparam acrf=1
-alterparam acif=0
-reset
 op
 let hold_p = v(ifp)
 let hold_n = v(ifn)
@@ -153,14 +128,35 @@ wrdata dc_lna.txt v(xdut.xlna.g1) v(xdut.xlna.s1) l.xdut.xlna.xls.l1#branch
 """
 
 CONTROL_TRAN = """* lo running, probe tone at flo x 101/100, code {code}
-alterparam code={code}
-alterparam acrf=1
-alterparam acif=0
-reset
 save v(rfsrc) v(xdut.lnaout) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(vdd)
 tran 10p {stop} {start} 20p
 wrdata tran.txt v(rfsrc) v(xdut.lnaout) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(vdd)
 """
+
+
+def header_vdd(header_text):
+    """The supply of a header's `.param vdd=` line."""
+    found = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header_text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise SessionError(f"the header has {len(found)} `.param vdd=` lines, not one")
+    return float(found[0])
+
+
+def levels(vdd, code=None, hg=None):
+    """Alter lines that set the static control pins (the fixture's sources) without a reset.
+
+    A reset re-parses the deck and starts the operating point from nothing, which fails at some codes
+    of some mismatch draws; an alter keeps the last solution as the next one's start.
+    """
+    lines = []
+    if hg is not None:
+        lines.append(f"alter vctrlg dc = {vdd * hg:.6g}")
+    if code is not None:
+        if not 0 <= code <= 15:
+            raise SessionError(f"trim code {code} outside 0..15")
+        for bit in range(4):
+            lines.append(f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1):.6g}")
+    return "".join(line + "\n" for line in lines)
 
 
 class SessionError(measure.MeasureError):
@@ -181,21 +177,33 @@ def header_at(header_text, temp=None, vdd=None):
 
 
 def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=SETTLE + WINDOW, code=8):
-    """The session's deck: the circuit, then the analyses that the model needs."""
+    """The session's deck: the circuit, then the analyses that the model needs.
+
+    `header` is the path of the corner's header; the supply of its `.param vdd` sets the control levels.
+    """
+    vdd = header_vdd(Path(header).read_text())
     branch = " + ".join(f"@n.xdut.xbias.{name}.nsg13_lv_pmos[ids]" for name in BRANCH)
     parts = [CIRCUIT.format(header=header, netlist=netlist, root=ROOT, flo=F_LO, fprobe=F_PROBE),
              CONTROL_OP.format(branch=branch)]
+    parts.append("* rf gain from the source (ac emf 1 V, available 0.5 V), high then low gain\n")
     for mode, hg in (("hg", 1), ("lg", 0)):
-        parts.append(CONTROL_RF.format(hg=hg, mode=mode))
+        parts.append(levels(vdd, hg=hg))
         for point, frequency in (("tone", F_TONE), ("probe", F_PROBE), ("iip2", F_IIP2)):
             parts.append(CONTROL_RF_POINT.format(mode=mode, point=point, frequency=frequency))
-    parts.append(CONTROL_IF.format(codes=" ".join(str(c) for c in codes), fifprobe=F_IF_PROBE,
-                                   fifiip2=F_IIP2 - F_LO))
+    parts.append("* mixer gain from its rf gate, lo held, at each code\n" + levels(vdd, hg=1))
+    parts.append("alter vrf acmag=0\nalter iinj acmag=1\n")
+    for trim_code in codes:
+        parts.append(levels(vdd, code=trim_code) + CONTROL_IF_POINT.format(frequency=2.5e6, name=trim_code))
+    parts.append(levels(vdd, code=8))
+    parts.append(CONTROL_IF_POINT.format(frequency=F_IF_PROBE, name="probe"))
+    parts.append(CONTROL_IF_POINT.format(frequency=F_IIP2 - F_LO, name="iip2"))
     if noise:
         parts.append(CONTROL_NOISE)
+    parts.append("alter vrf acmag=1\nalter iinj acmag=0\n")
     if sweeps:
         parts.append(CONTROL_DC.format(mix_i=SWEEP_MIX[0], mix_step=SWEEP_MIX[1],
                                        lna_i=SWEEP_LNA[0], lna_step=SWEEP_LNA[1]))
+    parts.append(levels(vdd, code=code))
     parts.append(CONTROL_TRAN.format(code=code, stop=tran_stop, start=tran_stop - WINDOW - 1e-9))
     parts.append(".endc\n.end\n")
     return "".join(parts)

@@ -8,3 +8,7 @@ vrf rfsrc 0 dc 0 sin(0 {2*sqrt(0.1*pwr(10, prf_dbm/10))} {flo+fif})
 rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 {2*sqrt(0.1*pwr(10, plo_dbm/10))} {flo})
 rlo losrc lo 50
+* the duty loop's integrator starts at 0.5 V, within its settled range (0.39..0.65 V over the corners):
+* from the operating point with the LO at rest it would slew from VDD for ~200 ns at ss_cold, with LOP
+* stalled on the way (design notes); bench startup, which includes no such line, shows the real start
+.ic v(xdut.xlo.vc)=0.5
