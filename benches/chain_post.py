@@ -3,9 +3,12 @@
 CG is the differential IF amplitude at 2.5 MHz over the RF source's available amplitude (half the
 EMF, read from the source node itself), each by a DFT over the last whole IF period of the run.
 Prints cg_db, cg_lg_db, gain_step_db and power_mw (high gain: the average VDD current, which carries
-IREF too, times VDD), and for the record if_cm_v and rf_available_mv.
+IREF too, times VDD), and for the record if_cm_v and rf_available_mv. For the datasheet, lo_leak_dbm and
+lo_leak_lg_dbm: the LO tone at the RFIN pin, by a DFT of v(rfin) over the 977 whole LO periods of the
+same window, as the power it delivers into the 50 ohm source.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,6 +18,8 @@ from murfrontend import measure  # noqa: E402
 
 F_LO, F_IF = 2442.5e6, 2.5e6
 RF_PERIODS = 978  # RF cycles in one IF period
+LO_PERIODS = 977  # LO cycles in one IF period
+R_SOURCE = 50.0
 
 
 def convert(path):
@@ -29,6 +34,24 @@ def convert(path):
     return measure.gain_db(output, available), power, cm, available, vdd
 
 
+def power_dbm(amplitude, resistance=R_SOURCE):
+    """Power in dBm of a tone of peak amplitude `amplitude` across `resistance`: |V|^2 / (2 R)."""
+    amplitude = abs(amplitude)
+    if not math.isfinite(amplitude) or amplitude <= 0:
+        raise measure.MeasureError("a tone's power needs a finite, non-zero amplitude")
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * resistance) / 1e-3)
+
+
+def lo_leak(path):
+    """Power in dBm of the fLO tone at RFIN, delivered into the 50 ohm source (last IF period)."""
+    table = measure.read_table(path, ["v(rfin)"])
+    t = table["time"]
+    start = t[-1] - 1.0 / F_IF
+    # the pin's DC level taken off first: on unevenly spaced points it would leak into the DFT
+    level = measure.average(t, table["v(rfin)"], start, t[-1])
+    return power_dbm(measure.tone(t, table["v(rfin)"] - level, F_LO, start, LO_PERIODS))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     cg_hg, power_hg, cm_hg, available, _ = convert(folder / "chain_hg.txt")
@@ -39,6 +62,8 @@ def main():
     print(f"power_mw = {power_hg * 1e3:.4f}")
     print(f"if_cm_v = {cm_hg:.4f}")
     print(f"rf_available_mv = {available * 1e3:.5f}")
+    print(f"lo_leak_dbm = {lo_leak(folder / 'chain_hg.txt'):.3f}")
+    print(f"lo_leak_lg_dbm = {lo_leak(folder / 'chain_lg.txt'):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,137 @@
+"""Bench power: the supply power of each block of the macro, high gain, code 8, LO and RF running.
+
+The top level (cells/murfrontend.spice) is copied into the run folder with each block's VDD pin on
+a net of its own, fed from VDD through a 0 V source, so each source's current is that block's whole
+supply current (the bias block's includes the currents it sends into the other blocks' replicas).
+The copy keeps the subcircuit's name and ports, so the shared fixture and sources drive it as they
+drive the chain. One transient, as the chain's high-gain run (the -45 dBm tone at fLO + 2.5 MHz and
+the -6 dBm LO, 500 ns, 20 ps maximum step); each power is the average of VDD times the block's
+current over the last IF period, which holds exactly 977 LO periods, so the LO buffer's switching
+current is averaged over whole LO periods.
+
+Prints p_lna_mw, p_bias_mw, p_lo_mw, p_mix_mw, p_iref_mw (the bench's PTAT reference, fed from VDD)
+and p_total_mw (their sum: the chain's power_mw in the same conditions). Run as a signoff command
+bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, and exits non-zero when
+a simulation or a measurement fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from murfrontend import measure  # noqa: E402
+
+F_IF = 2.5e6
+TOP = "murfrontend"
+# block cell -> figure label
+BLOCKS = {"lna": "lna", "bias": "bias", "lo_buffer": "lo", "mixer_core": "mix"}
+
+
+def split_supplies(text, top=TOP, blocks=BLOCKS):
+    """The top level with each block instance's VDD pin on its own net vdd_<label>, fed by vp_<label>.
+
+    Raises when a block has no instance or more than one, when an instance's first node is not VDD,
+    or when anything else in the top level touches VDD (its power would then be counted nowhere).
+    """
+    lines = text.replace("\n+", " ").split("\n")
+    inside, found, seen, out = False, False, {}, []
+    for line in lines:
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == top
+            found = found or inside
+        elif inside and first.startswith(".ends"):
+            if missing := [cell for cell in blocks if cell not in seen]:
+                raise measure.MeasureError(f"no instance of {missing} in {top}")
+            out += [f"vp_{label} VDD vdd_{label} dc 0" for label in blocks.values()]
+            inside = False
+        elif inside and words and not first.startswith("*"):
+            cell = words[-1].lower() if first.startswith("x") else None
+            if cell in blocks:
+                if cell in seen:
+                    raise measure.MeasureError(f"{cell} is instantiated twice in {top}")
+                if words[1] != "VDD":
+                    raise measure.MeasureError(f"{words[0]}'s first node is {words[1]}, not VDD")
+                seen[cell] = words[0]
+                words[1] = f"vdd_{blocks[cell]}"
+                line = " ".join(words)
+            elif "VDD" in [word.split("=")[0] for word in words[1:]]:
+                raise measure.MeasureError(f"{words[0]} touches VDD outside the blocks: its power would be lost")
+        out.append(line)
+    if not found:
+        raise measure.MeasureError(f"no .subckt {top}")
+    return "\n".join(out)
+
+
+DECK = """* power: supply power of each block, high gain, code 8, the chain's high-gain transient
+.include {header}
+.include {netlist}
+.include murfrontend_power.spice
+.include {root}/benches/fixture.spice
+.include {root}/benches/tone_sources.spice
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vdd) i(vvdd) {saves}
+tran 10p 500n 90n 20p
+{lets}
+wrdata power.txt v(vdd) i(vvdd) {columns}
+.endc
+.end
+"""
+
+
+def block_powers(table, labels=tuple(BLOCKS.values()), frequency=F_IF):
+    """Average power (W) of each block and of the whole supply over the last whole IF period.
+
+    table: read_table of power.txt (time, v(vdd), i(vvdd) and i_<label> for each block). Returns
+    {label: power}, 'total' from the supply source and 'iref': the total less the blocks' sum.
+    """
+    wanted = ["time", "v(vdd)", "i(vvdd)"] + [f"i_{label}" for label in labels]
+    if missing := [name for name in wanted if name not in table]:
+        raise measure.MeasureError(f"the power record has no {missing}")
+    t = table["time"]
+    start = t[-1] - 1.0 / frequency
+    powers = {label: measure.average(t, table["v(vdd)"] * table[f"i_{label}"], start, t[-1]) for label in labels}
+    powers["total"] = -measure.average(t, table["v(vdd)"] * table["i(vvdd)"], start, t[-1])
+    powers["iref"] = powers["total"] - sum(powers[label] for label in labels)
+    if powers["total"] <= 0 or any(powers[label] <= 0 for label in labels):
+        raise measure.MeasureError(f"a block or the supply delivers power: {powers}")
+    return powers
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    labels = list(BLOCKS.values())
+    try:
+        top = split_supplies((ROOT / "cells" / f"{TOP}.spice").read_text())
+        (folder / "murfrontend_power.spice").write_text(top + "\n")
+        deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                           saves=" ".join(f"i(v.xdut.vp_{label})" for label in labels),
+                           lets="\n".join(f"let i_{label} = i(v.xdut.vp_{label})" for label in labels),
+                           columns=" ".join(f"i_{label}" for label in labels))
+        (folder / "power.sp").write_text(deck)
+        (folder / "power.txt").unlink(missing_ok=True)
+        done = subprocess.run(["ngspice", "-b", "power.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "power_ngspice.log").write_text(log)
+        errors = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|error:)", line)]
+        if done.returncode or errors:
+            raise measure.MeasureError(f"ngspice failed (exit {done.returncode}): {errors[:2]}")
+        if "Transient op" in log or "transient op" in log.lower():
+            raise measure.MeasureError("the operating point was not found (ngspice fell back to a transient op)")
+        table = measure.read_table(folder / "power.txt", ["v(vdd)", "i(vvdd)"] + [f"i_{label}" for label in labels])
+        powers = block_powers(table)
+    except measure.MeasureError as error:
+        sys.exit(f"power: {error}")
+    for label in labels + ["iref", "total"]:
+        print(f"p_{label}_mw = {powers[label] * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()
