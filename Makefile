@@ -57,3 +57,17 @@ layout-plot: gds
 
 clean:
 	rm -rf build
+
+# ---- Datasheet (doc/datasheet.md), outside `make test` ----
+# make plots RUN=build/signoff/murfrontend: the datasheet's PNGs in doc/ from the benches' own files
+# in one signoff run or sim output folder (matplotlib, from requirements.txt: the venv's Python).
+# make datasheet RUN=... RUN_LABEL="signoff run of commit abc1234": the figures tables of doc/datasheet.md.
+RUN ?= build/signoff/murfrontend
+RUN_LABEL ?= $(RUN)
+DOC_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
+.PHONY: plots datasheet
+plots:
+	$(DOC_PYTHON) doc/plots.py $(RUN)
+
+datasheet:
+	$(DOC_PYTHON) doc/datasheet_figures.py $(RUN) --run "$(RUN_LABEL)"
