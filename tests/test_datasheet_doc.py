@@ -82,6 +82,7 @@ def test_status_is_matched_by_the_rows_text(tmp_path):
     status = sheet.read_status(tmp_path, ROWS)
     assert status == {"cg_tt": "met on the schematic", "lo_edge": "missed on the schematic"}
     assert sheet.status_text(status["lo_edge"]) == "missed"
+    assert sheet.status_text("met on the schematic (stretch)") == "met (stretch)"
     table = tmp_path / "spec" / "table.md"
     table.write_text(table.read_text().replace("| Row |", "| Name |"))
     with pytest.raises(sheet.SheetError):

@@ -524,3 +524,31 @@ Chain on the extracted core in that run: CG 28.11 / 26.21 / 26.26 / 27.92 dB at 
 ss_cold / ff_cold, low gain 11.92 / 8.63 / 10.47 / 11.27 dB, 6.44 mW at tt. With the duty loop
 in, the slow corners lost 1.2 dB of CG against the runs before it (27.43 dB at ss_hot); the
 cause is not isolated yet (listed as cg-ss-untrimmed).
+
+## Datasheet benches: LO leakage, power per block, curves
+
+Run: `signoff sim signoff/murfrontend.toml chain lna_ac power trim_steps lo_buffer --corner
+tt,ss_cold --samples 0 -j 2` on commit 9c11148 (core extracted), 20.2 min on two cores. The added
+v(rfin) column and S11 sweeps leave the printed figures as they were: chain at tt 28.11 / 11.92 dB,
+step 16.19 dB, 6.444 mW (as in the sign-off run of fb29757), ss_cold 26.26 / 10.47 dB; lna_ac at tt
+-20.58 / -21.47 dB.
+
+- LO leakage at RFIN (chain, DFT of v(rfin) over the 977 LO periods of the last IF period, power
+  into the 50 ohm source): -91.3 dBm in high gain and -106.6 dBm in low gain at tt; -100.5 and
+  -118.7 dBm at ss_cold.
+- Power per block (bench power: each block's VDD pin on its own 0 V source, the chain's high-gain
+  transient, average over the last IF period): at tt LNA 2.251, bias 0.109, LO buffer 3.808, mixer
+  core 0.266 mW, IREF 0.012 mW, sum 6.447 mW against the chain's 6.444 mW (the four added sources
+  move the time steps); at ss_cold 1.658, 0.080, 2.729, 0.193 and 0.009 mW, sum 4.669 mW (chain
+  4.669). In currents at tt: LNA 1.88 mA (budget 2.0), bias 0.09 mA (0.3), LO buffer 3.17 mA
+  (3.5), mixer core 0.22 mA (1.0).
+- The IF at tt over the last IF period (doc/if_output.png): 45.2 mV peak, mean -3.0 mV, and the
+  end of the window 4.1 mV below its start, a slow differential drift left in the record; not
+  studied here.
+
+1. The LO leakage read 0.16 dB high in its test (a -80 dBm tone on a 0.3 V level with the -45 dBm
+   RF tone, uneven time points). Cause: on uneven points the trapezoid residue of the DC level at
+   fLO is about 6 uV, against a 32 uV tone. Fix: the window's mean is taken off before the DFT; the
+   test holds 0.05 dB.
+2. A `signoff sim` of one bench at one corner also ran the rows' mismatch seeds, four ngspice runs
+   at once (trim_steps and lo_buffer). Fix: `--samples 0 -j N` while designing.
