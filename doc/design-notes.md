@@ -538,8 +538,8 @@ step 16.19 dB, 6.444 mW (as in the sign-off run of fb29757), ss_cold 26.26 / 10.
   -118.7 dBm at ss_cold.
 - Power per block (bench power: each block's VDD pin on its own 0 V source, the chain's high-gain
   transient, average over the last IF period): at tt LNA 2.251, bias 0.109, LO buffer 3.808, mixer
-  core 0.266 mW, IREF 0.012 mW, sum 6.447 mW against the chain's 6.444 mW (the four added sources
-  move the time steps); at ss_cold 1.658, 0.080, 2.729, 0.193 and 0.009 mW, sum 4.669 mW (chain
+  core 0.266 mW, IREF 0.012 mW, sum 6.447 mW against the chain's 6.444 mW (0.05 % apart, runs of
+  their own); at ss_cold 1.658, 0.080, 2.729, 0.193 and 0.009 mW, sum 4.669 mW (chain
   4.669). In currents at tt: LNA 1.88 mA (budget 2.0), bias 0.09 mA (0.3), LO buffer 3.17 mA
   (3.5), mixer core 0.22 mA (1.0).
 - The IF at tt over the last IF period (doc/if_output.png): 45.2 mV peak, mean -3.0 mV, and the
