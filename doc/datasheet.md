@@ -1,0 +1,220 @@
+# murfrontend: 2.4 GHz IEEE 802.15.4 receive front end, IHP SG13G2
+
+Reference manual of the hard macro murfrontend: the receive front end of a 2.4 GHz IEEE 802.15.4
+radio, from the 50 ohm RF pin to a differential 2.5 MHz IF, with a production-trimmed conversion
+gain of 28 dB. Process: IHP SG13G2, sg13_lv MOS with rppd, rsil and cap_cmim passives; the
+inductors are lumped models with a Q of 10, outside the drawn core. One supply of 1.08 to 1.32 V,
+-20 to 85 C.
+
+Every figure in this manual names the run that made it and says whether it comes from the cascade
+model, the schematic or the extracted layout. The figures tables are generated (see "Figures");
+the rest is written by hand from the cells, the configuration and the design notes.
+
+## Block diagram
+
+```
+        Lg      +-------------------+  LNAOUT   +------------------------+ IFP
+RFIN --(Q10)----|  lna: cascode CS  |--------->|  mixer_core: Cc, M3..M6|----> IF, differential
+  (C_dc inside) |  Ls, Cex, Ld||Cd, |          |  own rppd Rd each, LO  |----> IFN (0.5 pF/side
+                |  steering M2s     |          |  switches in sources,  |      + 10 kohm load)
+                +-------------------+          |  pMOS loads, R-CMFB    |
+                  ^ VB1   ^ VCAS   ^ CTRLG     |  with C_ff, C_IF; drawn|
+                  |       |            VBMIX ->+------------------------+
+  IREF ------> bias: cascoded PTAT mirrors           ^ LOP        ^ LON
+  TRIM3..0 --> (currents out: VB1, VCAS,       +------------------------+
+               VBMIX = I_u (14 + code),  LO -->| lo_buffer: 50 ohm rppd,|
+               VBLN in, VBLP out) ------------>| stage 1 current-defined|
+                                               | (VBLN/VBLP replicas),  |
+                                               | split + regenerative,  |
+                                               | duty-cycle loop        |
+                                               +------------------------+
+```
+
+- LNA (cells/lna.spice): inductively source-degenerated cascode common-source stage with a
+  gate-source capacitor Cex across the input device, a tuned load Ld || Cd, and a steering device
+  M2s beside the cascode that, with CTRLG low, takes part of the cascode current to VDD (the
+  low-gain step). The input device's bias is the same in both modes, so the input match holds.
+- Bias (cells/bias.spice): cascoded mirrors of the PTAT reference IREF. It sends bias currents to
+  the other blocks, each of which holds the replica that turns its current into a bias voltage.
+  TRIM3..TRIM0 set the mixer's current I_u (14 + code) through binary-weighted branches.
+- LO buffer (cells/lo_buffer.spice): 50 ohm rppd termination, a current-defined CMOS first stage
+  whose nMOS and pMOS gates are AC-coupled separately, a split second stage with a cross-coupled
+  regenerative pair, and a duty-cycle correction loop on LOP and LON.
+- Mixer core (cells/mixer_core.spice, drawn by layout/mixer_core.py): differential
+  switched-transconductor mixer; transconductors M3..M6 in weak inversion, each with its own rppd
+  source resistor, LO switches in their sources, pMOS loads with resistive common-mode feedback
+  (C_ff across each CMFB resistor) and C_IF across IFP and IFN. It is the only drawn block:
+  128.65 x 148.75 um (19137 um2, `make gds`), DRC-clean and LVS-matched in
+  `signoff run signoff/mixer_core.toml` (the sign-off run of commit fb29757, README); every bench
+  of the macro simulates its extraction.
+
+## Pins
+
+Subcircuit `murfrontend` (cells/murfrontend.spice), ports in this order:
+`VDD VSS RFIN LO IREF CTRLG TRIM3 TRIM2 TRIM1 TRIM0 IFP IFN`.
+
+| pin | kind | description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V; one supply for every block |
+| VSS | ground | |
+| RFIN | RF input | 50 ohm matched over 2400 to 2483.5 MHz; DC-blocked on chip. The benches add 100 fF of pad, ESD and routing at the pin |
+| LO | RF input | single-ended sine at 2442.5 MHz, -6 dBm available from 50 ohm (158 mV peak on the on-chip 50 ohm rppd termination to VSS) |
+| IREF | current input | PTAT reference current sunk by the macro: 10 uA x T / 300.15 K, from a source fed by VDD |
+| CTRLG | static CMOS input | 1 (VDD) = high gain; 0 (VSS) = low gain, steering on |
+| TRIM3..TRIM0 | static CMOS inputs | binary trim code of the mixer current, TRIM3 the MSB; centre code 8 (1000) |
+| IFP, IFN | IF output | differential 2.5 MHz IF; common mode near VDD/2, set inside by resistive CMFB |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| supply VDD | 1.08 | 1.2 | 1.32 | V | |
+| temperature | -20 | 27 | 85 | C | |
+| IREF | | 10 x T / 300.15 K | | uA | PTAT, sunk by the macro; 8.43 uA at -20 C, 11.93 uA at 85 C |
+| RF band | 2400 | | 2483.5 | MHz | |
+| LO frequency | | 2442.5 | | MHz | the conversion benches' fLO; test tone at fLO + 2.5 MHz |
+| LO level, available from 50 ohm | -9 | -6 | | dBm | the buffer still squares at -9 dBm (bench lo_buffer, rows lo_swing, lo_duty) |
+| CTRLG, TRIM levels | VSS | | VDD | | static CMOS levels from the host's register file |
+| IF load, per side to VSS | | 0.5 | | pF | the next stage's input |
+| IF load, differential | | 10 | | kohm | |
+
+Corners of the runs: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V,
+-20 C, passives wcs), ff_cold (1.32 V, -20 C, passives bcs), from the locked
+signoff/murfrontend.limits.toml. Mismatch runs use fixed seeds.
+
+## Modes and trim
+
+- Gain: CTRLG = 1 is high gain, CTRLG = 0 low gain; the step (row gain_step) is 12 to 18 dB at
+  every corner. S11 is held in both modes.
+- Trim: TRIM3..TRIM0 set the mixer current I_u (14 + code). A die is trimmed at 27 C and 1.2 V
+  towards 28 dB of high-gain CG, reading only the IF amplitude of a -45 dBm tone; the code is then
+  static. The gain at each code is in the curve trim_gain.png and the rows trim_centre,
+  trim_reach_down, trim_reach_up and trim_monotonic; the trimmed rows are cg_trimmed and
+  cg_trimmed_mismatch.
+- Conversion gain (CG) is the differential IF amplitude at 2.5 MHz over the available amplitude of
+  the 50 ohm source (1.778 mV at -45 dBm), by a DFT over one whole IF period.
+
+## Logic
+
+The macro has no synthesised logic. CTRLG and TRIM3..TRIM0 are static levels from the host's
+register file and switch transistors directly (one inverter each where a complement is needed),
+hence no logic flow, no timing sign-off and no logic fault.
+
+## Figures
+
+The tables and curves between the marker lines are generated from one signoff output folder:
+`make datasheet RUN=build/signoff/murfrontend RUN_LABEL="..."` (doc/datasheet_figures.py) and
+`make plots RUN=build/signoff/murfrontend` (doc/plots.py). The run they name is the one that made
+them; the sign-off run of this step replaces it.
+
+<!-- figures: begin; generated by doc/datasheet_figures.py, edit the generator, not this part -->
+
+Generated by doc/datasheet_figures.py from the run folder `/tmp/sheet/run2`.
+
+Run: signoff sim signoff/murfrontend.toml chain lna_ac power trim_steps lo_buffer --corner tt,ss_cold --samples 0 -j 2 on commit 9c11148, core extracted, 20.2 min; a try-out at two corners, not the sign-off run (--corner also holds the tt-only rows at ss_cold).
+
+Each row is held at every corner and seed it lists; min and max are over them, typ is the
+plain tt corner (two values where the bench prints one a case, such as the LO at -6 and
+-9 dBm). Source: what was simulated ('core extracted': the drawn mixer core from its
+extraction, the LNA, bias and LO buffer from their schematics; 'model': the cascade model,
+its parameters from the same run).
+
+### Specification and project rows
+
+| row | figure | limit | min | typ (tt) | max | unit | where | source | status |
+|---|---|---|---|---|---|---|---|---|---|
+| cg_tt | Conversion gain, high gain, centre trim code, typical (whole-chain transient) (chain.cg_db) | 26.5..29.5 | 26.26 | 28.11 | 28.11 | dB | tt, ss_cold | transistors, core extracted | missed |
+| cg_corners | Conversion gain, high gain, centre trim code, before trim: the untrimmed spread (whole-chain transient) (chain.cg_db) | 22..34 | 26.26 | 28.11 | 28.11 | dB | tt, ss_cold | transistors, core extracted | met |
+| gain_step | Low-gain step: high-gain CG less low-gain CG (whole-chain transients) (chain.gain_step_db) | 12..18 | 15.79 | 16.19 | 16.19 | dB | tt, ss_cold | transistors, core extracted | met |
+| power | Supply power, high gain, LO running, reference current included (transient average) (chain.power_mw) | <= 9.5 | 4.669 | 6.444 | 6.444 | mW | tt, ss_cold | transistors, core extracted | met |
+| cg_trimmed | Conversion gain, high gain, after trim at 27 C and 1.2 V (code from the model, confirmed by a transistor transient) (trim.cg_db) | 26.5..29.5 |  |  |  | dB |  |  | not in this run; open item (signoff/pending) |
+| cg_trimmed_mismatch | Conversion gain after trim, each process corner and mismatch seed (trim.cg_db) | 26.5..29.5 |  |  |  | dB |  |  | not in this run; open item (signoff/pending) |
+| cg_untrimmed | Untrimmed spread: the trim search's first reading, centre code at 27 C and 1.2 V (model) (trim.cg_untrimmed_db) | 26.5..29.5 (stretch) |  |  |  | dB |  |  | not in this run |
+| s11_hg | S11 at RFIN, worst over 2400 to 2483.5 MHz, high gain (lna_ac.s11_hg_db) | <= -10 | -20.58 | -20.58 | -14.49 | dB | tt, ss_cold | transistors, core extracted | met |
+| s11_lg | S11 at RFIN, worst over 2400 to 2483.5 MHz, low gain (lna_ac.s11_lg_db) | <= -10 | -21.47 | -21.47 | -16.84 | dB | tt, ss_cold | transistors, core extracted | met |
+| lna_nf | LNA noise figure, high gain, 2.44 GHz, .noise with the source at 290 K, loaded by the mixer (lna_noise.nf_db) | <= 5 |  |  |  | dB |  |  | not in this run |
+| cmfb_stability | Phase margin of the mixer's resistive common-mode feedback loop (cmfb.phase_margin_deg) | >= 45 |  |  |  | deg |  |  | not in this run |
+| startup | Start-up: from the end of a 1 us supply ramp, with the LO arriving 1 us later, until bias currents and IF common mode are within 2 % of final and LOP/LON swing rail to rail (startup.settle_us) | <= 5 |  |  |  | us |  |  | not in this run |
+| model_agreement | Model CG against one whole-chain transistor transient, high gain, centre code (model.cg_error_db) | <= 1 |  |  |  | dB |  |  | not in this run; open item (signoff/pending) |
+| iip3_lg | Low-gain IIP3, tones at fLO + 2.2 and fLO + 2.8 MHz (model) (model.iip3_lg_dbm) | >= -13 |  |  |  | dBm |  |  | not in this run; open item (signoff/pending) |
+| nf_dsb | DSB noise figure at 2.5 MHz, high gain (model; an estimate from .noise, as the mixer is clocked) (model.nf_dsb_db) | <= 12 |  |  |  | dB |  |  | not in this run; open item (signoff/pending) |
+| nf_dsb_stretch | DSB noise figure at 2.5 MHz, stretch (model; estimate from .noise) (model.nf_dsb_db) | <= 9 (stretch) |  |  |  | dB |  |  | not in this run |
+| iip2 | IIP2, high gain, tones at fLO + 10 and fLO + 12.5 MHz, worst seed (model) (model_iip2.iip2_dbm) | >= 14 (stretch) |  |  |  | dBm |  |  | not in this run |
+| lo_swing | LOP/LON peak-to-peak swing as a share of VDD, LO at -6 and at -9 dBm (lo_buffer.swing_pct) | >= 95 | 106.5 | 106.5 / 106.6 | 111.7 | % | tt, ss_cold | transistors, core extracted | met |
+| lo_duty | LOP/LON duty cycle (time above VDD/2), LO at -6 and at -9 dBm, duty loop settled (DR-12: 50 +/- 1 %) (lo_buffer.duty_pct) | 49..51 | 49.21 | 49.94 / 50.07 | 50.07 | % | tt, ss_cold | transistors, core extracted | met |
+| lo_skew | LOP/LON crossing skew at VDD/2, worst of both edges, LO at -6 and at -9 dBm (lo_buffer.skew_ps) | <= 10 | 4.918 | 6.793 / 6.855 | 6.855 | ps | tt, ss_cold | transistors, core extracted | met |
+| lo_edge | LOP/LON 10-90 % rise and fall time, slowest, LO at -6 and at -9 dBm (lo_buffer.edge_ps) | <= 40 | 31.5 | 31.5 / 31.53 | 47.93 | ps | tt, ss_cold | transistors, core extracted | missed |
+| dcc_loop_stability | Phase margin of the LO buffer's duty-cycle correction loop, LO at -9 dBm: loop gain by a current step injected at the error amplifier's output in a transient (bench docstring) (dcc_loop.phase_margin_deg) | >= 45 |  |  |  | deg |  |  | not in this run |
+| trim_centre | Conversion gain at the centre code 8, high gain: a typical die trims near the middle of the codes (DR-6, DR-11) (chain.cg_db) | 28..28.6 | 26.26 | 28.11 | 28.11 | dB | tt, ss_cold | transistors, core extracted | missed |
+| trim_reach_down | Conversion gain at code 0, high gain: at least 1 dB of reach below 28 dB (trim_ends.cg_code0_db) | <= 27 |  |  |  | dB |  |  | not in this run |
+| trim_reach_up | Conversion gain at code 15, high gain: at least 1 dB of reach above 28 dB (trim_ends.cg_code15_db) | >= 29 |  |  |  | dB |  |  | not in this run |
+| mixer_inversion | gm/ID of the conducting mixer transconductors as a share of the same device's weak-inversion plateau (1/100 of the current density), codes 8 and 15 (mixer_inversion.inversion_pct) | >= 75 |  |  |  | % |  |  | not in this run |
+| bias_loop_stability | Phase margin of the mixer's bias replica loop (Mr, Mpr, Mpm, Mx, Ms on VBMIX), Tian's double injection at the gate of Ms (bias_loop.phase_margin_deg) | >= 45 |  |  |  | deg |  |  | not in this run |
+| trim_monotonic | Smallest rise of the mixer's gain from one trim code to the next, codes 0..15 (static-LO .ac from the mixer's RF pin to the IF) (trim_steps.min_step_db) | >= 0.02 | 0.0958 | 0.1024 | 0.1024 | dB | tt, ss_cold | transistors, core extracted | met |
+| trim_monotonic_mismatch | Smallest rise of the mixer's gain from one trim code to the next, each mismatch seed (trim_steps.min_step_db) | >= 0.02 |  |  |  | dB |  |  | not in this run; open item (signoff/pending) |
+| lo_duty_mismatch | LOP/LON duty cycle at -6 and -9 dBm, each mismatch seed (limits of the tightened lo_duty) (lo_buffer.duty_pct) | 49..51 |  |  |  | % |  |  | not in this run; open item (signoff/pending) |
+| lo_skew_mismatch | LOP/LON crossing skew at -6 and -9 dBm, each mismatch seed (lo_buffer.skew_ps) | <= 10 |  |  |  | ps |  |  | not in this run; open item (signoff/pending) |
+| if_offset_mismatch | IF differential DC offset, magnitude, LO at -6 dBm, no RF, high gain, code 8, each mismatch seed (if_offset.offset_mv) | <= 20 |  |  |  | mV |  |  | not in this run; open item (signoff/pending) |
+| power_blocks | Supply power, high gain, summed over the blocks' own VDD pins plus the reference current (datasheet's power per block; stretch at every corner) (power.p_total_mw) | <= 9.5 (stretch) | 4.669 | 6.447 | 6.447 | mW | tt, ss_cold | transistors, core extracted | met (stretch) |
+
+### Datasheet figures beyond the rows
+
+| figure | what | min | typ (tt) | max | unit | where | source |
+|---|---|---|---|---|---|---|---|
+| chain.cg_lg_db | Conversion gain, low gain, code 8 | 10.47 | 11.92 | 11.92 | dB | tt, ss_cold | transistors, core extracted |
+| chain.if_cm_v | IF common mode, high gain (mean of v(IFP), v(IFN) over the last IF period) | 0.4459 | 0.5866 | 0.5866 | V | tt, ss_cold | transistors, core extracted |
+| chain.lo_leak_dbm | LO leakage at RFIN, high gain (fLO tone into the 50 ohm source) | -100.5 | -91.33 | -91.33 | dBm | tt, ss_cold | transistors, core extracted |
+| chain.lo_leak_lg_dbm | LO leakage at RFIN, low gain | -118.7 | -106.6 | -106.6 | dBm | tt, ss_cold | transistors, core extracted |
+| power.p_lna_mw | Supply power of the LNA (its VDD pin), high gain | 1.658 | 2.251 | 2.251 | mW | tt, ss_cold | transistors, core extracted |
+| power.p_bias_mw | Supply power of the bias block (currents into the other blocks' replicas included) | 0.0804 | 0.1085 | 0.1085 | mW | tt, ss_cold | transistors, core extracted |
+| power.p_lo_mw | Supply power of the LO buffer, LO at -6 dBm | 2.729 | 3.808 | 3.808 | mW | tt, ss_cold | transistors, core extracted |
+| power.p_mix_mw | Supply power of the mixer core | 0.1925 | 0.2663 | 0.2663 | mW | tt, ss_cold | transistors, core extracted |
+| power.p_iref_mw | Reference current IREF times VDD (the bench's PTAT source) | 0.0091 | 0.012 | 0.012 | mW | tt, ss_cold | transistors, core extracted |
+| power.p_total_mw | Sum of the above: the supply power in the chain's conditions | 4.669 | 6.447 | 6.447 | mW | tt, ss_cold | transistors, core extracted |
+
+Trim code chosen, untrimmed CG (model) and trimmed CG (transistors) (bench trim):
+
+Bench trim is not in this run.
+
+IIP2, high gain, tones at fLO + 10 and fLO + 12.5 MHz (model) (bench model_iip2):
+
+Bench model_iip2 is not in this run.
+
+### Curves
+
+![if_output](if_output.png)
+
+if_output.png: v(IFP) - v(IFN) over the last IF period at tt, high gain, code 8, -45 dBm at fLO + 2.5 MHz (bench chain, transient, core extracted). Made by `make plots` from the run folder `/tmp/sheet/run2` (the run above).
+
+![lo_waveforms](lo_waveforms.png)
+
+lo_waveforms.png: LOP and LON over the last 4 LO periods at ss_cold, LO at -6 dBm (bench lo_buffer, transient, core extracted). Made by `make plots` from the run folder `/tmp/sheet/run2` (the run above).
+
+![s11](s11.png)
+
+s11.png: S11 at RFIN over 1.9..3.0 GHz, high gain (solid) and low gain (dashed), corners tt, ss_cold (bench lna_ac, .ac, core extracted). Made by `make plots` from the run folder `/tmp/sheet/run2` (the run above).
+
+![trim_gain](trim_gain.png)
+
+trim_gain.png: Mixer gain from LNAOUT to the IF at 2.5 MHz over trim code, static-LO .ac (bench trim_steps, core extracted), runs tt, ss_cold; the conversion gain moves with it (2/pi of it for ideal switches). Made by `make plots` from the run folder `/tmp/sheet/run2` (the run above).
+
+<!-- figures: end -->
+
+Not yet from a run:
+
+| figure | value | note |
+|---|---|---|
+| LNA stability factor K, 0.1 to 10 GHz | see design notes | its bench is not in this run |
+
+## Layout
+
+![mixer core layout](mixer_core_layout.png)
+
+mixer_core_layout.png: the drawn mixer core (layout/mixer_core.py, picture by `make layout-plot`),
+128.65 x 148.75 um. Transconductors interdigitated common-centroid with dummies, switches and pMOS
+loads mirrored, CMFB resistors interdigitated with dummy ends, C_IF and Cc as cmim, guard rings.
+
+## Open items
+
+Every row not met and every part not built yet stands in signoff/pending with its reason and best
+figure; the status column of the figures table shows each row's state in the run it names.
