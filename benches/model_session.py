@@ -142,20 +142,19 @@ def header_vdd(header_text):
     return float(found[0])
 
 
-def levels(vdd, code=None, hg=None):
-    """Alter lines that set the static control pins (the fixture's sources) without a reset.
+def levels(vdd=None, code=None, hg=None):
+    """Alter lines that set the register sources of benches/fixture.spice without a reset.
 
     A reset re-parses the deck and starts the operating point from nothing, which fails at some codes
     of some mismatch draws; an alter keeps the last solution as the next one's start.
     """
     lines = []
     if hg is not None:
-        lines.append(f"alter vctrlg dc = {vdd * hg:.6g}")
+        lines.append(f"alter vhg dc = {int(hg)}")
     if code is not None:
         if not 0 <= code <= 15:
             raise SessionError(f"trim code {code} outside 0..15")
-        for bit in range(4):
-            lines.append(f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1):.6g}")
+        lines.append(f"alter vcode dc = {int(code)}")
     return "".join(line + "\n" for line in lines)
 
 

@@ -25,8 +25,7 @@ iinj 0 xdut.xmix.rfg dc 0 ac 1
 set wr_vecnames
 set wr_singlescale
 foreach trim_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $trim_code
-  reset
+  alter vcode dc = $trim_code
   ac lin 3 2.5meg 5meg
   let fr = real(frequency)
   let ifr = real(v(ifp) - v(ifn))

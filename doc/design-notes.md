@@ -552,3 +552,51 @@ step 16.19 dB, 6.444 mW (as in the sign-off run of fb29757), ss_cold 26.26 / 10.
    test holds 0.05 dB.
 2. A `signoff sim` of one bench at one corner also ran the rows' mismatch seeds, four ngspice runs
    at once (trim_steps and lo_buffer). Fix: `--samples 0 -j N` while designing.
+
+## Cascade model and trim (murfrontend/model.py, murfrontend/trim.py, benches/model_session.py)
+
+Runs: `signoff sim signoff/murfrontend.toml BENCH --corner C --samples 0` (core extracted), and
+hand decks in scratch folders on the run folders' header and cells.spice; figures below name them.
+
+1. The chain read its CG before the mixer gate had settled. Run: the chain's high-gain deck at tt
+   for 1.3 us with rfg saved (cells of 909b988): CG 28.11 / 28.23 / 28.30 / 28.32 / 28.37 dB over
+   the IF periods from 100 / 300 / 500 / 700 / 900 ns, rfg 0.3640 -> 0.3667 V against VBMIX 0.3673 V.
+   Cause: the LO's start changes the transconductors' mean gate charge and kicks rfg ~6 mV down,
+   which Rb (100 kohm) with Cc + Cgg returns in 0.42 us; the chain's window (100..500 ns) saw the
+   transconductors ~3 mV low. Fix: Rb 10 kohm (43 ns; the layout's serpentine keeps its ends, with
+   8 segments of 2.43 um): rfg settles within ~130 ns. Rb loads the LNA tank by ~0.2 dB, bought back
+   by the LNA's load resistor (630 -> 655 ohm, l = 4.8 um). Chain at tt: 28.34 dB (trim_centre),
+   trim_ends 26.22 / 29.39 dB at codes 0 / 15, gain step 16.56 dB, 6.45 mW.
+2. The slow corners' CG loss with the duty loop (cg-ss-untrimmed) was the loop's wind-up. Run: LO
+   only, ss, 1.08 V, -20 C, 450 ns with VC saved: the operating point, with the LO at rest, leaves
+   the integrator VC at VDD; it slews down at ~3 V/us and settles at 0.39 V after ~200 ns; while VC
+   passes 0.95..0.6 V, LOP no longer falls below ~0.43 V and from 100 to 150 ns misses cycles, so the
+   chain's window at ss_cold began with a broken LO. Fix (benches): the LO-running decks start the
+   integrator at 0.5 V by `.ic` (within its settled 0.39..0.65 V); bench startup keeps the real start
+   from rest. Chain at ss_cold: 28.06 dB (26.26 dB before), low gain 11.70 dB.
+3. A static-LO model read 1.5 dB high. Run: .ac of the macro at tt (LO held) for the LNA and the
+   mixer, times 2/pi: 29.60 dB against the chain's 28.11 dB. Cause: the switched conversion is 1.6 to
+   2.3 dB below (2/pi) Gm R_side: the source nodes settle after each switch turns on, and both
+   switches overlap at the crossings. Fix: k_LO from a short transient with a probe tone at
+   fLO x 101/100 (IF at fLO/100, 100 LO periods a window), against the static gain at that IF.
+4. The static gain driven at the gate read 1.2 dB low with Rb at 10 kohm. Cause: the test current
+   into rfg also reaches VBMIX through Rb, and M6 on VBMIX works against M4 on the same side pair.
+   Fix: the gain is taken over v(rfg) - v(vbmix); bench trim_steps the same (and at the gate, since
+   Rb and Cc now make a 3.7 MHz high-pass between the RF pin and the gate).
+5. ngspice: `ac lin 2 f1 f2` gave one point, and a string `if $point eq 'tone'` in a control loop
+   was never true, so the figures silently came from the op plot (the LNA "gain" read 2.35, the
+   DC ratio). Fix: one `ac lin 1 f f` per frequency, loops unrolled by the Python that writes the deck,
+   and every figure checked for its range (BlockFigures.check).
+6. Operating points lost at some codes of seed 1 (trim_steps, if_offset, the trim bench's first
+   session): `alterparam code` with `reset` re-parses the deck and starts each op from nothing.
+   Fix: the fixture's register levels are sources vhg and vcode (behavioural pins at VDD), which
+   an `alter` changes without a reset, so each op starts from the last one.
+
+Model against the transistors (bench model, nominal; model / transient / error, dB):
+tt 28.284 / 28.348 / 0.064 (cells before note 6; iip3_lg -8.73 dBm, nf_dsb 9.23 dB, the mixer's
+input-referred DSB noise 19.8 nV/rtHz, k_LO -2.26 dB, LNA 22.0 dB in high gain and 5.5 dB in low
+gain). Trim bench, nominal (code; CG at the point; model error): tt at 1.08 V, 85 C: 6, 26.85 dB,
+0.004 dB; ss_hot process at 1.08 V, 85 C: 4, 26.88 dB, 0.14 dB; ff_cold process at 1.32 V, -20 C:
+6, 27.96 dB, 0.10 dB. The untrimmed CG at the trim point (model, code 8): 28.28 (tt), 28.72 (ss),
+28.48 dB (ff). From the trim point to 1.08 V and 85 C the ss die loses 0.96 dB in the model: Gm
+R_side -0.60 dB, k_LO -0.18 dB, the LNA -0.19 dB.
