@@ -1,32 +1,27 @@
-* mixer_core: differential switched-transconductor down-conversion mixer, IHP SG13G2.
-* topology after the switched-transconductor mixer of "2.4-GHz Single-ended Input Low-Power
-* Low-Voltage Active Front-end for ZigBee Applications in 90 nm CMOS", section II.B.
-* IFP: M3 (RF gate, switch on LOP) and M6 (VBMIX gate, switch on LON);
-* IFN: M4 (RF gate, switch on LON) and M5 (VBMIX gate, switch on LOP).
-* A = (2/pi) Gm R_side, Gm = gm/(1 + k), k = gm (Rd + Ron); sizes from sizing/size_mixer.py,
-* figures at tt, 1.2 V, 27 C, code 8 (70 uA per conducting transconductor).
+* mixer_core: differential switched-transconductor down-conversion mixer
 .subckt mixer_core VDD VSS RF VBMIX LOP LON IFP IFN
 
 * rf input
-* Cc 4 pF: gate/pin -0.6 dB against the 0.28 pF input
+* cc 4 pF: gate/pin -0.6 dB against the 0.28 pF input
 xcc RF rfg cap_cmim w=51.6u l=51.6u
-* Rb 10 kohm: Rb (Cc + Cgg) = 43 ns, so the gate's dc settles from the lo's start-up kick (~6 mV)
-* within 100 ns (with 100 kohm it took ~1 us); 40 x the gate's 0.23 kohm at rf: -0.2 dB
+* rb 10 kohm: rb (cc + cgg) = 43 ns, the gate's dc settles from the lo's start-up kick
+* (~6 mV) within 100 ns (~1 us at 100 kohm); 40 x the gate's 0.23 kohm at rf: -0.2 dB
 xrb VBMIX rfg VSS rppd w=0.5u l=19.4u
 
-* transconductors 128/0.13 um, 16 fingers of 8 um: 0.55 uA/um, gm/ID 25 = 91 % of the
-* weak-inversion plateau (83 % at ss_cold code 15); gm 1.77 mS; Cgg 131 fF, two on rfg
+* transconductors: ifp m3 (rf, lop) + m6 (vbmix, lon); ifn m4 (rf, lon) + m5 (vbmix, lop)
+* 128/0.13 um, 16 x 8 um: 70 uA, 0.55 uA/um at tt code 8, gm/ID 25 = 91 % of the
+* weak-inversion plateau (83 % at ss_cold code 15); gm 1.77 mS; cgg 131 fF, two on rfg
 xm3 IFP rfg s3 VSS sg13_lv_nmos w=128u l=0.13u ng=16
 xm4 IFN rfg s4 VSS sg13_lv_nmos w=128u l=0.13u ng=16
 xm5 IFN VBMIX s5 VSS sg13_lv_nmos w=128u l=0.13u ng=16
 xm6 IFP VBMIX s6 VSS sg13_lv_nmos w=128u l=0.13u ng=16
-* Rd 188 ohm each (own resistor, DR-5): k = gm (Rd + Ron) = 0.39, near the third-order null of a
-* degenerated exponential (k = 0.5); 0.25 at code 0 still holds ~160 mV IIP3 at the gate, -20 C
+* rd 188 ohm each, own resistor (DR-5): k = gm (rd + ron) = 0.39, near the g3 null at k = 0.5;
+* 0.25 at code 0 still holds ~160 mV iip3 at the gate, -20 C; gain (2/pi) gm/(1 + k) r_side
 xrd3 s3 d3 VSS rppd w=4u l=2.63u
 xrd4 s4 d4 VSS rppd w=4u l=2.63u
 xrd5 s5 d5 VSS rppd w=4u l=2.63u
 xrd6 s6 d6 VSS rppd w=4u l=2.63u
-* LO switches 20/0.13 um, 4 fingers of 5 um: Ron ~32 ohm (0.15 Rd), light LO gates
+* lo switches 20/0.13 um, 4 x 5 um: ron ~32 ohm (0.15 rd), light lo gates
 xs3 d3 LOP VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xs4 d4 LON VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xs5 d5 LOP VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
@@ -38,37 +33,37 @@ xq5 d5 LON d5 VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xq6 d6 LOP d6 VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * pmos loads and resistive cmfb (net cmfb holds the load gates only)
-* loads 32/1 um, 8 fingers of 4 um: 2.2 uA/um, where VSG is nearly flat with temperature;
-* L = 1 um keeps their flicker under the white floor
+* loads 32/1 um, 8 x 4 um: 2.2 uA/um, vsg nearly flat with temperature;
+* l 1 um keeps their flicker under the white floor
 xmp1 IFP cmfb VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 xmp2 IFN cmfb VDD VDD sg13_lv_pmos w=32u l=1u ng=8
-* R_cmfb 100 kohm: 10 uS per side beside the 200 uS of the IF load
+* r_cmfb 100 kohm: 10 uS per side beside the 200 uS of the if load
 xrc1 IFP cmfb VSS rppd w=0.5u l=194u
 xrc2 IFN cmfb VSS rppd w=0.5u l=194u
-* C_ff 0.3 pF >= C_gp 0.27 pF of one load gate (DR-2)
+* c_ff 0.3 pF >= c_gp 0.27 pF of one load gate (DR-2)
 xcf1 IFP cmfb cap_cmim w=14.14u l=14.14u
 xcf2 IFN cmfb cap_cmim w=14.14u l=14.14u
-* C_IF 0.15 pF across IFP/IFN: LO and RF ripple
+* c_if 0.15 pF across ifp/ifn: lo and rf ripple
 xcif IFP IFN cap_cmim w=10u l=10u
 
-* vbmix: transconductor replica at the core's VDS (DR-7)
-* loop Mr -> Mpr -> Mpm -> Mx -> Ms sets VBMIX so that Mr, 1/4 of M3, carries the bias current
-* with its drain at VDD - VSG of Mpr, 1/4 of a load: the replica drain follows the output CM
+* vbmix: transconductor replica at the core's vds (DR-7)
+* loop mr, mpr, mpm, mx, ms sets vbmix so that mr, 1/4 of m3, carries the bias current
+* with its drain at VDD - vsg of mpr, 1/4 of a load: the replica drain follows the output cm
 xmr rd VBMIX rs VSS sg13_lv_nmos w=32u l=0.13u ng=4
-* 4 Rd in series: the same drop as one Rd at four times the current
+* 4 rd in series: one rd's drop at four times the current
 xrr1 rs r1 VSS rppd w=4u l=2.63u
 xrr2 r1 r2 VSS rppd w=4u l=2.63u
 xrr3 r2 r3 VSS rppd w=4u l=2.63u
 xrr4 r3 r4 VSS rppd w=4u l=2.63u
 * replica switch 5/0.13 um, 1/4 of a switch, gate at VDD
 xsr r4 VDD VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-* Mpr 8/1 um: two load fingers, diode
+* mpr 8/1 um: two load fingers, diode
 xmpr rd rd VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-* Mpm 8/1 um: copies the replica current into Mx
+* mpm 8/1 um: copies the replica current into mx
 xmpm x rd VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-* Mx/Ms 5/1 um: 1:1 mirror, Ms sinks the bias current from VBMIX
+* mx/ms 5/1 um: 1:1 mirror, ms sinks the bias current from vbmix
 xmx x x VSS VSS sg13_lv_nmos w=5u l=1u ng=1
 xms VBMIX x VSS VSS sg13_lv_nmos w=5u l=1u ng=1
-* VBMIX bypass 3 pF >= 10 Cgg(M5 + M6) (DR-3); dominant pole of the replica loop
+* vbmix bypass 3 pF >= 10 cgg(m5 + m6) (DR-3); dominant pole of the replica loop
 xcb VBMIX VSS cap_cmim w=44.7u l=44.7u
 .ends mixer_core
