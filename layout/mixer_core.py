@@ -1,13 +1,8 @@
-"""Layout of mixer_core (cells/mixer_core.spice) on IHP SG13G2, drawn with gdstk.
+"""mixer_core layout (cells/mixer_core.spice) in gdstk, from kit pcells drawn by layout/pcell.py.
 
-The kit's PCells are drawn one at a time by layout/pcell.py in KLayout's Python ($PYTHON_EXE)
-into build/gds/pcells/, read here, placed and wired by the coordinates below (um).
-Writes build/gds/mixer_core.gds (generated, never committed).
-
-Floor plan: Cc top left, the VBMIX bypass Cb bottom left, Rb between them; the transconductor
-quad in the middle (M3 M5 over M6 M4, each pair on a diagonal) with its Rd, switches and tap ring
-mirrored above and below the drain channel; pMOS loads above, the bias replica below; CMFB
-resistors, C_ff and C_IF on the right.
+Floor plan: cc top left, cb bottom left, rb between them; the transconductor quad in the middle
+(m3 m5 over m6 m4, each pair on a diagonal) with rd, switches and tap ring mirrored about the drain
+channel; pmos loads above, the bias replica below; cmfb resistors, c_ff and c_if on the right.
 """
 
 import hashlib

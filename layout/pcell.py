@@ -1,7 +1,6 @@
-"""One kit PCell into one GDS file: run in $PYTHON_EXE (KLayout's Python with the klayout module).
+"""One kit PCell (SG13_dev) into one GDS, flattened into CELLNAME; runs in $PYTHON_EXE.
 
 usage: pcell.py KIND 'JSON parameters' OUT.gds CELLNAME
-The device is drawn by the kit's SG13_dev library, flattened into one cell named CELLNAME.
 """
 
 import json

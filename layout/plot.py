@@ -1,8 +1,6 @@
-"""Picture of the mixer core's layout for the datasheet: doc/mixer_core_layout.png.
+"""Mixer core layout picture for the datasheet, kit colours, text and pins hidden; runs in $PYTHON_EXE.
 
-Run in $PYTHON_EXE (KLayout's Python): reads build/gds/mixer_core.gds (make gds) and draws it with
-the kit's layer colours, text and pin layers hidden.
-usage: $PYTHON_EXE layout/plot.py [GDS] [PNG]
+usage: $PYTHON_EXE layout/plot.py [GDS] [PNG]   (defaults build/gds/mixer_core.gds, doc/mixer_core_layout.png)
 """
 
 import os

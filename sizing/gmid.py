@@ -1,12 +1,4 @@
-"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, swept by ngspice (sizing/gmid_sweep.sp).
-
-    python3 sizing/gmid.py            # sweeps every corner below into build/gmid/CORNER/ (skips done ones)
-
-The size_<block>.py scripts import this module: `table("nmos", 0.13, corner="tt")` returns the
-sweep of one length, and `Table.at_gmid(gm_id)` interpolates every column at that gm/ID. All
-figures are per the swept 10 um wide, 4 finger device: scale ID, gm, gds and the capacitances
-by W / 10 um.
-"""
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos (sizing/gmid_sweep.sp), per 10 um of width."""
 
 import os
 import shutil
@@ -21,7 +13,7 @@ BUILD = ROOT / "build" / "gmid"
 W_SWEPT = 10e-6
 LENGTHS = (0.13, 0.2, 0.3, 0.5, 1, 2)  # um, as in gmid_sweep.sp
 VDS = (0.15, 0.3, 0.6)                 # V, as in gmid_sweep.sp
-# (transistor section, temperature): the locked corners' transistor conditions.
+# corner: (model section, temperature)
 CORNERS = {"tt": ("mos_tt", 27), "ss_cold": ("mos_ss", -20), "ss_hot": ("mos_ss", 85), "ff_cold": ("mos_ff", -20)}
 COLUMNS = ("vgs", "id", "gm", "gds", "cgg", "cgd", "vth", "vdsat")
 
@@ -34,7 +26,7 @@ def kit_models():
 
 
 def sweep(corner):
-    """Run gmid_sweep.sp at one corner into build/gmid/CORNER/."""
+    """gmid_sweep.sp at one corner into build/gmid/CORNER/."""
     section, temp = CORNERS[corner]
     kit = kit_models()
     folder = BUILD / corner
@@ -55,7 +47,7 @@ def expected(corner):
 
 
 class Table:
-    """One device type, length and VDS at one corner; columns as in COLUMNS, per 10 um of width."""
+    """One device, length and VDS at one corner, per 10 um of width."""
 
     def __init__(self, path):
         if not path.is_file():
@@ -70,7 +62,7 @@ class Table:
         self.ft = self.gm / (2 * np.pi * self.cgg)
 
     def at_gmid(self, gm_id):
-        """Every column at this gm/ID, on the falling (above-threshold side) branch of the curve."""
+        """Every column at this gm/ID, on the above-threshold branch."""
         falling = np.where(np.diff(self.gm_id) < 0)[0]
         start = falling[0] if len(falling) else 0
         x = self.gm_id[start:][::-1]

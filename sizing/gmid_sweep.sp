@@ -1,9 +1,6 @@
-* gm/ID sweep of sg13_lv_nmos and sg13_lv_pmos (sizing tables).
-* Run by sizing/gmid.py from build/gmid/CORNER/, which writes corner.inc there (the kit's model
-* sections for the corner and its .temp). Each device is 10 um wide in 4 fingers, so the caps and
-* junctions scale like the RF devices of the blocks. VGS (|VGS| for pMOS) sweeps 0 to 1.32 V at the
-* VDS set by vds; the table gives, per L, ID, gm, gds, the gate capacitances with overlaps, vth and
-* vdsat. Output: nmos_L<l>_V<vds>.txt and pmos_L<l>_V<vds>.txt (wrdata columns, see gmid.py).
+* gmid_sweep: gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, run by sizing/gmid.py
+* corner.inc: the corner's model sections and .temp, written by gmid.py
+* 10 um in 4 fingers: caps and junctions scale like the rf devices
 .include corner.inc
 .param lval=0.13u vds=0.6
 vdn dn 0 {vds}

@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
-"""Sizes of cells/bias.spice from the gm/ID tables (build/gmid/CORNER), with the reason for each.
+"""Sizes of cells/bias.spice from the gm/ID tables, each with its reason.
 
-    python3 sizing/size_bias.py
-
-Bias (DR-6): IREF = 10 uA x T/300.15 K into low-voltage cascode
-mirrors; outputs VB1, VCAS, VBLN source 20 uA, VBLP sinks 20 uA, VBMIX sources I_u (N0 + code).
-Rules: every mirror device >= 100 mV above VDsat at ss_cold 1.08 V; sourcing pins work up to
-VDD - 0.3 V, the sinking pin down to 0.3 V; total <= 0.3 mA with IREF and every distributed current.
+Rules (DR-6): mirrors >= 100 mV above VDsat at ss_cold 1.08 V; sources up to VDD - 0.3 V,
+the sink down to 0.3 V; <= 0.3 mA in all.
 """
 import math
 import sys
@@ -17,12 +13,12 @@ import gmid  # noqa: E402
 
 IREF = 10e-6
 I_OUT = 20e-6
-I_U, N0 = 0.8e-6, 14            # VBMIX unit at 27 C (one pMOS finger) and fixed units: largest step 20 log(15/14) = 0.60 dB
-N_UNIT, P_UNIT = 2e-6, 0.8e-6   # current per nMOS / pMOS mirror finger (20 uA = 10 / 25 fingers, I_u = 2 pMOS fingers)
-L_M, L_C = 2.0, 1.0             # mirror and cascode lengths
-GMID = 15.0                     # moderate inversion: VDsat ~0.12 V, so VDsat + 100 mV still leaves cascode room
+I_U, N0 = 0.8e-6, 14            # vbmix unit at 27 C, fixed units: largest step 20 log(15/14) = 0.60 dB
+N_UNIT, P_UNIT = 2e-6, 0.8e-6   # a mirror finger, nmos / pmos: 20 uA = 10 / 25 fingers
+L_M, L_C = 2.0, 1.0             # mirror, cascode length
+GMID = 15.0                     # moderate inversion: vdsat ~0.12 V, room for the cascode
 RSH_RPPD, RPPD_DW, RPPD_END = 260.0, 0.006, 35.0
-SS_COLD = 253.15 / 300.15       # PTAT factor at -20 C
+SS_COLD = 253.15 / 300.15       # ptat factor at -20 C
 
 
 def rppd(r_ohm, w_um):
@@ -55,7 +51,7 @@ def main():
     line("cascode fingers", f"2.2/{L_C:g} and 3/{L_C:g} um", "same current per finger, shorter L: lower VGS, more room")
 
     print("\nMirror VDS target (ss_cold, 1.08 V, -20 C)")
-    # VDsat at the fingers' real density there (PTAT current, fixed width)
+    # vdsat at the fingers' density there (ptat current, fixed width)
     tn_c = gmid.table("nmos", L_M, vds=0.3, corner="ss_cold").at_vgs(_vgs(gmid.table("nmos", L_M, vds=0.3, corner="ss_cold"), N_UNIT * SS_COLD / 2.2 * 10))
     tp_c = gmid.table("pmos", L_M, vds=0.3, corner="ss_cold").at_vgs(_vgs(gmid.table("pmos", L_M, vds=0.3, corner="ss_cold"), P_UNIT * SS_COLD / 3.0 * 10))
     vds_n = tn_c["vdsat"] + 0.1 + 0.02
@@ -69,7 +65,7 @@ def main():
     i_a, i_b = 0.6 * IREF, 0.4 * IREF
     line("MNC0 + MN0 (3 fingers)", f"{i_a*1e6:.0f} uA", "MNC0 diode-connected at IREF: saturated at every corner")
     line("MNS (2 fingers, 4.3 um)", f"{i_b*1e6:.0f} uA", "diode at the mirror gate an; width trimmed for its larger VDS (DIBL)")
-    # the mirror VDS ~ I_B R_X minus the cascode's body-effect shift (~40 mV)
+    # mirror vds ~ i_b r_x less the cascode's body shift
     r_x = (vds_n + 0.025) / (i_b * SS_COLD * 1.1)
     line("RX estimate", f"{r_x/1e3:.0f} kohm", "IREF - an = VDS target + cascode body shift (25 mV) at ss_cold, wcs rppd")
     line("RX chosen", f"{rppd_r(0.5, 140)/1e3:.1f} kohm: rppd w=0.5 l=140 um", "simulated: nMOS mirrors 127..130 mV above VDsat at ss_cold")

@@ -1,21 +1,12 @@
-"""Sizing of the LNA (cells/lna.spice) from the gm/ID tables.
+"""Sizes of cells/lna.spice from the gm/ID tables, each with its reason; fails if the cell differs.
 
-    python3 sizing/size_lna.py
-
-Prints every size of the cell with the reason for it. Sizes that follow from an equation and a table
-look-up are printed as computed and then rounded to the grid the cell uses (finger counts of the
-replica, cmim sides). Four values are set on the scratch bench instead of by an equation alone (Cex,
-Cd, Rd and the diode M2c); for those the first-cut value of the equation is printed beside the value
-the cell carries, with the bench figure that fixed it. The script ends by reading cells/lna.spice and
-failing if the cell does not carry the printed sizes.
-
-Design equations (DR-3, DR-4):
-    Qs = w0 (Lg + Ls) / 50 <= 3.5;   w0^2 (Lg + Ls) Cser = 1,  Cser = Ct in series with C_dc,  Ct = Cgs1 + Cex
-    Re Zin = gm1 Ls / Ct + R(Lg) + R(Ls) = 50 ohm,  R(L) = w0 L / 10 (ind_q10)
-    G_HG = (gm1 / (w0 Ct)) * eta * Rp / 50   (against the available amplitude; eta = cascode-node loss)
-    step = 20 log(1 + k) - (HG cascode-node loss + LG gain of M1's drain current)
-    VCAS = VGS2 + VDS1 <= VDD_min - 0.3 V (bias block compliance at ss_cold, 1.08 V)
-    every cascode gate bypass >= 10 x its gate capacitance (DR-3)
+Cex, Cd, Rd and M2c were set on a bench: the first cut is printed beside the carried value.
+Equations (DR-3, DR-4):
+    Qs = w0 (Lg + Ls) / 50 <= 3.5;  w0^2 (Lg + Ls) Cser = 1, Cser = Ct in series with C_dc, Ct = Cgs1 + Cex
+    Re Zin = gm1 Ls / Ct + R(Lg) + R(Ls) = 50 ohm,  R(L) = w0 L / 10
+    G_HG = (gm1 / (w0 Ct)) eta Rp / 50,  eta the cascode-node loss
+    step = 20 log(1 + k) less the cascode-node losses
+    VCAS = VGS2 + VDS1 <= VDD_min - 0.3 V;  each cascode gate bypass >= 10 x its gate (DR-3)
 """
 
 import math
@@ -32,15 +23,15 @@ F0 = 2.44e9
 W0 = 2 * math.pi * F0
 RS = 50.0
 Q_IND = 10.0                 # ind_q10: series R = w0 L / 10
-I_UNIT = 20e-6               # VB1 and VCAS currents at 27 C (PTAT)
+I_UNIT = 20e-6               # vb1, vcas at 27 C (ptat)
 VDD_MIN = 1.08
 CMIM = 1.5e-15               # F per um^2
-RPPD_SQ = 260.0              # ohm per square (typical)
-RPPD_END = 35e-6             # rppd end resistance rzspec, ohm * m (divided by w)
-R_LOAD, C_LOAD = 20e3, 120e-15   # mixer RF input stand-in plus wire
-PTAT_COLD = 253.15 / 300.15  # current at -20 C relative to 27 C
+RPPD_SQ = 260.0              # ohm per square, typical
+RPPD_END = 35e-6             # rppd end, rzspec: ohm m, over w
+R_LOAD, C_LOAD = 20e3, 120e-15   # mixer rf input stand-in, wire
+PTAT_COLD = 253.15 / 300.15  # current at -20 C over 27 C
 
-rows = []                    # (name, value printed, reason)
+rows = []                    # (name, value) as printed
 
 
 def say(name, value, reason):
@@ -78,7 +69,7 @@ def cmim_side(c):
 def main():
     print("LNA sizing (tt tables unless a corner is named); f0 = 2.44 GHz\n")
 
-    # ---------------- M1: current, fingers, inversion level ----------------
+    # m1: current, fingers, inversion level
     n1 = 94
     i1 = n1 * I_UNIT
     say("I1", f"{i1 * 1e3:.2f} mA", f"{n1} x 20 uA of VB1: within the 2.0 mA budget; 94 rather than 90 buys NF 3.48 dB (3.55) at tt")
@@ -87,7 +78,7 @@ def main():
     t13 = gmid.table("nmos", 0.13, vds=0.3, corner="tt")
     g1 = gmid_at_density(t13, I_UNIT / wf1)
     say("M1 gm/ID", f"{g1:.1f} 1/V", "at 20 uA per 1 um finger (table L = 0.13, VDS 0.3): moderate inversion")
-    # third-order point of the gate voltage from the table's ID(VGS) around the bias
+    # gate-voltage iip3 from the table's id(vgs) at the bias
     v, i = t13.vgs, t13.id
     d1 = np.gradient(i, v)
     d3 = np.gradient(np.gradient(d1, v), v) / 6
@@ -104,7 +95,7 @@ def main():
     say("gm1", f"{gm1 * 1e3:.1f} mS", f"at VDS1 = {vds1} V (table interpolated between VDS 0.15 and 0.3)")
     say("Cgg1", f"{cgg1 * 1e15:.0f} fF", f"table cgg with overlaps, scaled to {n1} um")
 
-    # ---------------- input match ----------------
+    # input match
     qs = 3.13
     ltot = qs * RS / W0
     cdc_side = 52
@@ -120,8 +111,7 @@ def main():
     say("R(Lg+Ls)", f"{rl_loss:.1f} ohm", "Q = 10 loss of the input inductors")
     say("Ls", f"{ls * 1e9:.2f} nH -> 0.9n", "gm1 Ls / Ct = 50 - R(Lg+Ls)")
     say("Lg", f"{lg * 1e9:.2f} nH -> 9.3n", "Lg + Ls = Qs 50 / w0")
-    # Cex: Ct less Cgg1 less the Miller part of Cgd1 (HG cascode input ~ 1/gm2); the pad's 100 fF in
-    # parallel with the source shifts f0 little.  Bench trim: both modes' S11 minima straddle 2.44 GHz at tt.
+    # cex: ct less cgg1 and cgd1's miller part (hg cascode input ~1/gm2); then a bench trim
     cgd1 = r1["cgd"] * n1 * wf1 / 10
     cex0 = ct - cgg1 - cgd1
     say("Cex", f"{cex0 * 1e15:.0f} fF first cut", f"Ct - Cgg1 - Cgd1 (cmim side {cmim_side(cex0):.1f} um)")
@@ -131,7 +121,7 @@ def main():
         " its noise adds ~0.02 dB")
     say("C_B1", "w=25u l=25u", f"{CMIM * 625 * 1e12:.2f} pF on VB1: grounds the replica's noise at RF")
 
-    # ---------------- cascode M2 and VCAS ----------------
+    # cascode m2 and vcas
     print()
     for length in (0.13, 0.2, 0.3, 0.5):
         t = gmid.table("nmos", length, vds=0.6, corner="ss_cold").at_vgs(0.55)
@@ -156,7 +146,7 @@ def main():
     g2 = gmid_at_density(t2, I_UNIT / wf2)
     vgs2 = t2.at_gmid(g2)["vgs"] + body
     tc = gmid.table("nmos", 0.13, vds=0.6, corner="tt")
-    lo, hi = 5.0, 20.0             # bisect the diode's gm/ID for VGS = VGS2 + VDS1
+    lo, hi = 5.0, 20.0             # diode's gm/ID for vgs = vgs2 + vds1
     for _ in range(60):
         gc = 0.5 * (lo + hi)
         if tc.at_gmid(gc)["vgs"] > vgs2 + vds1:
@@ -171,7 +161,7 @@ def main():
     ccas = 10 * cgg2
     say("C_cas", "w=49u l=49u", f"{CMIM * 49 ** 2 * 1e12:.2f} pF >= 10 x Cgg(M2) = {ccas * 1e12:.2f} pF (DR-3)")
 
-    # ---------------- gain step ----------------
+    # gain step
     print()
     step_target = 16.5
     deficit = 2.5
@@ -180,9 +170,9 @@ def main():
         " (M2s overlap and junction), 1.25 dB more M1 drain current in LG (lower node impedance)")
     say("M2s", f"w={720 * wf2:.2f}u ng=720", "k x M2 (same L and finger), drain to VDD")
     say("M2sr", f"w={8 * wf2:.3f}u ng=8", "k x M2r on g2s: in LG the replica follows M1's higher VDS")
-    # M2s in LG: 8/9 of I1 in 1120 um, weak inversion; gate capacitance to the source
+    # m2s in lg: 8/9 of i1 in 1120 um, weak inversion; its cgs
     t2lg = gmid.table("nmos", 0.3, vds=0.6, corner="ss_cold")
-    dens_lg = i1 * PTAT_COLD * 8 / 9 / (720 * wf2)          # A per um of M2s in LG
+    dens_lg = i1 * PTAT_COLD * 8 / 9 / (720 * wf2)          # A per um of m2s in lg
     row = t2lg.at_vgs(float(t2lg.vgs[np.argmin(abs(t2lg.id / 10 - dens_lg))]))
     cgs2s = (row["cgg"] - row["cgd"]) * 720 * wf2 / 10
     say("C_2s", "w=97u l=97u", f"{CMIM * 97 ** 2 * 1e12:.1f} pF >= 10 x (Cgg - Cgd) of M2s in LG at ss_cold"
@@ -190,7 +180,7 @@ def main():
     say("S_p", "w=2u l=0.13u", "pMOS pass, gate on CTRLG: on in LG with VSG = VCAS; settles C_2s in <= 1.7 us (VCAS dips 80..100 mV)")
     say("S_n", "w=2u l=0.13u", "nMOS pull-down, gate on CTRLG: holds M2s off in HG; no inverter needed")
 
-    # ---------------- load tank ----------------
+    # load tank
     print()
     ld = 8e-9
     rpl = Q_IND * W0 * ld
@@ -201,7 +191,7 @@ def main():
     say("Cd", "w=13.5u l=13.5u", "273 fF carried: tank set a little low at tt so caps at bcs (ff) gain and at wcs"
         " (ss, with rppd high) lose: HG spread 0.6 dB")
     g_target = 19.4
-    eta = 0.89                      # HG cascode-node loss measured at tt (current into M2 / out of M1)
+    eta = 0.89                      # hg cascode-node loss at tt, i(m2) / i(m1)
     ai = gm1 / (W0 * ct)
     rp = 10 ** (g_target / 20) * RS / (ai * eta)
     rd = 1 / (1 / rp - 1 / rpl - 1 / R_LOAD)

@@ -1,24 +1,7 @@
-"""Sizing of the LO buffer (cells/lo_buffer.spice) from the gm/ID tables.
+"""Sizes of cells/lo_buffer.spice from the gm/ID tables, each with its reason.
 
-    python3 sizing/size_lo_buffer.py
-
-Prints every size that cells/lo_buffer.spice carries, with the reason for it. Stage 1 is sized here
-from the tables at ss_cold (ss, 1.08 V, -20 C) and -9 dBm of LO, as the plan asks (DR-1). Stage 2 is a
-chain of static inverters: its widths follow from the driver that the 165 fF load needs and from the
-tt current budget; the pMOS/nMOS ratio and the split widths were then balanced in the scratch bench,
-and the script prints the rule it started from beside the width that the cell carries.
-
-Circuit (one line a node):
-  LO   --rppd 50 ohm-- VSS                                   on-chip termination
-  LO   --Cc-- GN  (stage-1 nMOS gate)    GN = VBLN replica via Rb, X via Rfb
-  LO   --Cc-- GP  (stage-1 pMOS gate)    GP = VBLP replica via Rb, X via Rfb
-  X    stage-1 output (current-defined inverter M1N/M1P)
-  X    --Cy-- Y   Y biased through Ry from VM, the trip point of a shorted replica of IA1
-  Y -> IA1 -> A1 -> IA2 -> A2 -> {PA -> P2 | N2}   2-versus-1 inverter split
-  P2 <-> N2 cross-coupled inverter pair XA (aligns the split)
-  P2 -> P3 -> LON driver,  N2 -> N3 -> LOP driver,  P3 <-> N3 second, weaker pair XB
-  LOP, LON --rppd/cmim-- SP, SN -> error amplifier -> VC (cmim integrator) -> XA2S: pull-up of IA2
-                                                                               (duty-cycle correction loop)
+Stage 1 from the ss_cold tables at -9 dBm of lo (DR-1); stage 2 from the 165 fF load and the tt
+current budget, its ratios then balanced on a bench: the starting rule is printed beside the width.
 """
 
 import math
@@ -34,26 +17,25 @@ F_LO = 2.4425e9
 W_LO = 2 * math.pi * F_LO
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32}
 TEMP = {"tt": 27.0, "ss_cold": -20.0, "ss_hot": 85.0, "ff_cold": -20.0}
-I_UNIT_27C = 20e-6            # each of VBLN, VBLP: 20 uA PTAT from the bias block
-C_LOAD = 165e-15              # mixer switch gates (150 fF max) + 15 fF wire, per output
-L = 0.13                      # um: every MOS at minimum length (speed; no analog matching need beyond the replicas)
+I_UNIT_27C = 20e-6            # vbln, vblp: 20 uA ptat each
+C_LOAD = 165e-15              # an output: <= 150 fF of switch gates + 15 fF wire
+L = 0.13                      # um, every mos: speed; only the replicas need matching
 RSH_RPPD = 260.0              # ohm/sq
-RHEAD_RPPD = 35e-6            # ohm*m per contact head (kit resistors_mod.lib, rzspec)
+RHEAD_RPPD = 35e-6            # ohm m a contact head (rzspec)
 C_CMIM = 1.5e-15              # F/um^2
 
-# Widths that cells/lo_buffer.spice carries (um); nMOS width, pMOS = ratio x nMOS.
+# widths the cell carries (um): nmos; pmos = ratio x nmos
 CELL = {
     "wrn": 1.0, "wrp": 2.0, "nst": 10,
     "wcc": 20.0, "lrb": 30.0, "lrf": 120.0, "wcy": 16.0, "lry": 40.0, "wtn": 0.5, "wcvm": 10.0,
     "rr": 1.54, "ra1": 2.2, "rd": 56.4 / 32.0, "r3": 21.5 / 13.0,
     "wa1": 1.3, "wa2": 2.2, "wpa": 2.75, "wp2": 4.23, "wn2": 2.7, "wx": 1.0,
     "w3": 13.0, "wy": 1.1, "wd": 32.0,
-    # duty-cycle correction loop
+    # duty-cycle loop
     "lrs": 30.0, "wcs": 8.0, "wet": 0.3, "let": 4.0, "wea": 4.0, "lea": 2.0, "wem": 1.0, "lem": 4.0,
     "wcvc": 18.0, "wa2f": 2.8, "wa2c": 3.0, "wa2s": 6.0,
 }
-# Loop figures from the simulations of the whole macro (bench dcc_loop, LO at -9 dBm, schematic):
-# the loop gain at 1 MHz, which with the integrator's 0.49 pF gives k_loop = |T| w C / Gm.
+# bench dcc_loop, lo -9 dBm, schematic: |T(1 MHz)| gives k_loop = |T| w C / Gm
 DCC_SIM = {"tt": {"t1mhz_db": 8.44, "unity_mhz": 2.65}, "ss_cold": {"t1mhz_db": 23.84, "unity_mhz": 12.81}}
 
 
@@ -78,7 +60,7 @@ def row_at(kind, corner, width_um, current, vds=0.6):
 
 
 def rppd_length(r_target, w_um):
-    """Body length of an rppd of width w for a total resistance r_target (two contact heads)."""
+    """rppd body length for r_target at width w, two heads."""
     w = w_um * 1e-6
     return (r_target - 2 * RHEAD_RPPD / w) / RSH_RPPD * w_um
 
@@ -119,15 +101,15 @@ def main():
     n = c["nst"]
     rn = row_at("nmos", "ss_cold", c["wrn"], iu)
     rp = row_at("pmos", "ss_cold", c["wrp"], iu)
-    # table rows are per 10 um of width
+    # table rows per 10 um
     gm1 = n * (rn["gm"] * c["wrn"] + rp["gm"] * c["wrp"]) / 10.0
     cgd1 = n * (rn["cgd"] * c["wrn"] + rp["cgd"] * c["wrp"]) / 10.0
     cgg1n = n * rn["cgg"] * c["wrn"] / 10.0
     cgg1p = n * rp["cgg"] * c["wrp"] / 10.0
-    cdb1 = 0.6e-15 * n * (c["wrn"] + c["wrp"])                 # drain junction, estimate 0.6 fF/um
-    c_ia1 = 1.45e-15 * c["wa1"] * (1 + c["ra1"])               # IA1 gate (table cgg at VDD, ~1.45 fF/um)
+    cdb1 = 0.6e-15 * n * (c["wrn"] + c["wrp"])                 # drain junction, ~0.6 fF/um
+    c_ia1 = 1.45e-15 * c["wa1"] * (1 + c["ra1"])               # ia1 gate, ~1.45 fF/um (table)
     cy = C_CMIM * c["wcy"] ** 2
-    c_x = cgd1 + cdb1 + cy * c_ia1 / (cy + c_ia1) + 10e-15     # + 10 fF of wire
+    c_x = cgd1 + cdb1 + cy * c_ia1 / (cy + c_ia1) + 10e-15     # + 10 fF wire
     gain = gm1 / (W_LO * c_x)
     say("stage-1 multiplicity N", f"{n} (M1N w={n * c['wrn']:g}u ng={n}, M1P w={n * c['wrp']:g}u ng={n})",
         f"gm {gm1 * 1e3:.2f} mS into C_X ~{c_x * 1e15:.0f} fF: |A| ~ {gain:.1f} at 2.44 GHz -> X ~ {0.112 * gain:.2f} V peak"
@@ -203,7 +185,7 @@ def main():
 
     duty_loop(c)
 
-    # switched capacitance at tt: every gate and drain of stage 2 plus the loads, charged once a period
+    # switched capacitance at tt: stage 2's gates and drains and the loads, once a period
     widths = [c["wa1"] * (1 + c["ra1"])] + [w * (1 + c["rr"]) for w in (c["wa2"], c["wpa"], c["wp2"], c["wn2"],
                                                                          2 * c["wx"], 2 * w3, 2 * c["wy"])] + [2 * wd * (1 + c["rd"])]
     c_sw = 2 * C_LOAD + sum(widths) * (1.45e-15 + 0.6e-15)
@@ -215,10 +197,10 @@ def main():
 
 
 def duty_loop(c):
-    """The duty-cycle correction loop (DR-12): sense, error amplifier, integrator, actuator."""
+    """Duty-cycle loop (DR-12)."""
     print("\nDuty-cycle correction loop (DR-12): LOP - LON averaged trims the rise of A2")
     rs = rppd_value(c["lrs"], 0.5)
-    cs = C_CMIM * c["wcs"] ** 2 + 40e-15                     # + the pair's gate (~40 fF)
+    cs = C_CMIM * c["wcs"] ** 2 + 40e-15                     # + the pair's gate, ~40 fF
     pole = 1 / (2 * math.pi * rs * cs)
     ripple = (2 / math.pi) * VDD["tt"] * pole / F_LO
     say("XRSP/XRSN rppd, XCSP/XCSN cmim", f"w=0.5u l={c['lrs']:g}u ({rs / 1e3:.1f} k), w=l={c['wcs']:g}u",

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
-"""Sizes of cells/mixer_core.spice from the gm/ID tables (build/gmid/CORNER), with the reason for each.
+"""Sizes of cells/mixer_core.spice from the gm/ID tables, each with its reason.
 
-    python3 sizing/size_mixer.py
-
-Design equations (DR-2, DR-3, DR-5, DR-7, DR-11):
+Equations (DR-2, DR-3, DR-5, DR-7, DR-11):
     A_mix = (2/pi) Gm R_side,  Gm = gm / (1 + k),  k = gm (Rd + Ron),  Ron <= 0.2 Rd
-    CM = VDD - VSG(load) at the load's PTAT current, 0.4 .. 0.8 V at every corner
-    CMFB: C_ff >= C_gp (gate capacitance of one load);  IF pole 1 / (2 pi R_side C_side) >= 20 MHz
-The transient figures (switching losses, the LO charge, the extra current the source nodes draw) are
-not in the tables: the script prints the table estimate; the benches' figures are in the design notes.
+    CM = VDD - VSG(load) at the load's ptat current, 0.4 .. 0.8 V at every corner
+    CMFB: C_ff >= C_gp;  IF pole 1 / (2 pi R_side C_side) >= 20 MHz
+Switching losses, the lo charge and the source nodes' extra current are not in the tables: their
+bench figures are in the design notes.
 """
 import math
 import sys
@@ -20,10 +18,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid  # noqa: E402
 
 CORNERS = {"tt": (1.2, 27, 1.0), "ss_cold": (1.08, -20, 1.1), "ss_hot": (1.08, 85, 1.1), "ff_cold": (1.32, -20, 0.9)}
-RSH_RPPD, RPPD_DW, RPPD_END = 260.0, 0.006, 35.0   # ohm/sq, um width bias, ohm.um per end (kit model)
+RSH_RPPD, RPPD_DW, RPPD_END = 260.0, 0.006, 35.0   # ohm/sq, um width bias, ohm um an end
 CMIM = 1.5e-15                                     # F/um^2
-LOAD_R_DIFF, LOAD_C = 10e3, 0.5e-12                # IF load of the macro's next stage
-I_U = 0.8e-6                                       # bias unit at 27 C (PTAT)
+LOAD_R_DIFF, LOAD_C = 10e3, 0.5e-12                # if load: the next stage
+I_U = 0.8e-6                                       # bias unit at 27 C, ptat
 N0, CODE = 14, 8
 RATIO = 4                                          # core transconductor / replica
 W_TC, L_TC, W_SW, RD, W_P, L_P = 128.0, 0.13, 20.0, 188.0, 32.0, 1.0
@@ -31,7 +29,7 @@ PTAT = lambda temp: (temp + 273.15) / 300.15
 
 
 def rppd(r_ohm, w_um):
-    """Length of an rppd strip of width w for resistance r (two contact ends included)."""
+    """rppd length for r at width w, two ends."""
     return (r_ohm - 2 * RPPD_END / w_um) * (w_um + RPPD_DW) / RSH_RPPD
 
 
@@ -44,17 +42,17 @@ def line(name, value, reason):
 
 
 def ron_per_um(corner):
-    """Switch on-resistance x width from the VDS = 0.15 V table, corrected to VDS -> 0 (deep triode)."""
+    """Switch ron x width from the vds 0.15 V table, taken to vds -> 0."""
     vdd = CORNERS[corner][0]
     t = gmid.table("nmos", 0.13, vds=0.15, corner=corner)
     row = t.at_vgs(vdd)
-    r15 = 0.15 / row["id"] * 10.0            # ohm.um (table is per 10 um)
+    r15 = 0.15 / row["id"] * 10.0            # ohm um; table per 10 um
     vov = vdd - row["vth"]
     return r15 * (vov - 0.075) / vov
 
 
 def at_current(kind, length, corner, current, width, vds=0.6):
-    """Table row of a device of this width carrying this current."""
+    """Table row of a device of this width at this current."""
     t = gmid.table(kind, length, vds=vds, corner=corner)
     row = t.at_vgs(_vgs_for_id(t, current / width * 10.0))
     return row, float(np.nanmax(t.gm_id[5:]))
@@ -134,7 +132,7 @@ def main():
 
 
 def _vgs_for_id(t, i_per_10um):
-    """VGS at which the table's device carries i_per_10um (monotonic part of the curve)."""
+    """VGS at which the table's device carries i_per_10um."""
     import numpy as np
     return float(np.interp(math.log(i_per_10um), np.log(np.maximum(t.id, 1e-18)), t.vgs))
 
