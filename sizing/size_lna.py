@@ -188,8 +188,8 @@ def main():
     say("Ld", "8n", f"loaded Q = Rp / (w0 Ld) ~ 2.5 keeps cmim +/-10 % below 0.2 dB; own parallel loss {rpl:.0f} ohm")
     say("Cd", f"{(ctank - 260e-15) * 1e15:.0f} fF first cut", f"tank {ctank * 1e15:.0f} fF less ~260 fF of M2 drain,"
         " mixer input and wire")
-    say("Cd", "w=13.5u l=13.5u", "273 fF carried: tank set a little low at tt so caps at bcs (ff) gain and at wcs"
-        " (ss, with rppd high) lose: HG spread 0.6 dB")
+    say("Cd", "w=10u l=10u", "150 fF carried: the mixer core's input (0.19 pF) replaced the 120 fF stand-in"
+        " (design notes, mixer core 11)")
     g_target = 19.4
     eta = 0.89                      # hg cascode-node loss at tt, i(m2) / i(m1)
     ai = gm1 / (W0 * ct)
@@ -199,8 +199,8 @@ def main():
     say("Rd", f"{rd:.0f} ohm first cut", "Rp less Ld's loss and the mixer's 20 kohm")
     say("Rd", "w=2u l=2.6u", f"{RPPD_SQ * 2.6 / 2.006 + 2 * RPPD_END / 2e-6:.0f} ohm rppd (Rp ~ 280 ohm) gives HG 19.4 dB"
         " at tt: the bench gain is ~2 dB under the first-cut formula (M1's gds at VDS1 = 0.2 V, the pad, Miller)")
-    say("Rd", "w=2u l=2.08u", f"{RPPD_SQ * 2.08 / 2.006 + 2 * RPPD_END / 2e-6:.0f} ohm rppd carried (Rp ~ 240 ohm): HG ~18.3 dB"
-        " at tt, so that the chain CG at code 8 lands near 28.7 dB with the mixer core (DR-6; chain bench)")
+    say("Rd", "w=2u l=4.8u", f"{RPPD_SQ * 4.8 / 2.006 + 2 * RPPD_END / 2e-6:.0f} ohm rppd carried: chain CG ~28.3 dB at tt,"
+        " code 8, with the extracted mixer core and its 10 kohm Rb (DR-6, DR-11; chain bench)")
 
     check_cell()
 
@@ -214,7 +214,7 @@ def check_cell():
         "xm1r": "w=1u l=0.13u ng=1", "xm2r": "w=1.556u l=0.3u ng=1", "xm2sr": "w=12.448u l=0.3u ng=8",
         "xm2c": "w=0.55u l=0.13u ng=1", "xccas": "w=49u l=49u", "xm2": "w=140.04u l=0.3u ng=90",
         "xm2s": "w=1120.32u l=0.3u ng=720", "xc2s": "w=97u l=97u", "xsp": "w=2u l=0.13u ng=1",
-        "xsn": "w=2u l=0.13u ng=1", "xld": "l=8n", "xcd": "w=13.5u l=13.5u", "xrd": "w=2u l=2.08u",
+        "xsn": "w=2u l=0.13u ng=1", "xld": "l=8n", "xcd": "w=10u l=10u", "xrd": "w=2u l=4.8u",
     }
     bad = []
     for inst, sizes in want.items():

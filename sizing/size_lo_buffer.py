@@ -148,7 +148,7 @@ def main():
 
     print("\nStage 2: inverter chain, split, cross-coupled pairs, output drivers")
     say("p/n ratio (all but IA1)", f"{c['rr']:g}",
-        "started at 2.0, where an FO-2.5 chain has equal rise and fall delays at ss (scratch rr.py);"
+        "started at 2.0, where an FO-2.5 chain has equal rise and fall delays at ss;"
         " lowered in the bench: it trims duty and saves gate charge")
     say("IA1 ratio", f"{c['ra1']:g}", "a little stronger pMOS than the chain: IA1 sees the slow sine at Y")
     for corner in ("ss_cold", "tt"):

@@ -121,9 +121,9 @@ def main():
     line("C_IF", f"{c_if*1e12:.2f} pF: cmim 10 x 10 um", "LO and RF ripple")
 
     print("\nRF input and VBMIX")
-    cc, rb, cb = 4.0e-12, 100e3, 3.0e-12
+    cc, rb, cb = 4.0e-12, 10e3, 3.0e-12
     line("Cc", f"{cc*1e12:.1f} pF: cmim {cmim_side(cc):.1f} um square", f"gate/pin {20*math.log10(cc/(cc+2*cgg)):.2f} dB")
-    line("Rb", f"{rb/1e3:.0f} kohm: rppd w=0.5 l={rppd(rb, 0.5):.0f} um", f"Rb Cc = {rb*cc*1e6:.1f} us for start-up")
+    line("Rb", f"{rb/1e3:.0f} kohm: rppd w=0.5 l={rppd(rb, 0.5):.0f} um", f"Rb (Cc + 2 Cgg) = {rb*(cc+2*cgg)*1e9:.0f} ns: the gate settles within 100 ns")
     line("replica", f"1/{RATIO}: 32/0.13 um, {RATIO} x Rd in series, 5/0.13 um switch on", "same device, Rd and switch per finger (DR-7)")
     line("Mpr, Mpm", f"{W_P/RATIO:g}/{L_P:g} um", "1/4 of a load: the replica drain sits at the output CM")
     line("Mx, Ms", "5/1 um", "1:1 mirror closing the loop; Ms sinks the bias current at VBMIX")
