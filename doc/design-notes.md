@@ -552,3 +552,25 @@ step 16.19 dB, 6.444 mW (as in the sign-off run of fb29757), ss_cold 26.26 / 10.
    test holds 0.05 dB.
 2. A `signoff sim` of one bench at one corner also ran the rows' mismatch seeds, four ngspice runs
    at once (trim_steps and lo_buffer). Fix: `--samples 0 -j N` while designing.
+
+## Planted fault lna_steer_fingers
+
+tests/faults/lna_steer_fingers.patch writes M2s with 72 fingers (w=112.032u) instead of 720, a
+slip of one digit: in low gain k falls from 8 to 0.8, so 0.8/1.8 of M1's current leaves for VDD
+instead of 8/9. Runs: `signoff sim signoff/murfrontend.toml model --corner tt --samples 0 --out
+DIR` at commit af38ab1, once in the project and once in a copy with the patch applied (`make gds`
+there first); LNA, bias and LO buffer schematic, mixer core extracted; 202 s and 195 s.
+
+| model figure at tt | clean | patched |
+|---|---|---|
+| iip3_lg_dbm | -8.72 | -14.43 |
+| cg_model_lg_db | 12.03 | 24.91 |
+| a_lna_lg_db | 5.48 | 18.47 |
+| a_lna_hg_db | 21.95 | 23.89 |
+| cg_model_db | 28.50 | 30.33 |
+| nf_dsb_db | 9.07 | 7.58 |
+
+The low-gain LNA gain rises 13.0 dB (20 log(9/1.8) = 14 dB with ideal steering), but the low-gain
+IIP3 falls only 5.7 dB, to 1.4 dB under the -13 dBm of row iip3_lg: caught at tt. The lighter
+cascode node lifts high gain by 1.9 dB as well. The other corners were not run for this fault; a
+whole sign-off run reruns bench model at each corner for it (about 3.3 min each at tt).
