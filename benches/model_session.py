@@ -191,7 +191,8 @@ def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=S
             parts.append(CONTROL_RF_POINT.format(mode=mode, point=point, frequency=frequency))
     parts.append("* mixer gain from its rf gate, lo held, at each code\n" + levels(vdd, hg=1))
     parts.append("alter vrf acmag=0\nalter iinj acmag=1\n")
-    for trim_code in codes:
+    # from the centre code outward, each op starting from its neighbour's
+    for trim_code in sorted(codes, key=lambda c: (c < 8, abs(c - 8))):
         parts.append(levels(vdd, code=trim_code) + CONTROL_IF_POINT.format(frequency=2.5e6, name=trim_code))
     parts.append(levels(vdd, code=8))
     parts.append(CONTROL_IF_POINT.format(frequency=F_IF_PROBE, name="probe"))

@@ -24,7 +24,7 @@ iinj 0 xdut.xmix.rfg dc 0 ac 1
 .control
 set wr_vecnames
 set wr_singlescale
-foreach trim_code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach trim_code 8 9 10 11 12 13 14 15 7 6 5 4 3 2 1 0
   alter vcode dc = $trim_code
   ac lin 3 2.5meg 5meg
   let fr = real(frequency)
