@@ -142,19 +142,19 @@ def header_vdd(header_text):
     return float(found[0])
 
 
-def levels(vdd=None, code=None, hg=None):
-    """Alter lines that set the register sources of benches/fixture.spice without a reset.
+def levels(vdd, code=None, hg=None):
+    """Alter lines that set the fixture's control sources (CTRLG, TRIM3..TRIM0) without a reset.
 
     A reset re-parses the deck and starts the operating point from nothing, which fails at some codes
     of some mismatch draws; an alter keeps the last solution as the next one's start.
     """
     lines = []
     if hg is not None:
-        lines.append(f"alter vhg dc = {int(hg)}")
+        lines.append(f"alter vctrlg dc = {vdd * hg:.6g}")
     if code is not None:
         if not 0 <= code <= 15:
             raise SessionError(f"trim code {code} outside 0..15")
-        lines.append(f"alter vcode dc = {int(code)}")
+        lines += [f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1):.6g}" for bit in range(4)]
     return "".join(line + "\n" for line in lines)
 
 
@@ -213,8 +213,10 @@ def run(folder, text, name="model_session"):
     """Run the deck in `folder`; returns {name: value} of what it echoed. Raises on any failure."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    # stderr into stdout, so that each note stands beside the analysis that raised it
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    log = done.stdout
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|error:)", line)
               or "simulation(s) aborted" in line or "doAnalyses:" in line]

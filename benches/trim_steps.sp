@@ -24,8 +24,20 @@ iinj 0 xdut.xmix.rfg dc 0 ac 1
 .control
 set wr_vecnames
 set wr_singlescale
+* codes by alter from the centre outward, each op starting from its neighbour's (no reset)
+op
+let vd = @vvdd[dc]
+set vdv = "$&vd"
 foreach trim_code 8 9 10 11 12 13 14 15 7 6 5 4 3 2 1 0
-  alter vcode dc = $trim_code
+  let code = $trim_code
+  let level0 = $vdv*(code - 2*floor(code/2))
+  let level1 = $vdv*(floor(code/2) - 2*floor(code/4))
+  let level2 = $vdv*(floor(code/4) - 2*floor(code/8))
+  let level3 = $vdv*(floor(code/8) - 2*floor(code/16))
+  alter vtrim0 dc = $&level0
+  alter vtrim1 dc = $&level1
+  alter vtrim2 dc = $&level2
+  alter vtrim3 dc = $&level3
   ac lin 3 2.5meg 5meg
   let fr = real(frequency)
   let ifr = real(v(ifp) - v(ifn))

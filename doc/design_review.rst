@@ -3,7 +3,8 @@ Design review table
 
 Every failing case found in review, with its severity, the fix (or the reason for none) and the test
 or run that covers it. DR-1 to DR-16 are the plan's review (two rounds), S-1 to S-4 the second
-review's cases, R-1 to R-3 the review of the first whole chain. Figures are from the run named in
+review's cases, R-1 to R-3 the review of the first whole chain, M-1 to M-7 the cases met while
+building the cascade model and the trim. Figures are from the run named in
 the README's table of results unless a line names another; each says schematic or extracted.
 
 .. list-table::
@@ -46,7 +47,8 @@ the README's table of results unless a line names another; each says schematic o
      - serious
      - own rppd Rd per transconductor, k = gm (Rd + Ron) = 0.39 at code 8, near the third-order null
        at k = 0.5 (quasi-static IIP3 283 mV at -20 C; 158 mV at code 0, under the 200 mV budget)
-     - sizing/size_mixer.py; row iip3_lg on the model (not built yet: pending); make iip3 (next step)
+     - sizing/size_mixer.py; row iip3_lg (bench model, every corner); `make iip3` (two-tone transistor
+       transient at ss_cold, low gain, design notes); fault lna_steer_fingers
    * - DR-6
      - trim range lopsided about code 8
      - serious
@@ -56,14 +58,17 @@ the README's table of results unless a line names another; each says schematic o
      - post-trim budget omits the search step, the model error and the supply-driven drift
      - moderate
      - transconductor replica at the core's VDS (its drain at a replica of the output CM); the trim
-       search compares neighbouring codes (next step)
-     - cells/mixer_core.spice; trim.py tests and bench trim (next step, pending)
+       search compares the two codes that bracket 28 dB (four readings suffice: the code above the
+       search's result is always one of them, M-6); the trim's own model error has a row
+     - tests/test_trim.py; rows cg_trimmed, cg_trimmed_mismatch, trim_model_error (bench trim at the
+       supply and temperature extremes)
    * - DR-8
      - one session is not one die: a block-only netlist draws other mismatch
      - moderate
      - every bench simulates the one whole-macro netlist (cells/murfrontend.spice through
        benches/fixture.spice)
-     - every bench; the model and trim commands' printed VBMIX pair (next step, pending)
+     - every bench; benches model and trim print VBMIX and the bias current into it from both
+       sessions at code 8, 27 C, 1.2 V and fail when they differ (murfrontend.trim.same_die, tested)
    * - DR-9
      - start-up never tests a late LO: a latched regenerative pair may not release
      - serious
@@ -93,13 +98,13 @@ the README's table of results unless a line names another; each says schematic o
    * - DR-13
      - a model with a fixed IF load mis-trims
      - minor
-     - the model takes Gm and the IF load at each code from the same session (next step)
-     - bench model and trim (pending)
+     - the model takes Gm R_side at each code from the same session (static-LO .ac per code)
+     - benches model (row model_agreement, code 8) and trim (row trim_model_error, chosen code)
    * - DR-14
      - PTAT current does not hold gm flat at a fixed inversion level (+0.35 dB of CG drift)
      - minor
      - the drift is taken from the simulated supply and temperature points, not the equation
-     - rows cg_trimmed (pending, next step)
+     - rows cg_trimmed, cg_trimmed_mismatch (bench trim at 1.08 / 1.32 V and -20 / 85 C)
    * - DR-15
      - faults planted in a drawn block's schematic reach no bench
      - minor
@@ -108,8 +113,9 @@ the README's table of results unless a line names another; each says schematic o
    * - DR-16
      - CI time with the trim rows
      - minor
-     - the model's parameters from analyses much shorter than a transient (next step)
-     - CI time recorded in the design notes
+     - the model's parameters from op, .ac, .dc and a 141 ns transient (about a quarter of a chain
+       transient); a trim run is two model sessions and one chain transient
+     - CI time recorded in the design notes and the README
    * - S-1
      - the CMFB loop measured with its gate pole removed would pass without C_ff
      - serious
@@ -151,3 +157,46 @@ the README's table of results unless a line names another; each says schematic o
      - serious
      - the core's layout key: every bench that holds the core simulates its extraction
      - every bench of signoff/murfrontend.toml; signoff/mixer_core.toml (DRC, LVS, extraction)
+   * - M-1
+     - the chain read its CG while the mixer gate was still settling from the LO's start-up kick
+       (Rb 100 kohm with Cc: 0.42 us against the chain's 100 ns): 0.25 dB low at tt
+     - moderate
+     - Rb 10 kohm (43 ns), its tank loading bought back by the LNA's load resistor (655 ohm)
+     - a 1.3 us chain transient at tt (design notes); rows cg_tt, trim_centre, trim_reach_up
+   * - M-2
+     - the duty loop winds up with the LO at rest (VC at VDD) and, slewing back, stalls LOP for
+       ~150 ns at ss_cold: the slow corners' CG fell 1.8 dB in the chain's window
+     - serious
+     - the LO-running benches start the integrator at 0.5 V (within its settled 0.39..0.65 V); bench
+       startup starts from rest and must still settle within its row
+     - rows cg_corners, gain_step at ss_hot and ss_cold; row startup
+   * - M-3
+     - a cascade model from static-LO .ac and an ideal 2/pi switch reads 1.5 dB high
+     - serious
+     - k_LO from a short transient at a probe tone (fLO x 101/100): the switched conversion over
+       (2/pi) Gm R_side
+     - row model_agreement (bench model, every corner); row trim_model_error
+   * - M-4
+     - the static gain driven at the transconductors' gate reads low: the test current reaches
+       VBMIX through Rb and M6 works against M4
+     - moderate
+     - the gain is taken over v(rfg) - v(vbmix), in the model's session and in bench trim_steps
+     - tests/test_model.py (deck); rows trim_monotonic, model_agreement
+   * - M-5
+     - operating points lost at some codes of tt seed 1 when each code re-parses the deck (reset)
+     - moderate
+     - register levels as sources that an alter changes, codes walked outward from code 8
+     - rows trim_monotonic_mismatch, if_offset_mismatch, cg_trimmed_mismatch (tt seed 1; listed
+       where it still fails)
+   * - M-6
+     - DR-7's search was counted as five readings; the successive approximation's result and the
+       code above it are both read within its four
+     - minor
+     - four readings, five only when the search ends at code 0
+     - tests/test_trim.py (every gap from both sides)
+   * - M-7
+     - from the trim point to 1.08 V and 85 C a die loses ~1 dB (Gm R_side -0.6, k_LO -0.2, LNA
+       -0.2 dB at ss in the model), over DR-7's 0.8 dB drift budget
+     - moderate
+     - none yet in the circuit; the trimmed CG still holds 26.5 dB at that point (~0.35 dB margin)
+     - rows cg_trimmed, cg_trimmed_mismatch at 1.08 V, 85 C

@@ -234,11 +234,13 @@ def test_deck_holds_the_probes_and_the_trim_point_codes(tmp_path):
     assert "iinj 0 xdut.xmix.rfg" in text and "a_static_3 =" in text and "a_static_5 =" not in text
     assert "dc iqm" not in text and "noise " not in text
     assert "tran 10p" in text and "reset" not in text
-    assert "alter vcode dc = 3\n" in text and "alter vhg dc = 0\n" in text
+    # code 3 at 1.08 V: TRIM0 and TRIM1 high
+    assert "alter vtrim0 dc = 1.08\nalter vtrim1 dc = 1.08\nalter vtrim2 dc = 0\nalter vtrim3 dc = 0\n" in text
+    assert "alter vctrlg dc = 0\n" in text
 
 
 def test_levels_refuse_a_code_outside_the_range():
-    assert model_session.levels(1.2, hg=0) == "alter vhg dc = 0\n"
+    assert model_session.levels(1.2, hg=0) == "alter vctrlg dc = 0\n"
     with pytest.raises(model_session.SessionError):
         model_session.levels(1.2, code=16)
     with pytest.raises(model_session.SessionError):

@@ -589,8 +589,10 @@ hand decks in scratch folders on the run folders' header and cells.spice; figure
    and every figure checked for its range (BlockFigures.check).
 6. Operating points lost at some codes of seed 1 (trim_steps, if_offset, the trim bench's first
    session): `alterparam code` with `reset` re-parses the deck and starts each op from nothing.
-   Fix: the fixture's register levels are sources vhg and vcode (behavioural pins at VDD), which
-   an `alter` changes without a reset, so each op starts from the last one.
+   Fix: the code and the gain mode are set by `alter` of the fixture's CTRLG and TRIM sources, with
+   no reset, walked outward from code 8, so each op starts from its neighbour's. Behavioural register
+   levels (B sources at v(vdd) times the bits) were tried first and lost the op of tt seed 1 at
+   code 8 itself ("trouble with node iref"), which the plain sources find.
 
 Model against the transistors (bench model, nominal; model / transient / error, dB):
 tt 28.284 / 28.348 / 0.064 (cells before note 6; iip3_lg -8.73 dBm, nf_dsb 9.23 dB, the mixer's
