@@ -1,10 +1,9 @@
-* lna_noise: LNA noise figure, high gain, at 2.44 GHz by .noise to the mixer gate, whole macro, LO at 0 V.
-* The 50 ohm source resistor is at 290 K (instance temp=16.85): NF = input-referred noise at the
-* source's EMF over 4 k T0 50 ohm. Prints nf_db.
+* lna_noise: lna noise figure to the mixer gate at 2.44 GHz, high gain, whole macro, lo at 0 V; prints nf_db
 .include ../cells/murfrontend.spice
 .include fixture.spice
 vvdd vdd 0 {vdd}
 vrf rfsrc 0 dc 0 ac 1
+* source at 290 K: nf = input noise at the emf over 4 k t0 50 ohm
 rrf rfsrc rfin 50 temp=16.85
 vlo losrc 0 dc 0
 rlo losrc lo 50

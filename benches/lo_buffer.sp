@@ -1,7 +1,4 @@
-* lo_buffer: the LO buffer in the whole macro, LO at -6 dBm and then at -9 dBm (DR-1); no RF tone.
-* Prints through lo_buffer_post.py, for each level: swing_pct, duty_pct, skew_ps, edge_ps at LOP/LON
-* (the mixer's switch gates), over the last 10 ns of a 450 ns run (5 ps maximum step): the duty loop starts wound up (at the
-* operating point the LO is at rest and the loop's amplifier saturates) and settles within ~350 ns.
+* lo_buffer: lop/lon at lo -6 then -9 dBm (DR-1), no rf; prints swing_pct, duty_pct, skew_ps, edge_ps
 .include ../cells/murfrontend.spice
 .include fixture.spice
 .param plo_dbm=-6 flo=2442.5meg
@@ -14,8 +11,10 @@ rlo losrc lo 50
 set wr_vecnames
 set wr_singlescale
 save v(vdd) v(xdut.lop) v(xdut.lon)
+* the duty loop starts wound up (lo at rest at the op) and settles in ~350 ns: last 10 ns measured
 tran 2p 450n 430n 5p
 wrdata lo_m6.txt v(vdd) v(xdut.lop) v(xdut.lon)
+* -9 dBm
 alterparam plo_dbm=-9
 reset
 save v(vdd) v(xdut.lop) v(xdut.lon)

@@ -1,21 +1,17 @@
-* mixer_inversion: inversion level of the conducting mixer transconductors, whole macro, at codes 8 and 15.
-* The LO source at 0 V leaves the LO buffer idle (LOP low, LON high), so M4 (RF gate) and M6 (VBMIX
-* gate) conduct through their switches, at the current they carry on their LO half-cycle.
-* Each is copied by a bench-only device of the same size held at its terminal voltages (gate, source,
-* drain by unity controlled sources): gm/ID = ln(I2/I1)/dV with the gate raised by dV = 2 mV.
-* The plateau: an identical device with its source at the same voltage, diode-connected and fed 1/100
-* of that current density, and again 1.1 times that: gm/ID = ln(1.1)/dVGS. Prints inversion_pct,
-* 100 (gm/ID) / plateau, for the worse of M4 and M6, once at code 8 and once at code 15 (the highest
-* current density), and both gm/ID figures for the record.
+* mixer_inversion: gm/ID of the conducting mixer transconductors over their plateau; prints inversion_pct
 .include ../cells/murfrontend.spice
 .include fixture.spice
+* gate step of the copies: gm/ID = ln(i2/i1)/dv
 .param dv=2m
 vvdd vdd 0 {vdd}
 vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
+* lo at 0 V: the buffer idles (lop low, lon high), so m4 (rf gate) and m6 (vbmix gate) conduct at
+* their lo half-cycle's current
 vlo losrc 0 dc 0
 rlo losrc lo 50
-* copies of M6 (gate vbmix, source s6, drain ifp) and M4 (gate rfg, source s4, drain ifn)
+* copies of m6 (gate vbmix, source s6, drain ifp) and m4 (gate rfg, source s4, drain ifn): same size,
+* held at the device's terminal voltages by unity sources; the b copy's gate dv higher
 e6g g6 0 xdut.vbmix 0 1
 e6h h6 0 xdut.vbmix 0 1
 e6s s6 0 xdut.xmix.s6 0 1
@@ -33,12 +29,14 @@ v4b d4 d4b 0
 vgh4 h4b g4 {dv}
 xc4a d4a g4 s4 0 sg13_lv_nmos w=128u l=0.13u ng=16
 xc4b d4b h4b s4 0 sg13_lv_nmos w=128u l=0.13u ng=16
-* plateau references: diode-connected, 1/100 of the M6 copy's current, then 1.1 times that
+* plateau: same device, same source voltage, diode-connected at 1/100 of the m6 copy's current, then
+* 1.1 times that: gm/ID = ln(1.1)/dvgs
 bp1 0 p1 i=i(v6a)/100
 bp2 0 p2 i=1.1*i(v6a)/100
 xp1 p1 p1 s6 0 sg13_lv_nmos w=128u l=0.13u ng=16
 xp2 p2 p2 s6 0 sg13_lv_nmos w=128u l=0.13u ng=16
 .control
+* code 8, and code 15 (highest current density); the worse of m4 and m6
 foreach c 8 15
   alterparam code=$c
   reset

@@ -1,5 +1,4 @@
-* trim_ends: the chain's high-gain conversion at the trim code's ends, code 0 and code 15 (as bench chain
-* at code 8). Prints through trim_ends_post.py: cg_code0_db, cg_code15_db.
+* trim_ends: high-gain conversion as bench chain, at codes 0 and 15; prints cg_code0_db, cg_code15_db
 .include ../cells/murfrontend.spice
 .include fixture.spice
 .include tone_sources.spice

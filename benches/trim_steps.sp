@@ -1,32 +1,25 @@
-* trim_steps: the mixer's gain at every trim code 0..15 in one ngspice session of the whole macro.
-* What it measures: the small-signal gain from the transconductors' gate (xdut.xmix.rfg) to
-* v(ifp) - v(ifn) at 2.5 MHz, with the LO source at 0 V, so the LO buffer idles with LOP low and LON
-* high: M4 (RF gate, switch on LON) drives IFN and M6 (VBMIX gate) sits on IFP, one transconductor
-* of each side on. That gain is Gm(code) R_side(code), each transconductor's output conductance and
-* the IF pole included. Switching only chops the same current: with an ideal switch the conversion
-* gain is (2/pi) Gm R_side, so the code dependence of this gain is that of the conversion gain.
-* Why at the gate: Rb and Cc make a high-pass at 3.7 MHz between the RF pin and the gate, so the pin
-* does not drive the gate at 2.5 MHz as it does at RF; the drive is an AC current into the gate and
-* the gain is v(if) / (v(rfg) - v(vbmix)), independent of what drives it: M4 (rfg) on IFN works against
-* M6 (VBMIX) on IFP, and the test current reaches VBMIX too, through Rb. Only nets are probed (no device
-* parameters), so the bench reads an extracted core the same way (rfg is labelled in the layout).
-* Writes trim_code_N.txt (N = 0..15); trim_steps_post.py prints min_step_db, max_step_db,
-* reach_up_db and reach_down_db (codes 15 and 0 against code 8).
+* trim_steps: the mixer's gain at every trim code in one session, static lo; prints min_step_db
 .include ../cells/murfrontend.spice
 .include fixture.spice
 vvdd vdd 0 {vdd}
 vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
+* lo at 0 V: lop low, lon high, so m4 (rf gate) drives ifn against m6 (vbmix gate) on ifp
 vlo losrc 0 dc 0
 rlo losrc lo 50
-* test current into the transconductors' gate (1 A ac; the gain is a ratio of node voltages)
+* test current into the transconductors' gate: rb and cc make a 3.7 MHz high-pass from the pin, so
+* the pin can't drive the gate at 2.5 MHz; 1 A ac, the gain is a ratio of node voltages
 iinj 0 xdut.xmix.rfg dc 0 ac 1
 .control
 set wr_vecnames
 set wr_singlescale
+* centre code outward, each op starting from its neighbour's (alter, no reset)
 foreach trim_code 8 9 10 11 12 13 14 15 7 6 5 4 3 2 1 0
   alter vcode dc = $trim_code
   ac lin 3 2.5meg 5meg
+  * gm(code) r_side(code), gds and if pole included, as v(if) / (v(rfg) - v(vbmix)): the test current
+  * reaches vbmix too through rb. an ideal switch chops the same current, so the conversion gain,
+  * (2/pi) of it, moves with it. nets only: an extracted core reads the same (rfg labelled in layout)
   let fr = real(frequency)
   let ifr = real(v(ifp) - v(ifn))
   let ifi = imag(v(ifp) - v(ifn))
