@@ -1,12 +1,6 @@
 """Bench bias_loop: phase margin of the mixer core's bias replica loop (Mr -> Mpr -> Mpm -> Mx -> Ms -> VBMIX).
 
-Tian's double injection at the gate of Ms: in a copy of the cells' netlist the gate of Ms (the
-sg13_lv_nmos inside mixer_core with its gate on x and its drain on VBMIX) moves to x_tian, and the
-probe joins x (the Mx diode side, which keeps its own gate) to x_tian. The whole macro is simulated
-as in bench cmfb: LO source at 0 V (one switch of each side on), no RF.
-
-A signoff command bench: prints phase_margin_deg (with unity_mhz and dc_loop_gain_db) and exits
-non-zero when a simulation or a measurement fails.
+Tian's double injection at the gate of Ms, in the whole macro as bench cmfb (LO at 0 V, no RF).
 """
 
 import os
@@ -18,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import cmfb  # noqa: E402
 from murfrontend import measure  # noqa: E402
 
+# the gate of ms (drain on vbmix) moves from x to x_tian; the probe joins x, the mx diode side, to it
 NET, PROBE_NET, MODEL, DRAIN = "x", "x_tian", "sg13_lv_nmos", "VBMIX"
 
 

@@ -1,12 +1,4 @@
-"""Post-script of bench chain: conversion gain, gain step and power from chain_hg.txt and chain_lg.txt.
-
-CG is the differential IF amplitude at 2.5 MHz over the RF source's available amplitude (half the
-EMF, read from the source node itself), each by a DFT over the last whole IF period of the run.
-Prints cg_db, cg_lg_db, gain_step_db and power_mw (high gain: the average VDD current, which carries
-IREF too, times VDD), and for the record if_cm_v and rf_available_mv. For the datasheet, lo_leak_dbm and
-lo_leak_lg_dbm: the LO tone at the RFIN pin, by a DFT of v(rfin) over the 977 whole LO periods of the
-same window, as the power it delivers into the 50 ohm source.
-"""
+"""Post-script of bench chain: conversion gain, gain step, power and LO leakage from chain_hg.txt and chain_lg.txt."""
 
 import math
 import os
@@ -25,10 +17,13 @@ R_SOURCE = 50.0
 def convert(path):
     table = measure.read_table(path, ["v(ifp)", "v(ifn)", "v(rfsrc)", "v(vdd)", "i(vvdd)"])
     t = table["time"]
+    # dft over the last whole if period
     start = t[-1] - 1.0 / F_IF
     output = measure.differential_tone(t, table["v(ifp)"], table["v(ifn)"], F_IF, start)
+    # cg's reference: the source's available amplitude, half the emf read at the source node
     available = abs(measure.tone(t, table["v(rfsrc)"], F_LO + F_IF, start, RF_PERIODS)) / 2.0
     vdd = measure.average(t, table["v(vdd)"], start, t[-1])
+    # the vdd current carries iref too
     power = -measure.average(t, table["i(vvdd)"] * table["v(vdd)"], start, t[-1])
     cm = measure.average(t, (table["v(ifp)"] + table["v(ifn)"]) / 2.0, start, t[-1])
     return measure.gain_db(output, available), power, cm, available, vdd
@@ -60,6 +55,7 @@ def main():
     print(f"cg_lg_db = {cg_lg:.4f}")
     print(f"gain_step_db = {cg_hg - cg_lg:.4f}")
     print(f"power_mw = {power_hg * 1e3:.4f}")
+    # for the record and the datasheet
     print(f"if_cm_v = {cm_hg:.4f}")
     print(f"rf_available_mv = {available * 1e3:.5f}")
     print(f"lo_leak_dbm = {lo_leak(folder / 'chain_hg.txt'):.3f}")

@@ -1,9 +1,6 @@
-"""One whole-chain transient of the macro in its own ngspice session, high gain, at a trim code.
+"""Bench chain's high-gain transient at a trim code, in its own session at the header's supply and temperature.
 
-The deck is bench chain's high-gain run (benches/tone_sources.spice, 500 ns, DFT over the last IF
-period) with the netlist and header that signoff gives a command bench, at the header's supply and
-temperature. After it, the same session moves to code 8, 27 C and 1.2 V and prints the die pair
-(VBMIX and the bias current into it), which the model's session prints too (DR-8).
+The same session then prints the die pair at code 8, 27 C and 1.2 V, as the model's session does (DR-8).
 """
 
 import sys

@@ -1,15 +1,6 @@
 """Bench cmfb: loop gain and phase margin of the mixer core's resistive common-mode feedback loop.
 
-Tian's double injection at the pMOS load gates. In a copy of the cells' netlist the gates of the
-load pMOS (the sg13_lv_pmos inside mixer_core whose gate is on the net `cmfb`) move to a new net
-`cmfb_tian`, and a probe joins `cmfb` (x, the CMFB midpoint side) to `cmfb_tian` (y, the gate side):
-a series voltage source and a shunt current source into x. Both sides keep their loads: the midpoint
-still sees the gate capacitance, so the pole of R_cmfb with C_gp stays in the loop (breaking the wire
-and driving the gates would remove it). The whole macro is simulated, LO source at 0 V, no RF.
-
-Run as a signoff command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR,
-prints phase_margin_deg (and, for the record, unity_mhz and dc_loop_gain_db), and exits non-zero when
-a simulation or a measurement fails.
+Tian's double injection at the pMOS load gates, in a copy of the cells' netlist; the whole macro, LO at 0 V, no RF.
 """
 
 import os
@@ -24,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from murfrontend import measure  # noqa: E402
 
+# load gates move from cmfb (x, the cmfb midpoint side) to cmfb_tian (y, the gate side)
 CELL, NET, PROBE_NET, LOAD = "mixer_core", "cmfb", "cmfb_tian", "sg13_lv_pmos"
 
 
@@ -42,6 +34,8 @@ def split_at_gates(netlist, cell=CELL, net=NET, probe=PROBE_NET, model=LOAD, dra
         elif inside and first.startswith(".ends"):
             if moved == 0:
                 raise measure.MeasureError(f"no {model} in {cell} has its gate on the net {net}")
+            # series v from x to y, shunt i into x: both sides keep their loads, so the pole of
+            # r_cmfb with c_gp stays in the loop (a broken wire driving the gates would lose it)
             out += [f"vtian {net} {probe} dc 0 ac {{tian_v}}", f"itian 0 {net} dc 0 ac {{tian_i}}"]
             inside = False
         elif (inside and first[:1] in ("x", "m") and len(words) > 5 and words[5].lower() == model

@@ -1,13 +1,7 @@
 """Bench core_cmfb: phase margin of the mixer core's common-mode feedback loop, the core alone.
 
-Tian's double injection at the pMOS load gates (benches/cmfb.py's loop_gain and report) on the
-netlist that signoff gives for mixer_core (its extraction in signoff/mixer_core.toml). The core sits
-as in the macro: its bias current into VBMIX from VDD (the bias block's output at code 8,
-17.6 uA x T / 300.15 K), IF loads of 0.5 pF per side and 10 kohm differential, LOP low and LON high
-(one switch of each side on), RF at VDD through a bench inductor in place of the LNA's load.
-
-A signoff command bench: prints phase_margin_deg (with unity_mhz and dc_loop_gain_db) and exits
-non-zero when a simulation or a measurement fails.
+Tian's double injection at the pMOS load gates (as bench cmfb) on the netlist that signoff gives for
+mixer_core, its extraction in signoff/mixer_core.toml, with the core's surroundings as in the macro.
 """
 
 import os
@@ -19,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import cmfb  # noqa: E402
 from murfrontend import measure  # noqa: E402
 
-# bias block output at code 8: I_u (14 + 8) = 22 x 0.8 uA at 27 C, PTAT
+# the bias block's output at code 8: I_u (14 + 8) = 22 x 0.8 uA at 27 C, ptat
 I_MIX_300K = 17.6e-6
 
 CORE = """vvdd vdd 0 {{vdd}}

@@ -1,19 +1,7 @@
 """Crossings outside CI: each block's shortest bench once at the crossings of the specification's ranges.
 
-The locked corners stay as they are (a corner added to signoff/murfrontend.toml would run every row
-in CI). A crossing whose passives follow its transistors is a locked corner moved by `signoff sim
---at vdd=...,temp=...`. A crossing of passives against transistors is run the same way at the
-locked corner of its transistors, and then again in that run's own folder with the kit's model
-sections for resistors, capacitors and HBTs rewritten to the crossing's (deck: run.sp; command:
-header.spice, with the deck lna_ac's cells.spice of the same crossing as the netlist), so the netlist,
-options and deck are the ones signoff assembled (an extracted core included, once there is one).
-
-    python3 benches/crossings.py                 every crossing and bench (make crossings)
-    python3 benches/crossings.py ss-bcs lo_buffer  one crossing, some benches
-
-Prints every figure that each bench prints ("crossing bench name = value") and writes them to
-build/crossings/figures.txt. It judges nothing; the design notes hold the comparison with the rows.
-Exits non-zero when a simulation or a post-script fails.
+Arguments choose crossings and benches (none: all, `make crossings`). It judges nothing: the figures go
+to build/crossings/figures.txt, and the design notes compare them with the rows.
 """
 
 import os
@@ -27,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/murfrontend.toml"
 OUT = ROOT / "build" / "crossings"
 
-# name: (locked corner of the transistors, vdd, temp, passives or None to keep the corner's)
+# name: (locked corner of the transistors, vdd, temp, passives or None to keep the corner's);
+# the locked corners stay as they are, since a corner added to the configuration runs every row in ci
 CROSSINGS = {
     # slow and cold at the high supply: the LO buffer's regeneration and the mixer CM at their top
     "ss-cold-hv": ("ss_cold", 1.32, -20, None),
@@ -102,6 +91,7 @@ def shell(command, folder, env, log):
 def run(crossing, bench, benches):
     corner, vdd, temp, passives = CROSSINGS[crossing]
     out = OUT / crossing / bench
+    # a locked corner moved to the crossing's supply and temperature
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"vdd={vdd}", "--at", f"temp={temp}",
                "-j", "1", "--samples", "0", "--out", str(out.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -114,6 +104,9 @@ def run(crossing, bench, benches):
     spec = benches[bench]
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=crossing, SIGNOFF_VDD=str(vdd),
                SIGNOFF_TEMP=str(temp), SIGNOFF_SEED="1")
+    # passives against transistors: rerun in the same folder with the kit's res, cap and hbt sections
+    # rewritten, so netlist, options and deck stay the ones signoff assembled (extracted core included);
+    # a command takes lna_ac's cells.spice of the same crossing as its netlist
     if passives is not None and passives != LOCKED_PASSIVES[corner]:
         spiceinit(folder)
         for old in folder.glob("*.txt"):

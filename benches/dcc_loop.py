@@ -1,35 +1,8 @@
-"""Bench dcc_loop: loop gain and phase margin of the LO buffer's duty-cycle correction loop.
+"""Bench dcc_loop: loop gain and phase margin of the LO buffer's duty-cycle loop, by Middlebrook's current
+injection: a current step I0 into the error amplifier's output in a transient, T(f) = I0 / (j w P(f)) - 1.
 
-The loop (cells/lo_buffer.spice): LOP and LON, each low-passed (rppd, cmim), drive an nMOS error
-amplifier whose output current integrates on the cmim at VC; VC feeds the pull-up branch of IA2
-(XA2S/XA2C), so it moves the rising edge of A2 and with it the duty of LOP and LON. The loop holds a
-switching circuit, so an .ac at the operating point can't see its gain: there the LO is at rest,
-the chain is latched and VC has no effect on its static state (by design: the loop is open at the
-operating point). The gain is therefore taken from a transient with the LO running, by Middlebrook's
-current injection at the amplifier's output:
-
-- In a copy of the cells' netlist the drains of the amplifier's output devices (the MOS inside
-  lo_buffer with the drain on VC) move to a new net vc_dcc, and a 0 V probe joins vc_dcc to VC.
-- The whole macro runs with the LO at -9 dBm (the smallest level the buffer must square; the loop
-  acts on A2, already rail to rail, so its gain depends on the corner far more than on the level;
-  -6 dBm was not run here) until the loop has settled from the operating point (T_STEP), then a
-  small current step I0 is injected into vc_dcc.
-- KCL at vc_dcc: i_inj + i_amp = i_probe, and the loop gain is T = -i_amp / i_probe =
-  i_inj / i_probe - 1. In the frequency domain, with the step's transform I0 / (j w) and P(f) the
-  transform of the probe current after the step (its value before the step taken off),
-  T(f) = I0 / (j w P(f)) - 1.
-- The probe current is first averaged over exactly one LO period (exact integrals on the simulator's
-  points), which removes the LO-rate ripple and leaves the loop's own, slow, linear response.
-- A single current injection reads T correctly where the driving side's impedance (the amplifier's
-  output resistance, megohms) is far above the driven side's (the integrating cmim at VC, ~30 kohm
-  at 10 MHz): the error is their ratio, a few per cent at the crossover.
-
-The phase margin is 180 deg + the phase of T where |T| first falls through 1, the phase unwrapped
-from the lowest frequency (the loop is an integrator there: -90 deg). The row dcc_loop_stability
-holds it to >= 45 deg at every corner. Also printed: unity_mhz, loop_gain_1mhz_db, i0_na (the step).
-
-Run as a signoff command bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR,
-and exits non-zero when a simulation or a measurement fails.
+An .ac can't see the loop: at the operating point the LO is at rest and the chain latched, so VC has no
+effect there (the loop is open at the operating point by design).
 """
 
 import math
@@ -46,10 +19,15 @@ sys.path.insert(0, str(ROOT))
 from murfrontend import measure  # noqa: E402
 
 F_LO = 2442.5e6
+# the amplifier's output current integrates on vc, which moves a2's rising edge and so the duty.
+# one injection will do: the output's megohms drive the cmim's ~30 kohm at 10 MHz, a few per cent
+# of error at the crossover
 CELL, NET, PROBE = "lo_buffer", "VC", "vc_dcc"
 I0 = 0.4e-6             # step: ~16 mV of amplifier input offset, ~0.7 % of duty: small, and far above the residual drift
 T_STEP = 700e-9         # the loop has settled from the operating point (wound up there) by then at every corner
 T_STOP = 1100e-9
+# the least level the buffer squares; the loop acts on a2, already rail to rail, so the corner moves
+# its gain far more than the level (-6 dBm not run)
 PLO_DBM = -9
 
 
@@ -118,6 +96,7 @@ def loop_gain(t, i_probe, i0, t0, frequency, f_lo=F_LO):
     period = 1.0 / f_lo
     if t[0] > t0 - 21 * period or t[-1] < t0 + 100 * period:
         raise measure.MeasureError("the record must hold 21 LO periods before the step and 100 after")
+    # one lo period's exact average takes off the lo-rate ripple and leaves the loop's slow response
     grid, smooth = measure.moving_average(t, i_probe, period, period / 8.0)
     # the average ending at g covers g - period .. g: shift to the window's centre
     centre = grid - period / 2.0
@@ -129,6 +108,8 @@ def loop_gain(t, i_probe, i0, t0, frequency, f_lo=F_LO):
     tc, rc = centre[after], response[after]
     if abs(rc[: max(3, len(rc) // 100)]).max() < 0.3 * abs(i0):
         raise measure.MeasureError("the probe current did not follow the step: the probe is not in the loop")
+    # kcl at vc_dcc: i_inj + i_amp = i_probe, so T = -i_amp / i_probe = i_inj / i_probe - 1,
+    # the step's transform being i0 / (j w)
     f = np.asarray(frequency, float)
     kernel = np.exp(-2j * np.pi * np.outer(f, tc - t0))
     p = np.trapezoid(rc[None, :] * kernel, tc, axis=1)

@@ -1,10 +1,4 @@
-"""Post-script of bench if_offset: the IF output's differential DC offset with the LO running.
-
-Reads if_offset.txt and averages v(ifp) - v(ifn) over exactly PERIODS LO periods at the end of the
-run (the LO ripple of each period drops out). Prints offset_mv (the magnitude, which the row holds),
-offset_signed_mv (v(ifp) - v(ifn), for the record) and drift_mv (the average over the PERIODS LO
-periods before that, less the last: a record of how far the IF had still to settle).
-"""
+"""Post-script of bench if_offset: the IF's differential DC offset, averaged over whole LO periods at the end of the run."""
 
 import os
 import sys
@@ -14,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from murfrontend import measure  # noqa: E402
 
 F_LO = 2442.5e6
-PERIODS = 48  # 19.65 ns of LO
+PERIODS = 48  # 19.65 ns of lo: each period's ripple drops out
 
 
 def offset(path, frequency=F_LO, periods=PERIODS):
@@ -34,7 +28,9 @@ def main():
         last, earlier = offset(folder / "if_offset.txt")
     except measure.MeasureError as error:
         sys.exit(f"if_offset: {error}")
+    # the row holds the magnitude
     print(f"offset_mv = {abs(last) * 1e3:.4f}")
+    # for the record: the sign, and how far the if had still to settle
     print(f"offset_signed_mv = {last * 1e3:.4f}")
     print(f"drift_mv = {(earlier - last) * 1e3:.4f}")
 

@@ -1,8 +1,4 @@
-"""Post-script of bench lo_buffer: LOP/LON swing, duty, crossing skew and edges at -6 and -9 dBm.
-
-Reads lo_m6.txt and lo_m9.txt and prints each figure once per LO level (the worst over the whole LO
-periods of the last 10 ns of each run), so every level is held to the rows.
-"""
+"""Post-script of bench lo_buffer: LOP/LON swing, duty, crossing skew and edges at -6 and -9 dBm."""
 
 import os
 import sys
@@ -12,11 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from murfrontend import measure  # noqa: E402
 
 F_LO = 2442.5e6
-SPAN = 10e-9
+SPAN = 10e-9  # the worst over the whole lo periods of the run's last 10 ns
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    # once per level, so each is held to the rows
     for level in ("m6", "m9"):
         table = measure.read_table(folder / f"lo_{level}.txt", ["v(vdd)", "v(xdut.lop)", "v(xdut.lon)"])
         t = table["time"]

@@ -1,12 +1,4 @@
-"""Bench model: the cascade model at this corner and seed, beside one whole-chain transient.
-
-The model's block figures come from one ngspice session of the whole macro (model_session.py); the
-transient is bench chain's high-gain run at code 8 in a second session of the same netlist, header
-and seed, which must be the same die (the pair VBMIX and branch current, DR-8). Prints cg_model_db,
-cg_tran_db, cg_error_db (magnitude), iip3_lg_dbm, nf_dsb_db (an estimate from .noise: the mixer is
-clocked), and for the record cg_model_lg_db, the block figures and both die pairs (IIP2 needs the
-duty loop settled: bench model_iip2). Exits non-zero when a simulation or a figure fails.
-"""
+"""Bench model: the cascade model at this corner and seed, beside one whole-chain transient of the same die (DR-8)."""
 
 import math
 import os
@@ -34,13 +26,17 @@ def main():
         print(f"die_model_branch_ua = {1e6 * model_pair[1]:.5f}")
         print(f"die_tran_vbmix_v = {tran_pair[0]:.6f}")
         print(f"die_tran_branch_ua = {1e6 * tran_pair[1]:.5f}")
+        # the transient is bench chain's high-gain run at code 8, in a second session of the same
+        # netlist, header and seed: the same die, or the bench fails
         trim.same_die(model_pair, tran_pair)
         print(f"cg_model_db = {cg_model:.4f}")
         print(f"cg_tran_db = {cg_tran:.4f}")
         print(f"cg_error_db = {abs(cg_model - cg_tran):.4f}")
         print(f"cg_model_lg_db = {model.cg_db(fig, 'lg', 8):.4f}")
         print(f"iip3_lg_dbm = {model.iip3_dbm(fig, 'lg', 8):.3f}")
+        # an estimate from .noise: the mixer is clocked. iip2 needs the duty loop settled: bench model_iip2
         print(f"nf_dsb_db = {model.nf_dsb_db(fig):.3f}")
+        # for the record: the block figures
         print(f"mixer_noise_nv = {model.mixer_noise_nv(fig):.3f}")
         print(f"f_lna_db = {10 * math.log10(fig.f_lna):.3f}")
         print(f"a_lna_hg_db = {measure.gain_db(fig.a_lna['hg'], 1.0):.4f}")

@@ -1,10 +1,7 @@
-"""Bench model_iip2: the cascade model's IIP2 for this corner and mismatch seed, high gain, code 8.
+"""Bench model_iip2: the cascade model's IIP2 at this corner and seed, high gain, code 8.
 
-Tones at fLO + 10 and fLO + 12.5 MHz, IM2 at 2.5 MHz. The model takes each RF transconductor's a2
-(a .dc sweep of the whole macro with the IF held, LO held each way) and the LOP/LON duty cycles,
-which the duty-cycle loop sets only after ~350 ns (bench lo_buffer): this session's transient runs
-450 ns before its window of 100 LO periods, where the model bench's needs 100 ns. Prints iip2_dbm
-and, for the record, both duty cycles and each transconductor's a1 and a2.
+Tones at fLO + 10 and fLO + 12.5 MHz, IM2 at 2.5 MHz; the model takes each RF transconductor's a2 and
+the LOP/LON duty cycles.
 """
 
 import os
@@ -16,6 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model_session  # noqa: E402
 from murfrontend import measure, model  # noqa: E402
 
+# the duty loop settles in ~350 ns (bench lo_buffer): the transient runs this long before its
+# window of 100 lo periods, where bench model's needs 100 ns
 SETTLE_DUTY = 450e-9
 
 
@@ -27,6 +26,7 @@ def main():
         values = model_session.run(folder, text)
         fig = model_session.figures(folder, values).check(every_code=False)
         print(f"iip2_dbm = {model.iip2_dbm(fig):.3f}")
+        # for the record
         print(f"duty_lop_pct = {100 * fig.duty['P']:.3f}")
         print(f"duty_lon_pct = {100 * fig.duty['N']:.3f}")
         for state, name in (("P", "m3"), ("N", "m4")):

@@ -1,23 +1,7 @@
-"""The cascade model's block figures: one ngspice session of the whole macro, probed in place.
+"""The cascade model's block figures from one ngspice session of the whole macro, probed in place.
 
-The session's netlist is the one that every bench simulates (signoff's $SIGNOFF_NETLIST with the
-drawn core's extraction, cells/murfrontend.spice, benches/fixture.spice), with the corner's header,
-so one seed is one die (DR-8). Probes added at the top level draw no mismatch: a test current into
-the mixer's RF gate, dc currents into the two RF gates, and IF and LO holds, each a source behind 1 Tohm
-that an `alter` turns into a 10 mohm hold after the operating point. In order:
-
-1. op at code 8: the die pair (VBMIX, and the branch current that the bias block sources into it);
-2. .ac from the RF source, high then low gain: the LNA's gain, the pin-to-gate ratio, the LNA's
-   gate-source ratio;
-3. .ac from a test current at the transconductors' gate, LO held, at each code: Gm(code) R_side(code)
-   as the IF over the gate's difference from VBMIX (the held state sets M4 on IFN against M6 on IFP,
-   and the test current reaches VBMIX too through Rb); at the gate, since Rb and Cc make a high-pass
-   at the RF pin for 2.5 MHz;
-4. .noise, LO held (optional): the LNA's noise factor to the mixer gate, the mixer's IF noise;
-5. .dc sweeps with the IF held: each RF transconductor (LO held one way, then the other) and the
-   LNA's input device;
-6. a transient with the LO running and a probe tone at fLO x 101/100, whose IF (fLO/100) and RF fit
-   a window of 100 LO periods after the settle: the LNA's gain and k_LO as switched, and LOP/LON.
+The session simulates the netlist that every bench simulates, with the corner's header, so one seed
+is one die (DR-8).
 """
 
 import math
@@ -44,6 +28,9 @@ SWEEP_LNA = (5e-6, 0.125e-6)       # +/- current into g1 through R_B and VB1 (~2
 SPAN_MIX, SPAN_LNA = 0.06, 0.08    # fit spans at the gates, V
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.#-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
+# probes at the top level draw no mismatch: a test current into the mixer's rf gate, dc currents
+# into the two rf gates, if and lo holds, each a source behind 1 Tohm that an alter turns into a
+# 10 mohm hold after the operating point
 CIRCUIT = """* model session of murfrontend: block figures of the whole macro, one die
 .include {header}
 .include {netlist}
@@ -182,13 +169,18 @@ def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=S
     """
     vdd = header_vdd(Path(header).read_text())
     branch = " + ".join(f"@n.xdut.xbias.{name}.nsg13_lv_pmos[ids]" for name in BRANCH)
+    # op at code 8: the die pair (vbmix, and the branch current the bias block sources into it)
     parts = [CIRCUIT.format(header=header, netlist=netlist, root=ROOT, flo=F_LO, fprobe=F_PROBE),
              CONTROL_OP.format(branch=branch)]
+    # .ac from the rf source: the lna's gain, the pin-to-gate ratio, the lna's gate-source ratio
     parts.append("* rf gain from the source (ac emf 1 V, available 0.5 V), high then low gain\n")
     for mode, hg in (("hg", 1), ("lg", 0)):
         parts.append(levels(vdd, hg=hg))
         for point, frequency in (("tone", F_TONE), ("probe", F_PROBE), ("iip2", F_IIP2)):
             parts.append(CONTROL_RF_POINT.format(mode=mode, point=point, frequency=frequency))
+    # .ac from a test current at the transconductors' gate, lo held, each code: gm(code) r_side(code) as the
+    # if over the gate's difference from vbmix (m4 on ifn against m6 on ifp; the current reaches vbmix
+    # too through rb); at the gate, since rb and cc make a high-pass at the rf pin for 2.5 MHz
     parts.append("* mixer gain from its rf gate, lo held, at each code\n" + levels(vdd, hg=1))
     parts.append("alter vrf acmag=0\nalter iinj acmag=1\n")
     # from the centre code outward, each op starting from its neighbour's
@@ -197,13 +189,16 @@ def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=S
     parts.append(levels(vdd, code=8))
     parts.append(CONTROL_IF_POINT.format(frequency=F_IF_PROBE, name="probe"))
     parts.append(CONTROL_IF_POINT.format(frequency=F_IIP2 - F_LO, name="iip2"))
+    # lo held: the lna's noise factor to the mixer gate, the mixer's if noise
     if noise:
         parts.append(CONTROL_NOISE)
     parts.append("alter vrf acmag=1\nalter iinj acmag=0\n")
+    # if held: each rf transconductor (lo held one way, then the other) and the lna's input device
     if sweeps:
         parts.append(CONTROL_DC.format(mix_i=SWEEP_MIX[0], mix_step=SWEEP_MIX[1],
                                        lna_i=SWEEP_LNA[0], lna_step=SWEEP_LNA[1]))
     parts.append(levels(vdd, code=code))
+    # lo running, probe tone at flo x 101/100: the lna's gain and k_lo as switched, and lop/lon
     parts.append(CONTROL_TRAN.format(code=code, stop=tran_stop, start=tran_stop - WINDOW - 1e-9))
     parts.append(".endc\n.end\n")
     return "".join(parts)

@@ -1,19 +1,4 @@
-"""Bench power: the supply power of each block of the macro, high gain, code 8, LO and RF running.
-
-The top level (cells/murfrontend.spice) is copied into the run folder with each block's VDD pin on
-a net of its own, fed from VDD through a 0 V source, so each source's current is that block's whole
-supply current (the bias block's includes the currents it sends into the other blocks' replicas).
-The copy keeps the subcircuit's name and ports, so the shared fixture and sources drive it as they
-drive the chain. One transient, as the chain's high-gain run (the -45 dBm tone at fLO + 2.5 MHz and
-the -6 dBm LO, 500 ns, 20 ps maximum step); each power is the average of VDD times the block's
-current over the last IF period, which holds exactly 977 LO periods, so the LO buffer's switching
-current is averaged over whole LO periods.
-
-Prints p_lna_mw, p_bias_mw, p_lo_mw, p_mix_mw, p_iref_mw (the bench's PTAT reference, fed from VDD)
-and p_total_mw (their sum: the chain's power_mw in the same conditions). Run as a signoff command
-bench: reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, and exits non-zero when
-a simulation or a measurement fails.
-"""
+"""Bench power: the supply power of each block of the macro in the chain's high-gain transient, code 8."""
 
 import os
 import re
@@ -96,6 +81,7 @@ def block_powers(table, labels=tuple(BLOCKS.values()), frequency=F_IF):
     if missing := [name for name in wanted if name not in table]:
         raise measure.MeasureError(f"the power record has no {missing}")
     t = table["time"]
+    # the last if period holds exactly 977 lo periods: the lo buffer's switching current averages out
     start = t[-1] - 1.0 / frequency
     powers = {label: measure.average(t, table["v(vdd)"] * table[f"i_{label}"], start, t[-1]) for label in labels}
     powers["total"] = -measure.average(t, table["v(vdd)"] * table["i(vvdd)"], start, t[-1])
@@ -109,6 +95,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     labels = list(BLOCKS.values())
     try:
+        # each block's vdd pin through a 0 V source of its own; the copy keeps the subcircuit's name and
+        # ports, so the fixture and the chain's sources drive it as they drive the chain
         top = split_supplies((ROOT / "cells" / f"{TOP}.spice").read_text())
         (folder / "murfrontend_power.spice").write_text(top + "\n")
         deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
@@ -129,6 +117,7 @@ def main():
         powers = block_powers(table)
     except measure.MeasureError as error:
         sys.exit(f"power: {error}")
+    # iref: the bench's ptat reference, fed from vdd; total: the chain's power_mw in the same conditions
     for label in labels + ["iref", "total"]:
         print(f"p_{label}_mw = {powers[label] * 1e3:.4f}")
 

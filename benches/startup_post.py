@@ -1,10 +1,4 @@
-"""Post-script of bench startup: the time from the end of the supply ramp until the macro has settled.
-
-Reads startup.txt. The end of the ramp is where v(vdd) first reaches 99.9 % of its final value. Each
-bias line, the IF common mode and the supply current, averaged over 10 LO periods, must be within
-2 % of its final value (the average over the last 100 ns), and LOP and LON must swing at least 95 %
-of VDD in every LO period; settle_us is the latest of those times less the end of the ramp.
-"""
+"""Post-script of bench startup: settle_us, from the end of the supply ramp until the macro has settled."""
 
 import os
 import sys
@@ -41,17 +35,21 @@ def main():
     table = measure.read_table(folder / "startup.txt", ["v(vdd)", "i(vvdd)", "v(ifp)", "v(ifn)", "v(xdut.lop)", "v(xdut.lon)", *BIAS])
     t, vdd_wave = table["time"], table["v(vdd)"]
     vdd = vdd_wave[-1]
+    # the ramp ends where v(vdd) first reaches 99.9 % of its final value
     ramp_end = t[np.nonzero(vdd_wave >= 0.999 * vdd)[0][0]]
     signals = {name: table[name] for name in BIAS}
     signals["if_cm"] = (table["v(ifp)"] + table["v(ifn)"]) / 2.0
     signals["i_vdd"] = -table["i(vvdd)"]
+    # bias lines, if cm and supply current over 10 lo periods: within 2 % of final (the last 100 ns)
     settled = {}
     for name, v in signals.items():
         grid, smooth = measure.moving_average(t, v, 10.0 / F_LO, 1.0 / F_LO)
         keep = grid >= ramp_end
         settled[name] = measure.settle_time(grid[keep], smooth[keep])
+    # lop and lon swing >= 95 % of vdd in every lo period
     for name in ("v(xdut.lop)", "v(xdut.lon)"):
         settled[name] = swing_settled(t, table[name], vdd)
+    # the latest of them, from the end of the ramp
     last = max(settled, key=settled.get)
     for name, when in settled.items():
         print(f"settled {name} at {when * 1e6:.4f} us")

@@ -1,12 +1,5 @@
-"""Bench trim: the trim procedure on the cascade model, confirmed by one whole-chain transient.
-
-At the row's process and seed, the model's session runs at the trim point (27 C, 1.2 V: the header's
-temperature and supply moved there) and murfrontend.trim chooses the code from the model's IF
-readings. A second model session at the point's supply and temperature gives the model's CG at the
-chosen code. One transistor transient at the point, with that code, confirms it; its session prints
-the die pair at code 8, 27 C, 1.2 V first, and the bench fails unless it matches the model's (DR-8).
-Prints cg_db (the transient's), code, cg_untrimmed_db (the model's code 8 at the trim point: the
-search's first reading), cg_model_db (the model at the point, chosen code) and trim_model_error_db.
+"""Bench trim: the trim procedure on the cascade model at 27 C and 1.2 V, confirmed by one whole-chain
+transient at the row's point with the chosen code.
 """
 
 import os
@@ -34,12 +27,15 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     try:
+        # the row's process and seed, the header's temperature and supply moved to the trim point;
+        # murfrontend.trim chooses the code from the model's if readings
         trim_header = folder / "header_trim_point.spice"
         trim_header.write_text(model_session.header_at(Path(header).read_text(), TRIM_TEMP, TRIM_VDD))
         fig, values = model_at(folder / "model_trim_point", trim_header, netlist, range(16), "model_session")
         fig.check(polynomials=False)
         result = trim.trim(lambda code: model.if_amplitude(fig, code))
         trim.write_code(folder / "trim_code.txt", result)
+        # the model's cg at the chosen code, at the row's supply and temperature
         point, _ = model_at(folder / "model_point", header, netlist, sorted({result.code, 8}), "model_session")
         cg_model = model.cg_db(point, "hg", result.code)
         cg, cm, tran_pair = chain_transient.run(folder / "transient", header, netlist, result.code, vdd, temp)
@@ -48,11 +44,13 @@ def main():
         print(f"die_model_branch_ua = {1e6 * model_pair[1]:.5f}")
         print(f"die_tran_vbmix_v = {tran_pair[0]:.6f}")
         print(f"die_tran_branch_ua = {1e6 * tran_pair[1]:.5f}")
+        # the transient's session prints the die pair at code 8, 27 C, 1.2 V: the model's die, or fail
         trim.same_die(model_pair, tran_pair)
         for code, gain in result.readings.items():
             print(f"reading_code{code}_db = {gain:.4f}")
         print(f"code = {result.code}")
         print(f"cg_db = {cg:.4f}")
+        # the model's code 8 at the trim point: the search's first reading
         print(f"cg_untrimmed_db = {model.cg_db(fig, 'hg', 8):.4f}")
         print(f"cg_model_trim_point_db = {result.gain_db:.4f}")
         print(f"cg_model_db = {cg_model:.4f}")

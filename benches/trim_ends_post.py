@@ -1,4 +1,4 @@
-"""Post-script of bench trim_ends: high-gain conversion gain at codes 0 and 15 (as chain_post at code 8)."""
+"""Post-script of bench trim_ends: high-gain conversion gain at codes 0 and 15, as chain_post at code 8."""
 
 import os
 import sys

@@ -1,11 +1,4 @@
-"""Post-script of bench trim_steps: the mixer's gain at each trim code and the steps between codes.
-
-Reads trim_code_N.txt (N = 0..15), each an .ac of the whole macro with the LO static: the complex
-v(ifp) - v(ifn) and v(rfg) - v(vbmix) at 2.5 MHz. The gain at a code is |v(if)| / |v(rfg) - v(vbmix)|, which
-follows Gm R_side of the mixer (conversion = 2/pi of it for an ideal switch). Prints min_step_db (the
-smallest rise from one code to the next; negative when a step falls), max_step_db, reach_up_db
-(code 15 against code 8), reach_down_db (code 0 against code 8) and, for the record, gain_code8_db.
-"""
+"""Post-script of bench trim_steps: the mixer's gain at each trim code and the steps between codes."""
 
 import math
 import os
@@ -35,8 +28,8 @@ def gain_at(path, frequency=F_IF):
 def steps(gains):
     """Figures of a code -> gain (dB) mapping that holds every code 0..15.
 
-    Returns min_step_db, max_step_db (gain at code k + 1 less gain at code k, smallest and largest),
-    reach_up_db (code 15 less code 8) and reach_down_db (code 0 less code 8).
+    Returns min_step_db, max_step_db (gain at code k + 1 less gain at code k, smallest and largest;
+    negative where a step falls), reach_up_db (code 15 less code 8) and reach_down_db (code 0 less code 8).
     """
     if sorted(gains) != list(CODES):
         raise measure.MeasureError(f"gains for codes {sorted(gains)}, not every code 0..15")
@@ -63,6 +56,7 @@ def main():
         print(f"code {code:2d}: gain {gains[code]:.4f} dB")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    # for the record
     print(f"gain_code8_db = {gains[CENTRE]:.4f}")
 
 
