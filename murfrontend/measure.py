@@ -1,11 +1,7 @@
 """Measurements of murfrontend's benches: tone amplitudes, S11, noise figure, loop gain, LO edges, settling.
 
-Conventions:
-- Every amplitude is a peak amplitude (never rms).
-- The RF reference of conversion gain is the available amplitude of the 50 ohm source: half its EMF,
-  sqrt(2 R P), 1.778 mV at -45 dBm. It is never the simulated pin voltage, which differs from it by the
-  input mismatch; a die on the tester is trimmed against the same reference.
-- A missing, empty or garbled input raises; no function returns a zero or a NaN in place of a figure.
+Every amplitude is a peak amplitude, and a missing, empty or garbled input raises: no function returns a
+zero or a NaN in place of a figure.
 """
 
 import math
@@ -21,7 +17,7 @@ class MeasureError(RuntimeError):
     """The input can't give the figure: missing, garbled, too short, or the circuit never did it."""
 
 
-# ---- waveform files ----
+# waveform files
 
 def read_table(path, names, min_rows=2):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale, by vector name.
@@ -54,8 +50,10 @@ def read_table(path, names, min_rows=2):
     return table
 
 
-# ---- tones ----
+# tones
 
+# cg's rf reference is the 50 ohm source's available amplitude, 1.778 mV at -45 dBm: a die on the
+# tester is trimmed against it; the pin voltage differs from it by the input mismatch
 def available_amplitude(dbm, resistance=50.0):
     """Peak amplitude across a matched load for an available power in dBm: sqrt(2 R P)."""
     return math.sqrt(2.0 * resistance * 1e-3 * 10.0 ** (dbm / 10.0))
@@ -113,7 +111,7 @@ def average(t, v, start, stop):
     return float(np.trapezoid(vw, tw) / (stop - start))
 
 
-# ---- ports and noise ----
+# ports and noise
 
 def s11_db(v_port, v_emf=1.0):
     """S11 in dB at a port fed by a 50 ohm source of EMF v_emf: Gamma = 2 v_port / v_emf - 1."""
@@ -134,7 +132,7 @@ def noise_figure_db(input_noise_density, source_resistance=50.0):
     return 10.0 * np.log10(factor)
 
 
-# ---- loop gain (Tian's double injection) ----
+# loop gain, tian's double injection
 
 def tian_loop_gain(vx_voltage_run, vy_voltage_run, probe_current_current_run):
     """Loop gain T from Tian's double injection at a break from x (driving side) to y (driven side).
@@ -176,7 +174,7 @@ def phase_margin(frequency, loop_gain, start_deg=(-90.0, 90.0)):
         raise MeasureError(f"|T| never falls to 1 below {f[-1]:.3g} Hz: widen the sweep")
     k = below[0]
     phase = np.unwrap(np.angle(gain[: k + 1]))
-    # Interpolate in log |T| against log f between the two points that bracket |T| = 1.
+    # log |T| against log f, between the two points that bracket |T| = 1
     x0, x1 = math.log(f[k - 1]), math.log(f[k])
     y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
     share = y0 / (y0 - y1)
@@ -185,7 +183,7 @@ def phase_margin(frequency, loop_gain, start_deg=(-90.0, 90.0)):
     return 180.0 + math.degrees(angle), unity
 
 
-# ---- LO square waves ----
+# lo square waves
 
 def crossings(t, v, level, rising):
     """Times where v crosses level (linear interpolation), rising or falling."""
@@ -250,7 +248,7 @@ def square_wave(t, positive, negative, vdd, frequency, start):
     }
 
 
-# ---- settling ----
+# settling
 
 def settle_time(t, v, tolerance=0.02, final_span=100e-9, hold=200e-9):
     """The last time at which v lies outside +/- tolerance x |final| of its final value.

@@ -1,23 +1,10 @@
-"""Cascade model of murfrontend: conversion gain, IIP3, IIP2 and DSB noise figure from block figures.
+"""Cascade model of murfrontend: conversion gain, IIP3, IIP2 and DSB noise figure from block figures that one
+ngspice session of the whole macro takes in place, so the model and a transient simulate one die (DR-8).
 
     CG(mode, code) = A_lna(mode) x h_gate x (2/pi) x k_LO x Gm(code) R_side(code)
     1/A3^2 = 1/A3,lna^2 + G_lna^2 / A3,mix^2          (amplitudes at RFIN, low gain)
     A2 = (2/pi) k_LO a1 / |a2,P D_P - a2,N D_N|        (at the transconductor gate)
     F_dsb = F_lna + v_n,mix^2 / (2 G_lna^2 k T0 R_s)
-
-Every block figure is taken from one ngspice session of the whole macro at one corner and seed
-(benches/model_session.py), probed in place, so the model and a transient simulate one die (DR-8):
-- A_lna: RF source's available amplitude to the mixer's RF pin, LO running (a short transient at a
-  probe tone), moved to the tone's frequency and to low gain by the static-LO .ac ratios;
-- h_gate: the mixer's RF pin to its transconductors' gate at the tone (Cc against their input);
-- Gm(code) R_side(code): the static-LO gain from the transconductors' gate to the IF at 2.5 MHz, at
-  each code (the IF load moves with the current, DR-13);
-- k_LO: the switched conversion (same transient, IF at fLO/100) over (2/pi) times the static gain at
-  that IF: finite edges, the source nodes' settling and both switches' overlap;
-- a1, a2, a3: quasi-static polynomial of each RF transconductor's drain current in its gate voltage
-  (a .dc sweep with the IF held), and of the LNA's input device in its gate-source voltage;
-- D_P, D_N: the LOP and LON duty cycles of the same transient;
-- F_lna and v_n,mix: .noise with the LO held; the clocked mixer's noise is therefore an estimate.
 """
 
 import math
@@ -39,16 +26,22 @@ class ModelError(measure.MeasureError):
 
 @dataclass
 class BlockFigures:
+    # a short transient at a probe tone, moved to the tone and to low gain by the static-lo .ac ratios
     a_lna: dict            # mode 'hg'/'lg' -> |v_pin / A_avail| at the tone, LO running
     a_lna_iip2: float      # the same in high gain at the IIP2 tones (fLO + 11.25 MHz)
     h_gate: float          # |v_gate / v_pin| at RF: Cc against the transconductors' input
+    # the if load moves with the current (DR-13)
     a_static: dict         # code -> |v_if / v_gate| at 2.5 MHz, LO held: Gm(code) R_side(code)
+    # the same transient, if at flo/100, over (2/pi) times the static gain there: finite edges, the
+    # source nodes' settling and both switches' overlap
     k_lo: float            # switched over ideal (2/pi) conversion
+    # quasi-static: .dc sweeps with the if held
     mixer_poly: dict       # 'P' (M3, on LOP), 'N' (M4, on LON) -> (a1, a2, a3), A/V^n at the gate
     lna_poly: tuple        # (a1, a2, a3) of the LNA's input device, A/V^n at its gate-source
     h_gs_lna: float        # |v_gs1 / A_avail| at the tone, low gain
     if_ratio_iip2: float   # |Z_IF(11.25 MHz)| / |Z_IF(2.5 MHz)|: the IIP2 tones' IF against the IM2's
-    duty: dict = field(default_factory=dict)   # 'P', 'N' -> duty cycle (0..1) of LOP, LON
+    duty: dict = field(default_factory=dict)   # 'P', 'N' -> duty cycle (0..1) of LOP, LON, same transient
+    # .noise with the lo held: the clocked mixer's noise is an estimate
     f_lna: float = math.nan                     # LNA noise factor (linear), high gain
     v_n_mix_out: float = math.nan               # IF noise density of the mixer's signal path, V/rtHz
 
@@ -96,7 +89,7 @@ def taylor(x, y, span, order=5):
     return tuple(float(a) for a in coefficients[1:4])
 
 
-# ---- conversion gain ----
+# conversion gain
 
 def cg_db(fig, mode="hg", code=8):
     """CG = A_lna(mode) h_gate (2/pi) k_LO Gm(code) R_side(code), in dB over the source's available amplitude."""
@@ -108,7 +101,7 @@ def if_amplitude(fig, code, tone_dbm=-45.0, mode="hg"):
     return measure.available_amplitude(tone_dbm) * 10.0 ** (cg_db(fig, mode, code) / 20.0)
 
 
-# ---- linearity ----
+# linearity
 
 def iip3_amplitude(a1, a3):
     """Input IIP3 peak amplitude of i = a1 v + a3 v^3: sqrt(4/3 |a1/a3|)."""
@@ -151,7 +144,7 @@ def iip2_dbm(fig):
     return amplitude_dbm(a2_gate / (fig.h_gate * fig.a_lna_iip2))
 
 
-# ---- noise ----
+# noise
 
 def nf_dsb_db(fig):
     """DSB noise figure (estimate): F = F_lna + v_n,mix^2 / (2 G_lna^2 k T0 R_s), high gain, code 8.
@@ -170,5 +163,5 @@ def nf_dsb_db(fig):
 
 
 def mixer_noise_nv(fig):
-    """The mixer's input-referred DSB noise density at its RF pin, nV/rtHz (the architecture's budget)."""
+    """The mixer's input-referred DSB noise density at its RF pin, nV/rtHz."""
     return 1e9 * fig.v_n_mix_out / (fig.h_gate * TWO_OVER_PI * fig.k_lo * fig.a_static[8])

@@ -1,12 +1,7 @@
-"""Trim of one die: the TRIM code whose conversion gain lies nearest 28 dB.
+"""Trim of one die: the TRIM code whose conversion gain lies nearest 28 dB, read from the IF alone (DR-7).
 
-It reads only the differential IF peak of the -45 dBm tone at 2.5 MHz, read_if_amplitude(code), as
-gain over the source's available amplitude (1.778 mV). A successive approximation from TRIM3 down to
-TRIM0 keeps each bit while the gain is at or below 28 dB (four readings) and ends on the highest
-such code; that code and the one above bracket 28 dB, and the nearer of the two is kept (DR-7). The
-four readings hold both but at the low end, where code 0 is a fifth. No code is read twice. A
-missing, non-finite, non-positive or saturated reading, a gain that does not rise with code, and
-28 dB outside the codes' reach raise TrimError.
+Each reading is the differential IF peak of the -45 dBm tone at 2.5 MHz, as gain over the source's
+available amplitude (1.778 mV).
 """
 
 import math
@@ -67,7 +62,8 @@ def trim(read_if_amplitude, target_db=TARGET_DB, full_scale=FULL_SCALE):
                                 f"{g_high:.3f} dB at code {high}")
         return readings[code]
 
-    # successive approximation from the msb
+    # successive approximation from the msb: keep each bit while the gain is at or below the target,
+    # four readings, ending on the highest such code
     code = 0
     for bit in BITS:
         if gain(code | bit) <= target_db:
@@ -77,7 +73,8 @@ def trim(read_if_amplitude, target_db=TARGET_DB, full_scale=FULL_SCALE):
         raise TrimError(f"{target_db:g} dB out of reach: {gain(TOP_CODE):.3f} dB at code {TOP_CODE}")
     if code == 0 and gain(0) > target_db:
         raise TrimError(f"{target_db:g} dB out of reach: {gain(0):.3f} dB at code 0")
-    # the neighbour above, and the nearer of the two (a tie keeps the lower)
+    # the code and the one above bracket the target: the nearer is kept (a tie keeps the lower); the four
+    # readings hold both but at the low end, where code 0 is a fifth, and no code is read twice
     if code < TOP_CODE and abs(gain(code + 1) - target_db) < abs(gain(code) - target_db):
         code += 1
     return TrimResult(code, readings[code], dict(readings), target_db)
