@@ -1,13 +1,6 @@
-"""Generates the figures tables of doc/datasheet.md from one signoff output folder.
+"""The figures tables of doc/datasheet.md from one signoff output folder (make datasheet).
 
-    python3 doc/datasheet_figures.py RUN --run "WHAT RAN, ON WHICH COMMIT"
-
-RUN is the folder that `signoff run` or `signoff sim` left (build/signoff/murfrontend, or a sim's
---out). The rows come from RUN/spec/values.csv and RUN/spec/table.md with their limits from the
-configuration (signoff/murfrontend.toml and the file it includes); the datasheet-only figures come
-from each bench's own log in RUN/spec/BENCH/WHERE. Everything between the two marker lines of the
-datasheet is replaced; the rest of the file is left as written. A bench that ran but lacks a
-figure is written as 'no value' and makes the script exit 1; a bench not in the run is said so.
+Everything between the datasheet's two marker lines is replaced; the rest of the file is left as it is.
 """
 
 import argparse
@@ -64,7 +57,7 @@ class SheetError(RuntimeError):
     """The run folder or the datasheet can't give the tables: missing, garbled or mismatched."""
 
 
-# ---- inputs ----
+# inputs
 
 def load_config(path=CONFIG):
     """[[spec]] rows of the configuration and the files it includes, in order: {name: row}."""
@@ -197,7 +190,7 @@ def png_text(path):
     return text
 
 
-# ---- figures ----
+# figures
 
 def spread(values):
     """(least, at tt, greatest) of [(where, value)]: tt as every value at the plain tt corner."""
@@ -333,6 +326,8 @@ def pending_keys(path=ROOT / "signoff" / "pending"):
 def generate(run, label, doc_folder=DOC.parent):
     """The generated part (a list of lines) and the figures that the run should have held but lacked."""
     run = Path(run)
+    # rows from values.csv and table.md, limits from the configuration; the datasheet-only figures
+    # from each bench's own logs
     rows = load_config()
     values = read_values(run, rows)
     status = read_status(run, rows)
@@ -381,6 +376,7 @@ def main(argv=None):
     except SheetError as error:
         sys.exit(f"datasheet_figures: {error}")
     print(f"datasheet_figures: wrote {len(lines)} lines into {args.doc} from {args.run}")
+    # a bench that ran but printed no figure is 'no value' in the tables, and fails the script
     if missing:
         sys.exit("datasheet_figures: benches that ran but printed no value: " + "; ".join(missing))
 

@@ -1,16 +1,4 @@
-"""Generates the datasheet's PNG plots in doc/ from the benches' own output files in one run folder.
-
-    python3 doc/plots.py RUN        (make plots RUN=build/signoff/murfrontend)
-
-RUN is the output folder of `signoff run` or `signoff sim`; each bench's run folder is
-RUN/spec/BENCH/WHERE, WHERE being the corner, or CORNER_sample_N for a mismatch seed. Plots:
-s11.png (lna_ac, both gain modes, every corner present), trim_gain.png (trim_steps: the mixer's gain
-at each trim code, every corner present), cg_trimmed.png (the trim bench's trimmed CG over supply
-and temperature, skipped with a message while the run holds no trim bench), if_output.png (chain at
-tt: the differential IF over the last IF period) and lo_waveforms.png (lo_buffer at ss_cold, -6 dBm:
-LOP and LON over the last LO periods). A missing input of a plot that the run should hold stops the
-script with the file's name. The layout picture (mixer_core_layout.png) comes from `make layout-plot`.
-"""
+"""The datasheet's PNG plots in doc/, from the benches' own output files in one signoff output folder (make plots)."""
 
 import csv
 import importlib.util
@@ -23,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from murfrontend import measure  # noqa: E402
 
+# the layout picture, mixer_core_layout.png, comes from make layout-plot
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLOURS = {"tt": "tab:green", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:purple"}
@@ -32,11 +21,11 @@ SIZE, DPI = (6.0, 4.0), 100  # 600 x 400 px
 
 
 class PlotError(RuntimeError):
-    """An input that a plot needs is missing or unreadable."""
+    """An input that a plot needs is missing or unreadable: the script stops with the file's name."""
 
 
 def runs(folder, bench):
-    """{where: run folder} of one bench: the corners first (in the corners' order), then the seeds."""
+    """{where: run folder} of one bench, RUN/spec/BENCH/WHERE: the corners first (in order), then the seeds (CORNER_sample_N)."""
     base = Path(folder) / "spec" / bench
     if not base.is_dir():
         return {}
@@ -176,6 +165,7 @@ def draw(folder, out=DOC):
         plt.close(fig)
         written.append(name)
 
+    # s11.png: lna_ac, both gain modes, every corner present
     curves = s11_curves(folder)
     fig, ax = plt.subplots(figsize=SIZE)
     ax.axvspan(BAND[0] / 1e6, BAND[1] / 1e6, color="0.9", label="2400..2483.5 MHz")
@@ -194,6 +184,7 @@ def draw(folder, out=DOC):
     save(fig, "s11.png", f"S11 at RFIN over 1.9..3.0 GHz, high gain (solid) and low gain (dashed), "
                          f"corners {', '.join(curves)} (bench lna_ac, .ac, {' / '.join(kinds)})")
 
+    # trim_gain.png: trim_steps, the mixer's gain at each code, every corner present
     gains, kind = trim_gains(folder)
     fig, ax = plt.subplots(figsize=SIZE)
     for where, values in gains.items():
@@ -212,6 +203,7 @@ def draw(folder, out=DOC):
                                f"(bench trim_steps, {kind}), runs {', '.join(gains)}; the conversion gain "
                                "moves with it (2/pi of it for ideal switches)")
 
+    # cg_trimmed.png: the trim bench's trimmed cg over supply and temperature, once the run holds it
     trimmed = trimmed_points(folder)
     if trimmed is None:
         print(f"plots: MISSING cg_trimmed.png: {folder / 'spec' / 'trim'} is not in this run "
@@ -230,6 +222,7 @@ def draw(folder, out=DOC):
         ax.grid(alpha=0.3)
         save(fig, "cg_trimmed.png", f"Trimmed CG over supply and temperature (bench trim, {kind})")
 
+    # if_output.png: chain at tt, the differential if over the last if period
     t, v, kind = if_output(folder)
     fig, ax = plt.subplots(figsize=SIZE)
     ax.plot(t, v, lw=0.8)
@@ -241,6 +234,7 @@ def draw(folder, out=DOC):
     save(fig, "if_output.png", f"v(IFP) - v(IFN) over the last IF period at tt, high gain, code 8, -45 dBm "
                                f"at fLO + 2.5 MHz (bench chain, transient, {kind})")
 
+    # lo_waveforms.png: lo_buffer at ss_cold, -6 dBm, the last lo periods
     t, lop, lon, vdd, kind = lo_waves(folder)
     fig, ax = plt.subplots(figsize=SIZE)
     ax.plot(t, lop, lw=1.2, label="LOP")
