@@ -1,4 +1,4 @@
-"""Post-script of bench chain: conversion gain, gain step, power and LO leakage from chain_hg.txt and chain_lg.txt."""
+"""Post-script of bench chain: conversion gain, gain step, power and LO leakage at high and low gain."""
 
 import math
 import os

@@ -1,4 +1,5 @@
-"""Bench chain's high-gain transient at a trim code, in its own session at the header's supply and temperature.
+"""Bench chain's high-gain transient at a trim code, in its own session at the header's supply and
+temperature.
 
 The same session then prints the die pair at code 8, 27 C and 1.2 V, as the model's session does (DR-8).
 """

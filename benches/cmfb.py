@@ -1,6 +1,7 @@
 """Bench cmfb: loop gain and phase margin of the mixer core's resistive common-mode feedback loop.
 
-Tian's double injection at the pMOS load gates, in a copy of the cells' netlist; the whole macro, LO at 0 V, no RF.
+Tian's double injection at the pMOS load gates in a copy of the cells' netlist; the whole macro, LO at
+0 V, no RF.
 """
 
 import os
@@ -49,7 +50,7 @@ def split_at_gates(netlist, cell=CELL, net=NET, probe=PROBE_NET, model=LOAD, dra
     return "\n".join(out), moved
 
 
-# The whole macro, LO source at 0 V (the LO buffer idles with LOP low and LON high), no RF.
+# whole macro, lo at 0 V (the buffer idles, lop low and lon high), no rf
 MACRO = """.include {root}/cells/murfrontend.spice
 .include {root}/benches/fixture.spice
 vvdd vdd 0 {{vdd}}

@@ -23,8 +23,8 @@ F_LO = 2442.5e6
 # one injection will do: the output's megohms drive the cmim's ~30 kohm at 10 MHz, a few per cent
 # of error at the crossover
 CELL, NET, PROBE = "lo_buffer", "VC", "vc_dcc"
-I0 = 0.4e-6             # step: ~16 mV of amplifier input offset, ~0.7 % of duty: small, and far above the residual drift
-T_STEP = 700e-9         # the loop has settled from the operating point (wound up there) by then at every corner
+I0 = 0.4e-6             # step: ~16 mV of amplifier offset, ~0.7 % of duty; far above the residual drift
+T_STEP = 700e-9         # by then the loop, wound up at the op, has settled at every corner
 T_STOP = 1100e-9
 # the least level the buffer squares; the loop acts on a2, already rail to rail, so the corner moves
 # its gain far more than the level (-6 dBm not run)

@@ -1,4 +1,4 @@
-"""Post-script of bench if_offset: the IF's differential DC offset, averaged over whole LO periods at the end of the run."""
+"""Post-script of bench if_offset: the IF's differential DC offset, averaged over whole LO periods."""
 
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Bench model: the cascade model at this corner and seed, beside one whole-chain transient of the same die (DR-8)."""
+"""Bench model: the cascade model at this corner and seed, beside a whole-chain transient of the same die."""
 
 import math
 import os
@@ -33,8 +33,9 @@ def main():
         print(f"cg_tran_db = {cg_tran:.4f}")
         print(f"cg_error_db = {abs(cg_model - cg_tran):.4f}")
         print(f"cg_model_lg_db = {model.cg_db(fig, 'lg', 8):.4f}")
+        # iip2 needs the duty loop settled: bench model_iip2
         print(f"iip3_lg_dbm = {model.iip3_dbm(fig, 'lg', 8):.3f}")
-        # an estimate from .noise: the mixer is clocked. iip2 needs the duty loop settled: bench model_iip2
+        # an estimate from .noise: the mixer is clocked
         print(f"nf_dsb_db = {model.nf_dsb_db(fig):.3f}")
         # for the record: the block figures
         print(f"mixer_noise_nv = {model.mixer_noise_nv(fig):.3f}")

@@ -178,9 +178,9 @@ def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=S
         parts.append(levels(vdd, hg=hg))
         for point, frequency in (("tone", F_TONE), ("probe", F_PROBE), ("iip2", F_IIP2)):
             parts.append(CONTROL_RF_POINT.format(mode=mode, point=point, frequency=frequency))
-    # .ac from a test current at the transconductors' gate, lo held, each code: gm(code) r_side(code) as the
-    # if over the gate's difference from vbmix (m4 on ifn against m6 on ifp; the current reaches vbmix
-    # too through rb); at the gate, since rb and cc make a high-pass at the rf pin for 2.5 MHz
+    # .ac from a test current at the transconductors' gate, lo held, each code: gm(code) r_side(code)
+    # as the if over the gate's difference from vbmix (m4 on ifn against m6 on ifp; the current
+    # reaches vbmix too through rb); at the gate, as rb and cc make a high-pass at the pin for 2.5 MHz
     parts.append("* mixer gain from its rf gate, lo held, at each code\n" + levels(vdd, hg=1))
     parts.append("alter vrf acmag=0\nalter iinj acmag=1\n")
     # from the centre code outward, each op starting from its neighbour's

@@ -1,4 +1,4 @@
-"""The datasheet's PNG plots in doc/, from the benches' own output files in one signoff output folder (make plots)."""
+"""The datasheet's PNG plots in doc/ from the benches' own output files in one signoff output folder."""
 
 import csv
 import importlib.util
@@ -25,7 +25,7 @@ class PlotError(RuntimeError):
 
 
 def runs(folder, bench):
-    """{where: run folder} of one bench, RUN/spec/BENCH/WHERE: the corners first (in order), then the seeds (CORNER_sample_N)."""
+    """{where: run folder} of one bench (RUN/spec/BENCH/WHERE): the corners in order, then the seeds."""
     base = Path(folder) / "spec" / bench
     if not base.is_dir():
         return {}

@@ -1,5 +1,5 @@
-"""Cascade model of murfrontend: conversion gain, IIP3, IIP2 and DSB noise figure from block figures that one
-ngspice session of the whole macro takes in place, so the model and a transient simulate one die (DR-8).
+"""Cascade model of murfrontend: conversion gain, IIP3, IIP2 and DSB noise figure from block figures
+that one ngspice session of the whole macro takes in place, so model and transient simulate one die (DR-8).
 
     CG(mode, code) = A_lna(mode) x h_gate x (2/pi) x k_LO x Gm(code) R_side(code)
     1/A3^2 = 1/A3,lna^2 + G_lna^2 / A3,mix^2          (amplitudes at RFIN, low gain)

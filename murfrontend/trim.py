@@ -73,8 +73,8 @@ def trim(read_if_amplitude, target_db=TARGET_DB, full_scale=FULL_SCALE):
         raise TrimError(f"{target_db:g} dB out of reach: {gain(TOP_CODE):.3f} dB at code {TOP_CODE}")
     if code == 0 and gain(0) > target_db:
         raise TrimError(f"{target_db:g} dB out of reach: {gain(0):.3f} dB at code 0")
-    # the code and the one above bracket the target: the nearer is kept (a tie keeps the lower); the four
-    # readings hold both but at the low end, where code 0 is a fifth, and no code is read twice
+    # the code and the one above bracket the target: the nearer is kept (a tie keeps the lower); the
+    # four readings hold both but at the low end, where code 0 is a fifth; no code is read twice
     if code < TOP_CODE and abs(gain(code + 1) - target_db) < abs(gain(code) - target_db):
         code += 1
     return TrimResult(code, readings[code], dict(readings), target_db)
