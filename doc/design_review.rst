@@ -185,9 +185,9 @@ the README's table of results unless a line names another; each says schematic o
    * - M-5
      - operating points lost at some codes of tt seed 1 when each code re-parses the deck (reset)
      - moderate
-     - register levels as sources that an alter changes, codes walked outward from code 8
-     - rows trim_monotonic_mismatch, if_offset_mismatch, cg_trimmed_mismatch (tt seed 1; listed
-       where it still fails)
+     - none found: codes set by alter (no reset), a compliance limit on IREF, gmin and a nodeset
+       each left some codes failing (design notes)
+     - rows trim_monotonic_mismatch, if_offset_mismatch, cg_trimmed_mismatch at tt seed 1 (listed)
    * - M-6
      - DR-7's search was counted as five readings; the successive approximation's result and the
        code above it are both read within its four

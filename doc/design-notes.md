@@ -587,12 +587,14 @@ hand decks in scratch folders on the run folders' header and cells.spice; figure
    was never true, so the figures silently came from the op plot (the LNA "gain" read 2.35, the
    DC ratio). Fix: one `ac lin 1 f f` per frequency, loops unrolled by the Python that writes the deck,
    and every figure checked for its range (BlockFigures.check).
-6. Operating points lost at some codes of seed 1 (trim_steps, if_offset, the trim bench's first
-   session): `alterparam code` with `reset` re-parses the deck and starts each op from nothing.
-   Fix: the code and the gain mode are set by `alter` of the fixture's CTRLG and TRIM sources, with
-   no reset, walked outward from code 8, so each op starts from its neighbour's. Behavioural register
-   levels (B sources at v(vdd) times the bits) were tried first and lost the op of tt seed 1 at
-   code 8 itself ("trouble with node iref"), which the plain sources find.
+6. Operating points lost at some codes of tt seed 1 (trim_steps, if_offset, model_iip2, the trim
+   bench's sessions), "trouble with node iref". `alterparam code` with `reset` lost codes 1, 2, 9
+   and 13; setting the code by `alter` of the fixture's TRIM sources (no reset), walked outward
+   from code 8, loses others (8 to 12 in trim_steps), since each analysis's operating point starts
+   again from junction guesses. Behavioural register levels (B sources at v(vdd) times the bits) lost
+   code 8 itself; a compliance limit on the IREF source, gmin 1e-10, and a nodeset of the bias and LO
+   nodes from the nominal die each left 3 to 4 of the codes 8 to 12 failing. Not mended: the rows
+   that seed 1 reaches are listed.
 
 Model against the transistors (bench model, nominal; model / transient / error, dB):
 tt 28.284 / 28.348 / 0.064 (cells before note 6; iip3_lg -8.73 dBm, nf_dsb 9.23 dB, the mixer's
