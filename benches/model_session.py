@@ -62,6 +62,17 @@ CONTROL_OP = """.control
 set wr_vecnames
 set wr_singlescale
 op
+let {name}_vbmix = v(xdut.vbmix)
+let {name}_branch = {branch}
+echo "{name}_vbmix = $&{name}_vbmix"
+echo "{name}_branch = $&{name}_branch"
+"""
+
+# the die pair at code 8, 27 C, 1.2 V, when the session runs elsewhere (DR-8)
+CONTROL_DIE = """alterparam vdd=1.2
+reset
+option temp=27
+op
 let die_vbmix = v(xdut.vbmix)
 let die_branch = {branch}
 echo "die_vbmix = $&die_vbmix"
@@ -167,11 +178,16 @@ def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=S
 
     `header` is the path of the corner's header; the supply of its `.param vdd` sets the control levels.
     """
-    vdd = header_vdd(Path(header).read_text())
+    text = Path(header).read_text()
+    vdd = header_vdd(text)
+    temps = re.findall(r"^\.temp\s+([0-9.eE+-]+)\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(temps) != 1:
+        raise SessionError(f"the header has {len(temps)} `.temp` lines, not one")
+    at_trim_point = abs(vdd - 1.2) < 1e-9 and abs(float(temps[0]) - 27.0) < 1e-9
     branch = " + ".join(f"@n.xdut.xbias.{name}.nsg13_lv_pmos[ids]" for name in BRANCH)
     # op at code 8: the die pair (vbmix, and the branch current the bias block sources into it)
     parts = [CIRCUIT.format(header=header, netlist=netlist, root=ROOT, flo=F_LO, fprobe=F_PROBE),
-             CONTROL_OP.format(branch=branch)]
+             CONTROL_OP.format(branch=branch, name="die" if at_trim_point else "op")]
     # .ac from the rf source: the lna's gain, the pin-to-gate ratio, the lna's gate-source ratio
     parts.append("* rf gain from the source (ac emf 1 V, available 0.5 V), high then low gain\n")
     for mode, hg in (("hg", 1), ("lg", 0)):
@@ -200,6 +216,8 @@ def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=S
     parts.append(levels(vdd, code=code))
     # lo running, probe tone at flo x 101/100: the lna's gain and k_lo as switched, and lop/lon
     parts.append(CONTROL_TRAN.format(code=code, stop=tran_stop, start=tran_stop - WINDOW - 1e-9))
+    if not at_trim_point:
+        parts.append(CONTROL_DIE.format(branch=branch))
     parts.append(".endc\n.end\n")
     return "".join(parts)
 

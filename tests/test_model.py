@@ -233,7 +233,11 @@ def test_deck_holds_the_probes_and_the_trim_point_codes(tmp_path):
     text = model_session.deck(header, "n.spice", codes=[3, 8], sweeps=False)
     assert "iinj 0 xdut.xmix.rfg" in text and "a_static_3 =" in text and "a_static_5 =" not in text
     assert "dc iqm" not in text and "noise " not in text
-    assert "tran 10p" in text and "reset" not in text
+    assert "tran 10p" in text
+    # the header's point is not the trim point: the die pair comes after a reset to 27 C, 1.2 V
+    assert text.index("reset") > text.index("tran 10p") and "option temp=27" in text
+    header.write_text(model_session.header_at(HEADER, 27, 1.2))
+    assert "reset" not in model_session.deck(header, "n.spice", codes=[8], sweeps=False)
     # code 3 at 1.08 V: TRIM0 and TRIM1 high
     assert "alter vtrim0 dc = 1.08\nalter vtrim1 dc = 1.08\nalter vtrim2 dc = 0\nalter vtrim3 dc = 0\n" in text
     assert "alter vctrlg dc = 0\n" in text
