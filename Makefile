@@ -42,7 +42,7 @@ signoff:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# ---- Mixer core layout ----
+# mixer core layout
 # build/gds/mixer_core.gds (never committed): kit PCells drawn one at a time by KLayout's Python
 # ($$PYTHON_EXE), placed and wired by layout/mixer_core.py (gdstk); signoff/mixer_core.toml judges it.
 # gdstk comes from requirements.txt: the venv's Python where there is one (.ci/run makes it).
@@ -58,7 +58,7 @@ layout-plot: gds
 clean:
 	rm -rf build
 
-# ---- Datasheet (doc/datasheet.md), outside `make test` ----
+# datasheet (doc/datasheet.md), outside `make test`
 # make plots RUN=build/signoff/murfrontend: the datasheet's PNGs in doc/ from the benches' own files
 # in one signoff run or sim output folder (matplotlib, from requirements.txt: the venv's Python).
 # make datasheet RUN=... RUN_LABEL="signoff run of commit abc1234": the figures tables of doc/datasheet.md.

@@ -195,11 +195,11 @@ def draw(folder, out=DOC):
     ax.axvline(8, color="k", lw=0.6, ls=":")
     ax.set_xlabel("trim code (TRIM3..TRIM0)")
     ax.set_ylabel("gain (dB)")
-    ax.set_title("Mixer gain over trim code: v(IFP-IFN) / v(LNAOUT) at 2.5 MHz,\n"
+    ax.set_title("Mixer gain over trim code: v(IFP-IFN) / v(rfg - VBMIX) at 2.5 MHz,\n"
                  f"static-LO .ac (trim_steps, {kind}); CG follows it", fontsize=9)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
-    save(fig, "trim_gain.png", f"Mixer gain from LNAOUT to the IF at 2.5 MHz over trim code, static-LO .ac "
+    save(fig, "trim_gain.png", f"Mixer gain from the transconductors' gate to the IF at 2.5 MHz over trim code, static-LO .ac "
                                f"(bench trim_steps, {kind}), runs {', '.join(gains)}; the conversion gain "
                                "moves with it (2/pi of it for ideal switches)")
 
