@@ -226,10 +226,9 @@ def run(folder, text, name="model_session"):
     """Run the deck in `folder`; returns {name: value} of what it echoed. Raises on any failure."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
-    # stderr into stdout, so that each note stands beside the analysis that raised it
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    log = done.stdout
+    # figures are read from stdout alone: ngspice's notes on stderr can land inside a line
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + "\n" + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|error:)", line)
               or "simulation(s) aborted" in line or "doAnalyses:" in line]
