@@ -111,10 +111,16 @@ alter vhp dc = hold_p
 alter vhn dc = hold_n
 alter rhp = 0.01
 alter rhn = 0.01
-dc iqm -{mix_i} {mix_i} {mix_step}
-wrdata dc_mix_n.txt v(xdut.xmix.rfg) i(vhp) i(vhn)
+* lo held each way by force (a die's rest state may be either): lon high, m4 on ifn
+alter vfp dc = 0
+alter vfn dc = {vdd}
 alter rfp = 0.01
 alter rfn = 0.01
+dc iqm -{mix_i} {mix_i} {mix_step}
+wrdata dc_mix_n.txt v(xdut.xmix.rfg) i(vhp) i(vhn)
+* lop high, m3 on ifp
+alter vfp dc = {vdd}
+alter vfn dc = 0
 dc iqm -{mix_i} {mix_i} {mix_step}
 wrdata dc_mix_p.txt v(xdut.xmix.rfg) i(vhp) i(vhn)
 alter rfp = 1e12
@@ -211,7 +217,7 @@ def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=S
     parts.append("alter vrf acmag=1\nalter iinj acmag=0\n")
     # if held: each rf transconductor (lo held one way, then the other) and the lna's input device
     if sweeps:
-        parts.append(CONTROL_DC.format(mix_i=SWEEP_MIX[0], mix_step=SWEEP_MIX[1],
+        parts.append(CONTROL_DC.format(vdd=vdd, mix_i=SWEEP_MIX[0], mix_step=SWEEP_MIX[1],
                                        lna_i=SWEEP_LNA[0], lna_step=SWEEP_LNA[1]))
     parts.append(levels(vdd, code=code))
     # lo running, probe tone at flo x 101/100: the lna's gain and k_lo as switched, and lop/lon

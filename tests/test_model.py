@@ -249,3 +249,11 @@ def test_levels_refuse_a_code_outside_the_range():
         model_session.levels(1.2, code=16)
     with pytest.raises(model_session.SessionError):
         model_session.header_vdd("* no supply\n")
+
+
+def test_deck_forces_each_lo_state_before_its_sweep(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    text = model_session.deck(header, "n.spice", codes=[8])
+    # lon high for m4's sweep, lop high for m3's: a die's rest state may be either
+    assert text.index("alter vfn dc = 1.08") < text.index("dc_mix_n.txt") < text.index("alter vfp dc = 1.08") < text.index("dc_mix_p.txt")
