@@ -36,59 +36,34 @@ logic fault.
 
 ## Results
 
-Every figure below is from `.ci/run` (`make test`) on commit fb29757, in a fresh clone, while
-other simulations shared the machine: the mixer core from its extraction (drawn, DRC-clean,
-LVS-matched), the LNA, bias and LO buffer from their schematics. Corners tt (1.2 V, 27 C), ss_hot
-(1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C). Conversion gain is the
-differential IF amplitude at 2.5 MHz over the available amplitude of the 50 ohm source (1.778 mV
-at -45 dBm), by a DFT over one whole IF period. That run ended SIGNOFF FAIL on the items marked
-"no value" below (two time limits, since raised, and one seed's operating point); every other
-failing item is on the pending list. The runs that timed out were rerun alone afterwards with
-`signoff sim` (figures in brackets).
+Sign-off run of this step: `.ci/run` on a fresh clone of b82a647 with ../shared beside it, 94 min on
+8 cores (424 CPU-min; the trim bench's 48 runs take about a quarter): `signoff/mixer_core.toml`
+SIGNOFF PASS; `signoff/murfrontend.toml` SIGNOFF OPEN (every failing item on the pending list).
+The mixer core from its extraction, the LNA, bias and LO buffer from their schematics; "model"
+marks the cascade model (its parameters from the same run's sessions of the whole macro).
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| cg_tt: conversion gain, high gain, code 8 (chain) | 26.5..29.5 dB at tt | 28.11 | | | | met |
-| cg_corners: the same, untrimmed, every corner | 22..34 dB | 28.11 | 26.21 | 26.26 | 27.92 | met |
-| gain_step: high-gain CG less low-gain CG (chain) | 12..18 dB | 16.19 | 17.58 | 15.79 | 16.65 | met |
-| power: supply power, high gain (chain) | <= 9.5 mW at tt | 6.44 | | | | met |
-| s11_hg: S11 worst over the band, high gain (lna_ac) | <= -10 dB | -20.6 | -14.4 | -14.5 | -19.1 | met |
-| s11_lg: the same, low gain | <= -10 dB | -21.5 | -18.6 | -16.8 | -14.5 | met |
-| lna_nf: LNA noise figure at 2.44 GHz (lna_noise) | <= 5 dB | 3.40 | 3.98 | 3.27 | 3.05 | met |
-| cmfb_stability: CMFB phase margin, Tian (cmfb) | >= 45 deg | 108.9 | 112.8 | 107.8 | 106.6 | met |
-| startup: settling, LO 1 us late (startup) | <= 5 us | 1.34 | 1.60 | 1.51 | no value (1.12 rerun alone) | ff_cold passed its time limit (15 min) under load; raised to 30 min |
-| trim_centre: CG at code 8 (chain), project row | 28.0..28.6 dB at tt | 28.11 | | | | met |
-| trim_reach_down: CG at code 0 (trim_ends), project row | <= 27.0 dB at tt | 25.95 | | | | met |
-| trim_reach_up: CG at code 15 (trim_ends), project row | >= 29.0 dB at tt | 29.10 | | | | met |
-| trim_monotonic: smallest step over codes (trim_steps), project row | >= 0.02 dB | 0.102 | 0.061 | 0.096 | 0.137 | met |
-| trim_monotonic_mismatch: the same, 3 seeds, tt and ss_hot | >= 0.02 dB | no value (seed 1) | | | | pending: no operating point at tt seed 1 |
-| mixer_inversion: gm/ID over the plateau, codes 8 / 15, project row | >= 75 % | 84.6 / 81.7 | 82.4 / 79.1 | 82.0 / 78.6 | 85.9 / 83.3 | met |
-| bias_loop_stability: replica loop phase margin, project row | >= 45 deg | 88.0 | 88.6 | 88.2 | 87.3 | met |
-| lo_swing, -6 / -9 dBm (lo_buffer), project row | >= 95 % | 106.5 / 106.6 | 107.7 / 107.5 | 111.7 / 111.4 | 105.3 / 105.3 | met |
-| lo_duty, -6 / -9 dBm, project row | 49..51 % | 49.94 / 50.07 | 49.64 / 49.56 | 49.23 / 49.21 | 50.26 / 50.28 | met |
-| lo_skew, -6 / -9 dBm, project row | <= 10 ps | 6.8 / 6.9 | 2.4 / 3.2 | 4.9 / 6.7 | 5.8 / 6.0 | met |
-| lo_edge, -6 / -9 dBm, project row | <= 40 ps | 31.5 / 31.5 | 50.2 / 50.9 | 46.6 / 47.9 | 23.2 / 23.2 | pending: missed at ss, four attempts |
-| dcc_loop_stability: duty loop phase margin, project row | >= 45 deg | no value (85.1 rerun alone) | 69.9 | no value (58.4 rerun alone) | 90.4 | tt and ss_cold passed their time limit (20 min) under load; raised to 30 min |
-| lo_duty_mismatch, 3 seeds at ss_cold, project row | 49..51 % | | | 48.69..49.51 | | pending: seed 2 |
-| lo_skew_mismatch, 3 seeds at ss_cold, project row | <= 10 ps | | | 1.7..12.0 | | pending: seed 2 |
-| if_offset_mismatch, 3 seeds at tt and ff_cold, project row | <= 20 mV | no value (seed 1) | | | | pending: no operating point at tt seed 1 |
-| cg_trimmed, cg_trimmed_mismatch, model_agreement, iip3_lg, nf_dsb | specification | | | | | not built yet (pending) |
+| cg_tt / cg_corners: CG, high gain, code 8 (chain) | 26.5..29.5 / 22..34 dB | 28.47 | 27.58 | 28.06 | 28.47 | extracted |
+| gain_step (chain) | 12..18 dB | 16.47 | 16.01 | 16.36 | 16.68 | extracted |
+| power (chain) | <= 9.5 mW at tt | 6.45 | | | | extracted |
+| model_agreement: model against the chain transient | <= 1 dB | 0.040 | 0.022 | 0.033 | 0.079 | model, extracted |
+| iip3_lg (model) | >= -13 dBm | -8.72 | -8.88 | -9.02 | -8.20 | model |
+| nf_dsb (model, estimate from .noise) | <= 12 dB | 9.07 | 10.11 | 8.79 | 8.64 | model |
+| cg_trimmed: code from the model at 27 C, 1.2 V; CG at 1.08/1.32 V, -20/85 C | 26.5..29.5 dB | 27.06..28.28 | 26.88..28.19 | | 27.11..28.11 | extracted, code from the model |
+| cg_trimmed_mismatch, 3 seeds | 26.5..29.5 dB | 26.85..28.07 | 26.82..28.36 | | 26.98..28.27 | pending: 17 of 36 runs gave no value |
+| trim_model_error (project row) | <= 0.5 dB | <= 0.19 | <= 0.14 | | <= 0.25 | model, extracted |
 
-Mixer core alone (`signoff run signoff/mixer_core.toml`, same run): SIGNOFF PASS; DRC 0 errors,
-LVS match, 128.7 x 148.8 um (19137 um2), 385.5 fF of wiring; cmfb_core (the CM loop on the
-extracted core alone) 106.6..112.8 deg at the four corners; the layout fault layout_lo_swapped is
-caught by LVS. Picture: doc/mixer_core_layout.png.
-
-Other figures of the same chain runs: low-gain CG 11.92 / 8.63 / 10.47 / 11.27 dB at tt / ss_hot /
-ss_cold / ff_cold. Earlier single-bench runs on the extracted core, before the duty loop, gave the
-chain CG 28.36 dB at tt and 27.43 dB at ss_hot (doc/design-notes.md, "Mixer core layout"); with
-the loop in, the slow corners read 1.2 dB lower, a cause not isolated yet (pending cg-ss-untrimmed).
-The trim reach at tt on the extraction: -2.16 / +0.99 dB about code 8. Planted faults:
-`lna_cex_to_vss` is caught by s11_hg; `cmfb_cff_missing` patches the core's schematic, which no
-bench simulates once the core is drawn, and stays listed; `layout_lo_swapped` is caught by LVS.
-Open items, each with its reason, are in `signoff/pending`; CI prints them. The trim procedure,
-the cascade model and their rows, and the datasheet come in the next step. Design notes:
-`doc/design-notes.md`; review table: `doc/design_review.rst`.
+Trimmed codes (nominal): 6 at tt, 4 at ss, 6 at ff; untrimmed CG at the trim point (model) 28.44 /
+28.72 / 28.48 dB. The other rows (S11, LNA NF, CMFB, bias and duty loops, start-up 1.03..1.19 us,
+LO rows, trim steps and reach) are met as in the run's report, except the listed lo_edge,
+lo_duty_mismatch, lo_skew_mismatch and trim_monotonic_mismatch; if_offset_mismatch is now met.
+Stretch rows: nf_dsb_stretch misses at ss_hot (10.11 dB), iip2 reads 13.1..49.3 dBm over the seeds
+that ran (listed). Planted faults: lna_cex_to_vss (s11_hg) and lna_steer_fingers (iip3_lg, a model
+figure) are caught, layout_lo_swapped by LVS; cmfb_cff_missing stays listed (DR-15).
+Datasheet: doc/datasheet.md (its generated tables are from a two-corner trial run until regenerated
+with `make datasheet` from a sign-off run's folder). Design notes: doc/design-notes.md; review
+table: doc/design_review.rst; open items: signoff/pending, printed by CI.
 
 ## Set-up
 

@@ -626,3 +626,15 @@ The low-gain LNA gain rises 13.0 dB (20 log(9/1.8) = 14 dB with ideal steering),
 IIP3 falls only 5.7 dB, to 1.4 dB under the -13 dBm of row iip3_lg: caught at tt. The lighter
 cascode node lifts high gain by 1.9 dB as well. The other corners were not run for this fault; a
 whole sign-off run reruns bench model at each corner for it (about 3.3 min each at tt).
+
+## Sign-off run of b82a647
+
+`.ci/run` on a fresh clone of b82a647: 94 min on 8 cores (424 CPU-min), mixer_core SIGNOFF PASS,
+murfrontend SIGNOFF OPEN. Model against the chain (model / transient dB): tt 28.50 / 28.46, ss_hot
+27.60 / 27.58, ss_cold 28.03 / 28.06, ff_cold 28.55 / 28.47. Found in that run, fixed afterwards and
+not rerun: (1) an ngspice note on stderr, merged into stdout, split a printed figure's line, so
+ff_cold seed 1 and ss_hot seed 3 of the trim bench lost a code (figures now read from stdout alone);
+(2) seed 2 at tt rested with the LO latched the other way, so the sweep for M4 read M5 and IIP2 read
+-30.1 dBm (the sweeps now force the LO each way). ss_hot seed 2 of the trim bench ran past its 25 min
+limit with no log; tt seed 1 still finds no operating point. The aim of 30 min for CI is not met: the
+trim's 48 runs and dcc_loop's four 1.1 us runs at 5 ps lead the time.
