@@ -138,19 +138,24 @@ wrdata tran.txt v(rfsrc) v(xdut.lnaout) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(
 """
 
 
+def header_number(header_text, line):
+    """The number of a header's one `line` (`.param vdd=` or `.temp`)."""
+    found = re.findall(r"^" + re.escape(line) + r"\s*([0-9.eE+-]+)\s*$", header_text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise SessionError(f"the header has {len(found)} `{line}` lines, not one")
+    return float(found[0])
+
+
 def header_vdd(header_text):
     """The supply of a header's `.param vdd=` line."""
-    found = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header_text, flags=re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise SessionError(f"the header has {len(found)} `.param vdd=` lines, not one")
-    return float(found[0])
+    return header_number(header_text, ".param vdd=")
 
 
 def levels(vdd, code=None, hg=None):
     """Alter lines that set the fixture's control sources (CTRLG, TRIM3..TRIM0) without a reset.
 
-    A reset re-parses the deck and starts the operating point from nothing, which fails at some codes
-    of some mismatch draws less often than alters do (tt seed 1 still fails at some codes).
+    An alter changes only the source, where a reset re-parses the deck; each analysis still finds its
+    operating point afresh, and tt seed 1 loses some codes either way (design notes).
     """
     lines = []
     if hg is not None:
@@ -186,10 +191,7 @@ def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=S
     """
     text = Path(header).read_text()
     vdd = header_vdd(text)
-    temps = re.findall(r"^\.temp\s+([0-9.eE+-]+)\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
-    if len(temps) != 1:
-        raise SessionError(f"the header has {len(temps)} `.temp` lines, not one")
-    at_trim_point = abs(vdd - 1.2) < 1e-9 and abs(float(temps[0]) - 27.0) < 1e-9
+    at_trim_point = abs(vdd - 1.2) < 1e-9 and abs(header_number(text, ".temp ") - 27.0) < 1e-9
     branch = " + ".join(f"@n.xdut.xbias.{name}.nsg13_lv_pmos[ids]" for name in BRANCH)
     # op at code 8: the die pair (vbmix, and the branch current the bias block sources into it)
     parts = [CIRCUIT.format(header=header, netlist=netlist, root=ROOT, flo=F_LO, fprobe=F_PROBE),
