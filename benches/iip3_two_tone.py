@@ -1,0 +1,334 @@
+"""Low-gain IIP3 of the whole macro by a two-tone transistor transient at ss_cold (DR-5), outside CI.
+
+The netlist is the one signoff assembles for bench lna_ac at the corner (its run folder's model,
+option, temperature and supply lines and its cells.spice, so the mixer core is its extraction); the
+deck around it is written here and run by ngspice -b, one run per input level, two side by side.
+
+    python3 benches/iip3_two_tone.py                     make iip3: -30 and -24 dBm per tone
+    python3 benches/iip3_two_tone.py --levels=-33,-27    other levels (two or more)
+    python3 benches/iip3_two_tone.py --post              the figures again from the last runs' files
+
+Prints "name = number" lines per level (suffix _m30 for -30 dBm) and across levels, and exits
+non-zero when a run or a measurement fails.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from murfrontend import measure  # noqa: E402
+
+CONFIG = "signoff/murfrontend.toml"
+OUT = ROOT / "build" / "iip3"
+CORNER = "ss_cold"
+# what the header of the locked ss_cold must hold
+CORNER_LINES = [r"^\.lib\s+\S*cornerMOSlv\.lib\s+mos_ss\s*$", r"^\.temp\s+-20\s*$",
+                r"^\.param\s+vdd=1\.08\s*$", r"^\.lib\s+\S*cornerRES\.lib\s+res_wcs\s*$",
+                r"^\.lib\s+\S*cornerCAP\.lib\s+cap_wcs\s*$"]
+
+F_LO = 2442.5e6
+# IF offsets of the two tones: IM3 at 2 f1 - f2 = 1.6 MHz and 2 f2 - f1 = 3.4 MHz
+F_IF1, F_IF2 = 2.2e6, 2.8e6
+# 5 us holds 11, 14, 8 and 17 periods of 2.2, 2.8, 1.6 and 3.4 MHz
+WINDOW = 5e-6
+# the mixer gate's Cc Rb (0.4 us) and the IF common mode settle from the tones' start
+SETTLE = 1.0e-6
+# ngspice saves from its first step after the settle, so the run goes on a little past the window
+MARGIN = 10e-9
+# an empty bin for the numerical floor: no odd product f1 + k (f2 - f1) and no even one k (f2 - f1)
+F_FLOOR = 1.4e6
+LEVELS = (-30.0, -24.0)
+PLO_DBM = -6.0
+WAVES = ["v(ifp)", "v(ifn)", "v(rfsrc)"]
+
+
+class TwoToneError(RuntimeError):
+    """A run or a measurement of the two-tone bench could not give its figure."""
+
+
+def whole_periods(frequency, window):
+    """The number of periods of `frequency` in `window`; raises unless it is a whole number."""
+    periods = frequency * window
+    if frequency <= 0 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise TwoToneError(f"{window * 1e6:.4g} us does not hold whole periods of {frequency / 1e6:.6g} MHz")
+    return int(round(periods))
+
+
+def im3_tones(t, v, f_a, f_b, start, window):
+    """Peak amplitudes of the two tones and their IM3 products in v over [start, start + window].
+
+    Returns {'low': (fundamental at the lower tone, IM3 at 2 f_low - f_high), 'high': (fundamental at
+    the upper tone, IM3 at 2 f_high - f_low)}, whichever order the tones are given in.
+    """
+    low, high = sorted((f_a, f_b))
+    if low == high or 2 * low - high <= 0:
+        raise TwoToneError(f"tones at {f_a:.6g} and {f_b:.6g} Hz give no lower IM3 above DC")
+    amplitude = {}
+    for f in (low, high, 2 * low - high, 2 * high - low):
+        amplitude[f] = abs(measure.tone(t, v, f, start, whole_periods(f, window)))
+    return {"low": (amplitude[low], amplitude[2 * low - high]),
+            "high": (amplitude[high], amplitude[2 * high - low])}
+
+
+def iip3_dbm(p_in_dbm, fundamental, im3):
+    """Input-referred IP3 of one side: P_in + (P_fund - P_im3) / 2, powers as 20 log of amplitudes."""
+    if not (fundamental > 0 and im3 > 0 and math.isfinite(fundamental) and math.isfinite(im3)):
+        raise TwoToneError(f"an IP3 needs positive tones, not fundamental {fundamental!r} and IM3 {im3!r}")
+    if im3 >= fundamental:
+        raise TwoToneError("the IM3 product is as large as the fundamental: the chain is far in compression")
+    return p_in_dbm + 10.0 * math.log10(fundamental / im3)
+
+
+def sides(p_in_dbm, tones):
+    """IIP3 of each side and the worse (lower) one."""
+    low = iip3_dbm(p_in_dbm, *tones["low"])
+    high = iip3_dbm(p_in_dbm, *tones["high"])
+    return low, high, min(low, high)
+
+
+def slope(p_a, amplitude_a, p_b, amplitude_b):
+    """Rise of 20 log(amplitude) per dB of input between two levels (3 for IM3, 1 for a fundamental)."""
+    if p_a == p_b:
+        raise TwoToneError("a slope needs two different input levels")
+    if min(amplitude_a, amplitude_b) <= 0:
+        raise TwoToneError("a slope needs positive amplitudes")
+    return 20.0 * math.log10(amplitude_b / amplitude_a) / (p_b - p_a)
+
+
+def source_emfs(t, v, f_a, f_b, start):
+    """EMF peak amplitudes of the two RF tones in v(rfsrc) from `start` on, by least squares.
+
+    The two tones do not both fit a 5 us window, so they are fitted together (cos and sin of each
+    and a constant) on the simulator's own time points.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    keep = t >= start
+    if keep.sum() < 100:
+        raise TwoToneError("too few samples of the RF source after the settle")
+    tk, vk = t[keep], v[keep]
+    basis = [np.ones_like(tk)]
+    for f in (f_a, f_b):
+        basis += [np.cos(2 * np.pi * f * tk), np.sin(2 * np.pi * f * tk)]
+    coefficients, *_ = np.linalg.lstsq(np.array(basis).T, vk, rcond=None)
+    residual = vk - np.array(basis).T @ coefficients
+    emfs = (math.hypot(coefficients[1], coefficients[2]), math.hypot(coefficients[3], coefficients[4]))
+    if np.sqrt(np.mean(residual ** 2)) > 1e-3 * max(emfs):
+        raise TwoToneError("v(rfsrc) is not the sum of the two tones")
+    return emfs
+
+
+def level_name(p_dbm):
+    """Suffix of a level's figures: -36 dBm -> m36, -30.5 dBm -> m30p5."""
+    text = f"{abs(p_dbm):g}".replace(".", "p")
+    return ("m" if p_dbm < 0 else "p") + text
+
+
+def measure_level(path, p_in_dbm, settle=None, window=None):
+    """Figures of one level's run from its waveform file (a dict of name: value)."""
+    settle = SETTLE if settle is None else settle
+    window = WINDOW if window is None else window
+    table = measure.read_table(path, WAVES)
+    t = table["time"]
+    if t[-1] < settle + window - 1e-12:
+        raise TwoToneError(f"{path}: the run ends at {t[-1] * 1e6:.4g} us, before the window does")
+    start = t[-1] - window
+    if start < settle - 1e-12 or start < t[0]:
+        raise TwoToneError(f"{path}: the window starts before the settle")
+    emfs = source_emfs(t, table["v(rfsrc)"], F_LO + F_IF1, F_LO + F_IF2, start)
+    wanted = 2.0 * measure.available_amplitude(p_in_dbm)
+    for emf in emfs:
+        if abs(20.0 * math.log10(emf / wanted)) > 0.01:
+            raise TwoToneError(f"{path}: a source's EMF is {emf * 1e3:.4g} mV, not {wanted * 1e3:.4g} mV")
+    v_if = table["v(ifp)"] - table["v(ifn)"]
+    tones = im3_tones(t, v_if, F_IF1, F_IF2, start, window)
+    low, high, worst = sides(p_in_dbm, tones)
+    floor = abs(measure.tone(t, v_if, F_FLOOR, start, whole_periods(F_FLOOR, window)))
+    available = measure.available_amplitude(p_in_dbm)
+    return {
+        "p_in_dbm": p_in_dbm,
+        "fund_low_mv": 1e3 * tones["low"][0],
+        "fund_high_mv": 1e3 * tones["high"][0],
+        "im3_low_uv": 1e6 * tones["low"][1],
+        "im3_high_uv": 1e6 * tones["high"][1],
+        "floor_uv": 1e6 * floor,
+        "cg_lg_db": measure.gain_db(tones["low"][0], available),
+        "iip3_low_dbm": low,
+        "iip3_high_dbm": high,
+        "iip3_dbm": worst,
+    }
+
+
+def across_levels(results):
+    """Slopes between the lowest and highest level and the worst IIP3 over every level and side."""
+    ordered = sorted(results, key=lambda r: r["p_in_dbm"])
+    if len(ordered) < 2:
+        raise TwoToneError("the 3:1 slope needs two input levels")
+    a, b = ordered[0], ordered[-1]
+    out = {}
+    for side in ("low", "high"):
+        out[f"slope_im3_{side}"] = slope(a["p_in_dbm"], a[f"im3_{side}_uv"], b["p_in_dbm"], b[f"im3_{side}_uv"])
+        out[f"slope_fund_{side}"] = slope(a["p_in_dbm"], a[f"fund_{side}_mv"], b["p_in_dbm"], b[f"fund_{side}_mv"])
+    out["iip3_dbm"] = min(r["iip3_dbm"] for r in results)
+    return out
+
+
+def header_lines(run_sp):
+    """The model, option, temperature and supply lines at the top of a signoff run.sp."""
+    lines = []
+    for line in Path(run_sp).read_text().split("\n"):
+        if re.match(r"^\.include\s+cells\.spice\s*$", line, re.I):
+            break
+        if line.startswith(("*", ".lib", ".include", ".option", ".temp", ".param")):
+            lines.append(line)
+        elif line.strip():
+            raise TwoToneError(f"{run_sp}: unexpected line before the cells: {line!r}")
+    else:
+        raise TwoToneError(f"{run_sp}: no '.include cells.spice' line")
+    for pattern in CORNER_LINES:
+        if not any(re.match(pattern, line, re.I) for line in lines):
+            raise TwoToneError(f"{run_sp}: the header is not {CORNER}'s (no line like {pattern})")
+    return lines
+
+
+def deck(header, cells, p_dbm, settle=None, window=None):
+    settle = SETTLE if settle is None else settle
+    window = WINDOW if window is None else window
+    stop = settle + window + MARGIN
+    emf = "2*sqrt(0.1*pwr(10, p_dbm/10))"
+    return "\n".join([
+        f"* iip3 two-tone: {p_dbm:g} dBm per tone at fLO + {F_IF1 / 1e6:g} and fLO + {F_IF2 / 1e6:g} MHz,"
+        f" low gain, code 8, {CORNER}",
+        *header,
+        f".include {cells}",
+        f".include {ROOT / 'cells' / 'murfrontend.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.spice'}",
+        f".param p_dbm={p_dbm:g} plo_dbm={PLO_DBM:g} flo={F_LO:.6g} f1={F_LO + F_IF1:.8g} f2={F_LO + F_IF2:.8g}",
+        "vvdd vdd 0 {vdd}",
+        "* two tones in series behind one 50 ohm: each EMF twice its available amplitude",
+        f"vrf1 rfsrc rfmid dc 0 sin(0 {{{emf}}} {{f1}})",
+        f"vrf2 rfmid 0 dc 0 sin(0 {{{emf}}} {{f2}})",
+        "rrf rfsrc rfin 50",
+        "vlo losrc 0 dc 0 sin(0 {2*sqrt(0.1*pwr(10, plo_dbm/10))} {flo})",
+        "rlo losrc lo 50",
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "alterparam hg=0",
+        "reset",
+        "save " + " ".join(WAVES),
+        f"tran 10p {stop * 1e9:g}n {settle * 1e9:g}n 20p",
+        "wrdata iip3.txt " + " ".join(WAVES),
+        ".endc",
+        "",
+    ])
+
+
+def spiceinit(folder):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def base_netlist():
+    """Run lna_ac at the corner once, for its header and its cells.spice (the drawn core's extraction)."""
+    command = ["signoff", "sim", CONFIG, "lna_ac", "--corner", CORNER, "-j", "1", "--samples", "0",
+               "--out", str((OUT / "base").relative_to(ROOT))]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "base.signoff.txt").write_text(done.stdout + done.stderr)
+    if done.returncode not in (0, 1):
+        raise TwoToneError(f"signoff sim lna_ac exited with {done.returncode}; see {OUT / 'base.signoff.txt'}")
+    folder = OUT / "base" / "spec" / "lna_ac" / CORNER
+    if not (folder / "run.sp").is_file() or not (folder / "cells.spice").is_file():
+        raise TwoToneError(f"no run.sp and cells.spice in {folder}")
+    if "mixer_core" not in (folder / "cells.spice").read_text():
+        raise TwoToneError(f"{folder / 'cells.spice'} holds no mixer_core")
+    return header_lines(folder / "run.sp"), folder / "cells.spice"
+
+
+def check_log(log):
+    text = log.read_text(errors="replace")
+    if errors := [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR)\b", line)]:
+        raise TwoToneError(f"{log}: {errors[0]}")
+    if re.search(r"transient op", text, re.I):
+        raise TwoToneError(f"{log}: the operating point was not found (transient op)")
+
+
+def simulate(levels):
+    header, cells = base_netlist()
+    pending = []
+    for p_dbm in levels:
+        folder = OUT / level_name(p_dbm)
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in ("iip3.txt", "run.log", "minutes.txt"):
+            (folder / old).unlink(missing_ok=True)
+        spiceinit(folder)
+        (folder / "run.sp").write_text(deck(header, cells, p_dbm))
+        pending.append((p_dbm, folder))
+    active, failed = [], []
+    # two ngspice runs at a time, one thread each
+    while pending or active:
+        while pending and len(active) < 2:
+            p_dbm, folder = pending.pop(0)
+            log = open(folder / "run.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            active.append((p_dbm, folder, process, log, time.monotonic()))
+        p_dbm, folder, process, log, began = active.pop(0)
+        process.wait()
+        log.close()
+        minutes = (time.monotonic() - began) / 60.0
+        (folder / "minutes.txt").write_text(f"{minutes:.2f}\n")
+        print(f"ngspice at {p_dbm:g} dBm ended after {minutes:.1f} min", flush=True)
+        if process.returncode:
+            failed.append(f"ngspice at {p_dbm:g} dBm exited with {process.returncode}")
+    if failed:
+        raise TwoToneError("; ".join(failed))
+    for p_dbm in levels:
+        check_log(OUT / level_name(p_dbm) / "run.log")
+
+
+def post(levels):
+    results, lines = [], []
+    for p_dbm in levels:
+        folder = OUT / level_name(p_dbm)
+        check_log(folder / "run.log")
+        figures = measure_level(folder / "iip3.txt", p_dbm)
+        results.append(figures)
+        lines += [f"{name}_{level_name(p_dbm)} = {value:.4f}" for name, value in figures.items()]
+        lines.append(f"run_minutes_{level_name(p_dbm)} = {float((folder / 'minutes.txt').read_text()):.2f}")
+    lines += [f"{name} = {value:.4f}" for name, value in across_levels(results).items()]
+    print("\n".join(lines))
+    (OUT / "figures.txt").write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="two-tone transient IIP3 of the macro, low gain, ss_cold")
+    parser.add_argument("--levels", default=",".join(f"{p:g}" for p in LEVELS),
+                        help="available power of each tone in dBm, commas between (two or more)")
+    parser.add_argument("--post", action="store_true", help="measure the last runs' files again")
+    args = parser.parse_args(argv)
+    levels = [float(word) for word in args.levels.split(",")]
+    if len(levels) < 2 or len(set(levels)) != len(levels):
+        parser.error("give two or more different levels")
+    try:
+        if not args.post:
+            simulate(levels)
+        post(levels)
+    except (TwoToneError, measure.MeasureError) as error:
+        print(f"iip3_two_tone failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
