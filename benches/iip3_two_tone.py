@@ -19,6 +19,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,12 +29,9 @@ sys.path.insert(0, str(ROOT))
 from murfrontend import measure  # noqa: E402
 
 CONFIG = "signoff/murfrontend.toml"
+LIMITS = ROOT / "signoff" / "murfrontend.limits.toml"
 OUT = ROOT / "build" / "iip3"
 CORNER = "ss_cold"
-# what the header of the locked ss_cold must hold
-CORNER_LINES = [r"^\.lib\s+\S*cornerMOSlv\.lib\s+mos_ss\s*$", r"^\.temp\s+-20\s*$",
-                r"^\.param\s+vdd=1\.08\s*$", r"^\.lib\s+\S*cornerRES\.lib\s+res_wcs\s*$",
-                r"^\.lib\s+\S*cornerCAP\.lib\s+cap_wcs\s*$"]
 
 F_LO = 2442.5e6
 # IF offsets of the two tones: IM3 at 2 f1 - f2 = 1.6 MHz and 2 f2 - f1 = 3.4 MHz
@@ -181,8 +179,26 @@ def across_levels(results):
     return out
 
 
-def header_lines(run_sp):
-    """The model, option, temperature and supply lines at the top of a signoff run.sp."""
+def corner_patterns(corner):
+    """Lines that the header of a locked corner must hold: MOS section, temperature, supply, passives."""
+    with open(LIMITS, "rb") as handle:
+        corners = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+    if corner not in corners:
+        raise TwoToneError(f"no locked corner {corner!r}")
+    c = corners[corner]
+    temp, vdd = re.escape(f"{c['temp']:g}"), re.escape(f"{c['vdd']:g}")
+    return [rf"^\.lib\s+\S*cornerMOSlv\.lib\s+mos_{c['process']}\s*$",
+            rf"^\.temp\s+{temp}\s*$",
+            rf"^\.param\s+vdd={vdd}\s*$",
+            rf"^\.lib\s+\S*cornerRES\.lib\s+res_{c.get('res', 'typ')}\s*$",
+            rf"^\.lib\s+\S*cornerCAP\.lib\s+cap_{c.get('cap', 'typ')}\s*$"]
+
+
+def header_lines(run_sp, patterns):
+    """The model, option, temperature and supply lines at the top of a signoff run.sp.
+
+    Raises unless every pattern (corner_patterns) matches one of them.
+    """
     lines = []
     for line in Path(run_sp).read_text().split("\n"):
         if re.match(r"^\.include\s+cells\.spice\s*$", line, re.I):
@@ -193,9 +209,9 @@ def header_lines(run_sp):
             raise TwoToneError(f"{run_sp}: unexpected line before the cells: {line!r}")
     else:
         raise TwoToneError(f"{run_sp}: no '.include cells.spice' line")
-    for pattern in CORNER_LINES:
+    for pattern in patterns:
         if not any(re.match(pattern, line, re.I) for line in lines):
-            raise TwoToneError(f"{run_sp}: the header is not {CORNER}'s (no line like {pattern})")
+            raise TwoToneError(f"{run_sp}: the header is not the corner's (no line like {pattern})")
     return lines
 
 
@@ -239,21 +255,21 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def base_netlist():
-    """Run lna_ac at the corner once, for its header and its cells.spice (the drawn core's extraction)."""
-    command = ["signoff", "sim", CONFIG, "lna_ac", "--corner", CORNER, "-j", "1", "--samples", "0",
-               "--out", str((OUT / "base").relative_to(ROOT))]
+def signoff_netlist(corner, out):
+    """Run lna_ac at `corner` once, for its header and its cells.spice (the drawn core's extraction)."""
+    command = ["signoff", "sim", CONFIG, "lna_ac", "--corner", corner, "-j", "1", "--samples", "0",
+               "--out", str(out.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "base.signoff.txt").write_text(done.stdout + done.stderr)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    (out.parent / f"{out.name}.signoff.txt").write_text(done.stdout + done.stderr)
     if done.returncode not in (0, 1):
-        raise TwoToneError(f"signoff sim lna_ac exited with {done.returncode}; see {OUT / 'base.signoff.txt'}")
-    folder = OUT / "base" / "spec" / "lna_ac" / CORNER
+        raise TwoToneError(f"signoff sim lna_ac exited with {done.returncode}; see {out.parent / f'{out.name}.signoff.txt'}")
+    folder = out / "spec" / "lna_ac" / corner
     if not (folder / "run.sp").is_file() or not (folder / "cells.spice").is_file():
         raise TwoToneError(f"no run.sp and cells.spice in {folder}")
     if "mixer_core" not in (folder / "cells.spice").read_text():
         raise TwoToneError(f"{folder / 'cells.spice'} holds no mixer_core")
-    return header_lines(folder / "run.sp"), folder / "cells.spice"
+    return header_lines(folder / "run.sp", corner_patterns(corner)), folder / "cells.spice"
 
 
 def check_log(log):
@@ -265,7 +281,7 @@ def check_log(log):
 
 
 def simulate(levels):
-    header, cells = base_netlist()
+    header, cells = signoff_netlist(CORNER, OUT / "base")
     pending = []
     for p_dbm in levels:
         folder = OUT / level_name(p_dbm)

@@ -2,7 +2,8 @@
 * Port 1 is RFIN (the 100 fF pad in the fixture), port 2 the LNA's output node lnaout with the mixer on
 * it; each port is a 50 ohm source, driven in turn (EMF 1 V ac, the other at 0), so
 * S11 = 2 v1 - 1, S21 = 2 v2 (port 1 driven) and S22 = 2 v2 - 1, S12 = 2 v1 (port 2 driven).
-* lna_stability_post.py prints Rollett's K, |Delta| and mu per mode.
+* Writes stab_hgG_pP.txt (G = 1 high gain, 0 low gain; P the driven port); lna_stability.py prints
+* Rollett's K, |Delta| and mu per mode.
 .include ../cells/murfrontend.spice
 .include fixture.spice
 vvdd vdd 0 {vdd}
@@ -17,18 +18,16 @@ rlo losrc lo 50
 .control
 set wr_vecnames
 set wr_singlescale
-foreach mode hg lg
-  if $mode eq lg
-    alterparam hg=0
-    reset
-  end
+foreach gain 1 0
+  alterparam hg = $gain
+  reset
   foreach port 1 2
-    if $port eq 1
-      alter vp1 acmag=1
-      alter vp2 acmag=0
+    if $port = 1
+      alter vp1 acmag = 1
+      alter vp2 acmag = 0
     else
-      alter vp1 acmag=0
-      alter vp2 acmag=1
+      alter vp1 acmag = 0
+      alter vp2 acmag = 1
     end
     ac dec 50 100meg 10g
     let fr = real(frequency)
@@ -36,7 +35,7 @@ foreach mode hg lg
     let v1i = imag(v(rfin))
     let v2r = real(v(p2))
     let v2i = imag(v(p2))
-    wrdata stab_{$mode}_p{$port}.txt fr v1r v1i v2r v2i
+    wrdata stab_hg{$gain}_p{$port}.txt fr v1r v1i v2r v2i
   end
 end
 .endc

@@ -168,14 +168,20 @@ HEADER = """* run at ss, 1.08 V, -20 C, res wcs, cap wcs, hbt wcs
 def test_header_is_taken_up_to_the_cells_and_must_be_the_corner(tmp_path):
     tt = load("iip3_two_tone")
     (tmp_path / "run.sp").write_text(HEADER)
-    lines = tt.header_lines(tmp_path / "run.sp")
+    lines = tt.header_lines(tmp_path / "run.sp", tt.corner_patterns("ss_cold"))
     assert lines[-1] == ".param vdd=1.08" and ".temp -20" in lines
-    (tmp_path / "tt.sp").write_text(HEADER.replace("mos_ss", "mos_tt").replace("-20", "27"))
+    # the same header is not ss_hot's (85 C) nor tt's
+    for corner in ("ss_hot", "tt"):
+        with pytest.raises(tt.TwoToneError):
+            tt.header_lines(tmp_path / "run.sp", tt.corner_patterns(corner))
+    (tmp_path / "tt.sp").write_text(HEADER.replace("mos_ss", "mos_tt").replace("-20", "27").replace("1.08", "1.2")
+                                    .replace("res_wcs", "res_typ").replace("cap_wcs", "cap_typ"))
+    assert tt.header_lines(tmp_path / "tt.sp", tt.corner_patterns("tt"))[-1] == ".param vdd=1.2"
     with pytest.raises(tt.TwoToneError):
-        tt.header_lines(tmp_path / "tt.sp")
+        tt.corner_patterns("nokit_corner")
     (tmp_path / "cut.sp").write_text(HEADER.replace(".include cells.spice\n", ""))
     with pytest.raises(tt.TwoToneError):
-        tt.header_lines(tmp_path / "cut.sp")
+        tt.header_lines(tmp_path / "cut.sp", [])
 
 
 # ---- LNA stability ----
@@ -194,7 +200,7 @@ def voltages_of(s11, s21, s12, s22):
 
 
 def test_attenuator_s_parameters_and_k_above_one():
-    post = load("lna_stability_post")
+    post = load("lna_stability")
     v11, v21 = pi_attenuator_voltages(1)
     v12, v22 = pi_attenuator_voltages(2)
     s11, s21, s12, s22 = post.s_parameters(v11, v21, v12, v22)
@@ -208,7 +214,7 @@ def test_attenuator_s_parameters_and_k_above_one():
 
 
 def test_unilateral_amplifier_with_negative_input_resistance_has_k_below_one():
-    post = load("lna_stability_post")
+    post = load("lna_stability")
     s = (1.2 + 0.1j, 3.0, 0.01, 0.3 - 0.2j)
     k, delta, mu = post.rollett(*post.s_parameters(*voltages_of(*s)))
     assert float(k) < 0 and float(mu) < 1
@@ -219,7 +225,7 @@ def test_unilateral_amplifier_with_negative_input_resistance_has_k_below_one():
 
 
 def test_worst_point_in_either_order_of_the_sweep():
-    post = load("lna_stability_post")
+    post = load("lna_stability")
     f = np.array([1e8, 1e9, 1e10])
     k = np.array([0.8, 3.0, 5.0])
     delta = np.array([0.4, 0.2, 0.1])
@@ -232,16 +238,25 @@ def test_worst_point_in_either_order_of_the_sweep():
 
 
 def test_stability_refuses_a_zero_loop_and_bad_files(tmp_path):
-    post = load("lna_stability_post")
+    post = load("lna_stability")
     with pytest.raises(measure.MeasureError):
         post.rollett(0.1, 2.0, 0.0, 0.1)
     with pytest.raises(measure.MeasureError):
         post.mode_figures(tmp_path, "hg")
     rows = " fr v1r v1i v2r v2i\n" + "\n".join(f"{f:g} 0.5 0 0.25 0" for f in (1e8, 1e9, 1e10)) + "\n"
-    (tmp_path / "stab_hg_p1.txt").write_text(rows)
-    (tmp_path / "stab_hg_p2.txt").write_text(rows.replace("0.25 0\n", "0.25 nan\n", 1))
+    (tmp_path / "stab_hg1_p1.txt").write_text(rows)
+    (tmp_path / "stab_hg1_p2.txt").write_text(rows.replace("0.25 0\n", "0.25 nan\n", 1))
     with pytest.raises(measure.MeasureError):
         post.mode_figures(tmp_path, "hg")
-    (tmp_path / "stab_hg_p2.txt").write_text(rows.replace("0.5 0 0.25 0", "0.25 0 0.5 0"))
+    (tmp_path / "stab_hg1_p2.txt").write_text(rows.replace("0.5 0 0.25 0", "0.25 0 0.5 0"))
     figures = post.mode_figures(tmp_path, "hg")
     assert figures["k_min"] == pytest.approx(2.125, abs=1e-9)
+
+
+def test_stability_deck_takes_the_header_and_netlist_in_place_of_its_includes():
+    stab = load("lna_stability")
+    text = stab.deck("tt", ["* run at tt", ".temp 27"], Path("/built/cells.spice"))
+    assert text.startswith("* lna_stability at tt\n* run at tt\n.temp 27\n.include /built/cells.spice\n")
+    assert "../cells/murfrontend.spice" not in text and "\n.include fixture.spice" not in text
+    assert f".include {ROOT / 'benches' / 'fixture.spice'}" in text
+    assert text.count("alterparam hg = $gain") == 1
