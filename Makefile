@@ -57,3 +57,18 @@ layout-plot: gds
 
 clean:
 	rm -rf build
+
+# Low-gain IIP3 by a two-tone transient (DR-5) and the LNA's stability factor, outside CI.
+# make iip3: the whole macro at ss_cold, low gain, code 8, two tones at fLO + 2.2 and 2.8 MHz at
+# -30 and -24 dBm each (two ngspice runs side by side, about half an hour each); figures printed
+# and written to build/iip3/figures.txt. Needs make gds (the mixer core's extraction).
+.PHONY: iip3
+iip3: gds
+	$(PYTHON) benches/iip3_two_tone.py
+
+# make stability: Rollett's K, |Delta| and mu of the LNA in the macro, 0.1..10 GHz, high and low gain,
+# at tt and ss_cold (STAB_CORNERS="tt ff_cold" for others); build/stability/figures.txt.
+STAB_CORNERS ?= tt ss_cold
+.PHONY: stability
+stability: gds
+	$(PYTHON) benches/lna_stability.py $(STAB_CORNERS)

@@ -7,6 +7,7 @@ deck around it is written here and run by ngspice -b, one run per input level, t
     python3 benches/iip3_two_tone.py                     make iip3: -30 and -24 dBm per tone
     python3 benches/iip3_two_tone.py --levels=-33,-27    other levels (two or more)
     python3 benches/iip3_two_tone.py --post              the figures again from the last runs' files
+    python3 benches/iip3_two_tone.py --reltol=1e-4       the same at a tighter tolerance (own folders)
 
 Prints "name = number" lines per level (suffix _m30 for -30 dBm) and across levels, and exits
 non-zero when a run or a measurement fails.
@@ -215,7 +216,7 @@ def header_lines(run_sp, patterns):
     return lines
 
 
-def deck(header, cells, p_dbm, settle=None, window=None):
+def deck(header, cells, p_dbm, settle=None, window=None, reltol=None):
     settle = SETTLE if settle is None else settle
     window = WINDOW if window is None else window
     stop = settle + window + MARGIN
@@ -224,6 +225,7 @@ def deck(header, cells, p_dbm, settle=None, window=None):
         f"* iip3 two-tone: {p_dbm:g} dBm per tone at fLO + {F_IF1 / 1e6:g} and fLO + {F_IF2 / 1e6:g} MHz,"
         f" low gain, code 8, {CORNER}",
         *header,
+        *([f".option reltol={reltol:g}"] if reltol else []),
         f".include {cells}",
         f".include {ROOT / 'cells' / 'murfrontend.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
@@ -280,43 +282,56 @@ def check_log(log):
         raise TwoToneError(f"{log}: the operating point was not found (transient op)")
 
 
-def simulate(levels):
+def tag(reltol):
+    """Suffix of the folders and figures of a run at a tighter reltol ('' at the configuration's)."""
+    return f"_reltol{reltol:.0e}" if reltol else ""
+
+
+def folder_of(p_dbm, reltol=None):
+    """A level's run folder: build/iip3/m30, or build/iip3/m30_reltol1e-04 for a tighter run."""
+    return OUT / (level_name(p_dbm) + tag(reltol))
+
+
+def simulate(levels, reltol=None):
     header, cells = signoff_netlist(CORNER, OUT / "base")
     pending = []
     for p_dbm in levels:
-        folder = OUT / level_name(p_dbm)
+        folder = folder_of(p_dbm, reltol)
         folder.mkdir(parents=True, exist_ok=True)
         for old in ("iip3.txt", "run.log", "minutes.txt"):
             (folder / old).unlink(missing_ok=True)
         spiceinit(folder)
-        (folder / "run.sp").write_text(deck(header, cells, p_dbm))
+        (folder / "run.sp").write_text(deck(header, cells, p_dbm, reltol=reltol))
         pending.append((p_dbm, folder))
-    active, failed = [], []
-    # two ngspice runs at a time, one thread each
+    active, failed = {}, []
+    # two ngspice runs at a time, one thread each; os.wait returns whichever ends first
     while pending or active:
         while pending and len(active) < 2:
             p_dbm, folder = pending.pop(0)
             log = open(folder / "run.log", "w")
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            active.append((p_dbm, folder, process, log, time.monotonic()))
-        p_dbm, folder, process, log, began = active.pop(0)
-        process.wait()
+            active[process.pid] = (p_dbm, folder, process, log, time.monotonic())
+        pid, status = os.wait()
+        if pid not in active:
+            continue
+        p_dbm, folder, process, log, began = active.pop(pid)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
         log.close()
         minutes = (time.monotonic() - began) / 60.0
         (folder / "minutes.txt").write_text(f"{minutes:.2f}\n")
         print(f"ngspice at {p_dbm:g} dBm ended after {minutes:.1f} min", flush=True)
-        if process.returncode:
-            failed.append(f"ngspice at {p_dbm:g} dBm exited with {process.returncode}")
+        if code:
+            failed.append(f"ngspice at {p_dbm:g} dBm exited with {code}")
     if failed:
         raise TwoToneError("; ".join(failed))
     for p_dbm in levels:
-        check_log(OUT / level_name(p_dbm) / "run.log")
+        check_log(folder_of(p_dbm, reltol) / "run.log")
 
 
-def post(levels):
+def post(levels, reltol=None):
     results, lines = [], []
     for p_dbm in levels:
-        folder = OUT / level_name(p_dbm)
+        folder = folder_of(p_dbm, reltol)
         check_log(folder / "run.log")
         figures = measure_level(folder / "iip3.txt", p_dbm)
         results.append(figures)
@@ -324,7 +339,7 @@ def post(levels):
         lines.append(f"run_minutes_{level_name(p_dbm)} = {float((folder / 'minutes.txt').read_text()):.2f}")
     lines += [f"{name} = {value:.4f}" for name, value in across_levels(results).items()]
     print("\n".join(lines))
-    (OUT / "figures.txt").write_text("\n".join(lines) + "\n")
+    (OUT / f"figures{tag(reltol)}.txt").write_text("\n".join(lines) + "\n")
 
 
 def main(argv):
@@ -332,14 +347,16 @@ def main(argv):
     parser.add_argument("--levels", default=",".join(f"{p:g}" for p in LEVELS),
                         help="available power of each tone in dBm, commas between (two or more)")
     parser.add_argument("--post", action="store_true", help="measure the last runs' files again")
+    parser.add_argument("--reltol", type=float, help="a tighter ngspice reltol than the configuration's 1e-3, "
+                        "to see the numerical floor move (run folders get a suffix)")
     args = parser.parse_args(argv)
     levels = [float(word) for word in args.levels.split(",")]
     if len(levels) < 2 or len(set(levels)) != len(levels):
         parser.error("give two or more different levels")
     try:
         if not args.post:
-            simulate(levels)
-        post(levels)
+            simulate(levels, args.reltol)
+        post(levels, args.reltol)
     except (TwoToneError, measure.MeasureError) as error:
         print(f"iip3_two_tone failed: {error}", file=sys.stderr)
         return 1
