@@ -60,7 +60,7 @@ clean:
 
 # Low-gain IIP3 by a two-tone transient (DR-5) and the LNA's stability factor, outside CI.
 # make iip3: the whole macro at ss_cold, low gain, code 8, two tones at fLO + 2.2 and 2.8 MHz at
-# -30 and -24 dBm each (two ngspice runs side by side, about half an hour each); figures printed
+# -30 and -24 dBm each (two ngspice runs of 8 us side by side, about 40 min); figures printed
 # and written to build/iip3/figures.txt. Needs make gds (the mixer core's extraction).
 .PHONY: iip3
 iip3: gds

@@ -39,8 +39,9 @@ F_LO = 2442.5e6
 F_IF1, F_IF2 = 2.2e6, 2.8e6
 # 5 us holds 11, 14, 8 and 17 periods of 2.2, 2.8, 1.6 and 3.4 MHz
 WINDOW = 5e-6
-# the mixer gate's Cc Rb (0.4 us) and the IF common mode settle from the tones' start
-SETTLE = 1.0e-6
+# the LO's start kicks the mixer's RF gate, which returns through Rb (Cc + Cgg) with ~0.42 us: after
+# 1 us the gain still drifted ~0.2 % across the window and spread the tones into the IM3 bins, so 3 us
+SETTLE = 3.0e-6
 # ngspice saves from its first step after the settle, so the run goes on a little past the window
 MARGIN = 10e-9
 # an empty bin for the numerical floor: no odd product f1 + k (f2 - f1) and no even one k (f2 - f1)
@@ -167,15 +168,20 @@ def measure_level(path, p_in_dbm, settle=None, window=None):
 
 
 def across_levels(results):
-    """Slopes between the lowest and highest level and the worst IIP3 over every level and side."""
+    """Slopes between the lowest and highest level (and, with more levels, between neighbours), and
+    the worst IIP3 over every level and side."""
     ordered = sorted(results, key=lambda r: r["p_in_dbm"])
     if len(ordered) < 2:
         raise TwoToneError("the 3:1 slope needs two input levels")
-    a, b = ordered[0], ordered[-1]
+    pairs = [("", ordered[0], ordered[-1])]
+    if len(ordered) > 2:
+        pairs += [(f"_{level_name(a['p_in_dbm'])}_{level_name(b['p_in_dbm'])}", a, b)
+                  for a, b in zip(ordered[:-1], ordered[1:])]
     out = {}
-    for side in ("low", "high"):
-        out[f"slope_im3_{side}"] = slope(a["p_in_dbm"], a[f"im3_{side}_uv"], b["p_in_dbm"], b[f"im3_{side}_uv"])
-        out[f"slope_fund_{side}"] = slope(a["p_in_dbm"], a[f"fund_{side}_mv"], b["p_in_dbm"], b[f"fund_{side}_mv"])
+    for suffix, a, b in pairs:
+        for side in ("low", "high"):
+            out[f"slope_im3_{side}{suffix}"] = slope(a["p_in_dbm"], a[f"im3_{side}_uv"], b["p_in_dbm"], b[f"im3_{side}_uv"])
+            out[f"slope_fund_{side}{suffix}"] = slope(a["p_in_dbm"], a[f"fund_{side}_mv"], b["p_in_dbm"], b[f"fund_{side}_mv"])
     out["iip3_dbm"] = min(r["iip3_dbm"] for r in results)
     return out
 

@@ -98,6 +98,22 @@ def test_slopes_are_three_and_one_in_either_order_of_levels():
         tt.across_levels(results[:1])
 
 
+def test_three_levels_give_the_slope_of_each_pair_whatever_their_order():
+    tt = load("iip3_two_tone")
+    # IM3 rising 3 dB/dB from -42 to -36 and 2.5 dB/dB from -36 to -30; fundamentals 1 dB/dB
+    rows = [{"p_in_dbm": p, "im3_low_uv": im3, "im3_high_uv": im3, "fund_low_mv": fund, "fund_high_mv": fund,
+             "iip3_dbm": iip3}
+            for p, im3, fund, iip3 in ((-42.0, 1.0, 1.0, -9.0), (-36.0, 10 ** (18 / 20), 2.0, -10.0),
+                                       (-30.0, 10 ** (33 / 20), 4.0, -8.0))]
+    for ordered in (rows, rows[::-1], [rows[1], rows[2], rows[0]]):
+        out = tt.across_levels(ordered)
+        assert out["slope_im3_low_m42_m36"] == pytest.approx(3.0)
+        assert out["slope_im3_high_m36_m30"] == pytest.approx(2.5)
+        assert out["slope_im3_low"] == pytest.approx(33 / 12)
+        assert out["slope_fund_low_m42_m36"] == pytest.approx(20 * math.log10(2) / 6)
+        assert out["iip3_dbm"] == -10.0
+
+
 def test_iip3_refuses_nonsense_and_windows_that_cut_periods():
     tt = load("iip3_two_tone")
     with pytest.raises(tt.TwoToneError):
@@ -110,7 +126,7 @@ def test_iip3_refuses_nonsense_and_windows_that_cut_periods():
     assert tt.level_name(-36.0) == "m36" and tt.level_name(-30.5) == "m30p5"
 
 
-def write_run(path, p_in_dbm, iip3_dbm, gain_db=10.0, emf_scale=1.0, stop=6.01e-6):
+def write_run(path, p_in_dbm, iip3_dbm, gain_db=10.0, emf_scale=1.0, stop=8.01e-6):
     t = uneven_time(stop, 0.25e-9, seed=11)
     v = cubic_if(t, p_in_dbm, iip3_dbm, gain_db)
     emf = 2 * measure.available_amplitude(p_in_dbm) * emf_scale
@@ -137,8 +153,8 @@ def test_level_refuses_a_wrong_source_level_a_short_run_and_bad_files(tmp_path):
     write_run(tmp_path / "doubled.txt", -36.0, -13.0, emf_scale=2.0)
     with pytest.raises(tt.TwoToneError):
         tt.measure_level(tmp_path / "doubled.txt", -36.0)
-    # a run that ends before the 1 us settle and the 5 us window do
-    write_run(tmp_path / "short.txt", -36.0, -13.0, stop=5.5e-6)
+    # a run that ends before the 3 us settle and the 5 us window do
+    write_run(tmp_path / "short.txt", -36.0, -13.0, stop=7.5e-6)
     with pytest.raises(tt.TwoToneError):
         tt.measure_level(tmp_path / "short.txt", -36.0)
     with pytest.raises(measure.MeasureError):
