@@ -88,7 +88,10 @@ build/gds/, then `signoff run` whole on each configuration in `signoff/`):
 prints every block's sizes with their reasons from the gm/ID tables (`make gmid`); `make gds`
 draws the mixer core; `make layout-plot` redraws doc/mixer_core_layout.png; `make crossings`
 runs each block's shortest bench at the crossings of the ranges (outside CI; results in the
-design notes).
+design notes). Also outside CI: `make iip3`, the two-tone transistor transient at ss_cold in low
+gain (about 35 min, two ngspice runs side by side), and `make stability`, the LNA's stability
+factors from 0.1 to 10 GHz; `make plots RUN=...` and `make datasheet RUN=... RUN_LABEL=...` remake
+the datasheet's curves and figures tables from one signoff output folder.
 
 ## Layout of the repository
 

@@ -200,11 +200,25 @@ trim_gain.png: Mixer gain from LNAOUT to the IF at 2.5 MHz over trim code, stati
 
 <!-- figures: end -->
 
-Not yet from a run:
+LNA stability in the macro (`make stability STAB_CORNERS="tt ss_cold"`, then `"ss_hot ff_cold"`, on
+commit e3a93b8: benches/lna_stability.py, S-parameters by .ac from RFIN to the LNA's output with the
+mixer on it, LO at rest, LNA schematic, mixer core extracted). Rollett's K and Edwards-Sinsky mu,
+minimum over 0.1 to 10 GHz, with the frequency of the minimum; |Delta| at K's minimum:
 
-| figure | value | note |
-|---|---|---|
-| LNA stability factor K, 0.1 to 10 GHz | see design notes | its bench is not in this run |
+| corner | mode | K min | at GHz | abs(Delta) | mu min | at GHz |
+|---|---|---|---|---|---|---|
+| tt | high gain | 36.9 | 1.45 | 0.595 | 1.122 | 10.0 |
+| tt | low gain | 2263 | 1.58 | 0.577 | 1.102 | 10.0 |
+| ss_cold | high gain | 41.7 | 1.38 | 0.603 | 1.108 | 10.0 |
+| ss_cold | low gain | 2653 | 1.51 | 0.586 | 1.089 | 10.0 |
+| ss_hot | high gain | 35.8 | 1.51 | 0.569 | 1.108 | 10.0 |
+| ss_hot | low gain | 1972 | 1.58 | 0.559 | 1.088 | 10.0 |
+| ff_cold | high gain | 38.5 | 1.38 | 0.612 | 1.137 | 10.0 |
+| ff_cold | low gain | 2540 | 1.51 | 0.604 | 1.117 | 10.0 |
+
+mu stays above 1 at every frequency of the sweep (its minimum is above 1), which alone makes the LNA
+unconditionally stable from 0.1 to 10 GHz in both modes at the four corners; K stays above 1 as well.
+mu's minimum lies at the sweep's top, 10 GHz, so the sweep does not show where mu is least.
 
 ## Layout
 

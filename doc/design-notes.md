@@ -638,3 +638,40 @@ ff_cold seed 1 and ss_hot seed 3 of the trim bench lost a code (figures now read
 -30.1 dBm (the sweeps now force the LO each way). ss_hot seed 2 of the trim bench ran past its 25 min
 limit with no log; tt seed 1 still finds no operating point. The aim of 30 min for CI is not met: the
 trim's 48 runs and dcc_loop's four 1.1 us runs at 5 ps lead the time.
+
+## Two-tone IIP3 and LNA stability (make iip3, make stability)
+
+`make iip3` (benches/iip3_two_tone.py): the whole macro at ss_cold, low gain, code 8, LO at -6 dBm,
+two tones at fLO + 2.2 and fLO + 2.8 MHz of equal power, on the netlist signoff assembles for bench
+lna_ac there (LNA, bias and LO buffer schematic, mixer core extracted); 3 us settle, then a 5 us
+window that holds whole periods of the tones and of the IM3 products at 1.6 and 3.4 MHz; IIP3 =
+P_in + (P_fund - P_IM3)/2 at the IF, the worse of the two products; two ngspice runs side by side.
+
+| run | P_in dBm | CG_lg dB | IM3 low / high uV | floor uV | IIP3 dBm |
+|---|---|---|---|---|---|
+| e3a93b8 (34.5 min each) | -30 | 11.68 | 137.6 / 132.1 | 0.02 | -5.55 |
+| e3a93b8 | -24 | 11.53 | 868.1 / 826.5 | 0.17 | -4.62 |
+
+IM3 grows 2.67 dB per dB between the two levels, not 3: the transconductors sit near their
+third-order null (DR-5), so fifth-order terms are already comparable at -24 dBm, and the lower
+level is the one quoted: -5.55 dBm at ss_cold. The model reads -9.02 dBm at ss_cold (bench model,
+the whole run of 51132de, same cells): it is 3.5 dB pessimistic, as its docstring says, since it
+adds the LNA's and the transconductors' third-order terms in phase and leaves out the LNA's series
+feedback through Ls. Row iip3_lg (>= -13 dBm) is judged on the model and so holds with margin.
+
+Failures on the way (cells of 909b988, before Rb 10 kohm; same bench):
+1. A 1 us settle read a floor of 12..24 uV in the empty bin at 1.4 MHz (IIP3 -5.96 dBm): the LO's
+   start kicks the mixer's RF gate, which returned through Rb = 100 kohm with ~0.42 us, so the gain
+   drifted ~0.2 % across the window and spread the tones into the IM3 bins. Fix: 3 us settle;
+   floor 0.7 uV, IIP3 -5.83 dBm (38.7 min a run). With Rb at 10 kohm (e3a93b8) the floor is 0.02 uV.
+2. A first short deck (0.5..1.5 us window) stopped before its window's end, since ngspice saves
+   from its first step after the settle: the run now goes 10 ns past the window, and the bench
+   raises when the record does not cover it.
+3. reltol 1e-4 (`--reltol=1e-4`, with the 1 us settle) read -6.02 dBm against -5.96 at 1e-3: the
+   tolerance moves IIP3 by less than 0.1 dB.
+
+`make stability` (benches/lna_stability.py, .ac of the LNA in the macro from RFIN to its output
+with the mixer on it, LO at rest, core extracted), on e3a93b8 at the four corners: Rollett's K at
+least 35.8 (high gain, ss_hot, 1.51 GHz) and about 2000 in low gain; mu at least 1.088 (low gain,
+ss_hot), each minimum at the sweep's top, 10 GHz. Unconditionally stable from 0.1 to 10 GHz in both
+modes; the datasheet holds the table.
