@@ -50,10 +50,14 @@ vhp hp 0 dc 0
 rhp ifp hp 1e12
 vhn hn 0 dc 0
 rhn ifn hn 1e12
-vfp fp 0 dc {{vdd}}
-rfp xdut.lop fp 1e12
-vfn fn 0 dc 0
-rfn xdut.lon fn 1e12
+* lo buffer held for every operating point, lop low and lon high (m4 on ifn), as v(gh) siemens:
+* at rest its regenerative pair and duty loop have two dc states, and tt seed 1 lost the op near
+* the middle one (design notes); a transient releases it from 1 to 2 ns
+vgh gh 0 dc 100 pwl(0 100 1n 100 2n 0)
+vfp fp 0 dc 0
+bfp xdut.lop fp i = v(gh)*(v(xdut.lop) - v(fp))
+vfn fn 0 dc {{vdd}}
+bfn xdut.lon fn i = v(gh)*(v(xdut.lon) - v(fn))
 * the duty loop's integrator starts within its settled range (as benches/tone_sources.spice)
 .ic v(xdut.xlo.vc)=0.5
 """
@@ -111,11 +115,7 @@ alter vhp dc = hold_p
 alter vhn dc = hold_n
 alter rhp = 0.01
 alter rhn = 0.01
-* lo held each way by force (a die's rest state may be either): lon high, m4 on ifn
-alter vfp dc = 0
-alter vfn dc = {vdd}
-alter rfp = 0.01
-alter rfn = 0.01
+* lo held each way: lon high, m4 on ifn (the hold's rest state)
 dc iqm -{mix_i} {mix_i} {mix_step}
 wrdata dc_mix_n.txt v(xdut.xmix.rfg) i(vhp) i(vhn)
 * lop high, m3 on ifp
@@ -123,8 +123,8 @@ alter vfp dc = {vdd}
 alter vfn dc = 0
 dc iqm -{mix_i} {mix_i} {mix_step}
 wrdata dc_mix_p.txt v(xdut.xmix.rfg) i(vhp) i(vhn)
-alter rfp = 1e12
-alter rfn = 1e12
+alter vfp dc = 0
+alter vfn dc = {vdd}
 alter rhp = 1e12
 alter rhn = 1e12
 dc iql -{lna_i} {lna_i} {lna_step}
@@ -155,7 +155,7 @@ def levels(vdd, code=None, hg=None):
     """Alter lines that set the fixture's control sources (CTRLG, TRIM3..TRIM0) without a reset.
 
     An alter changes only the source, where a reset re-parses the deck; each analysis still finds its
-    operating point afresh, and tt seed 1 loses some codes either way (design notes).
+    operating point afresh, with the lo buffer held at rest (CIRCUIT).
     """
     lines = []
     if hg is not None:
@@ -230,22 +230,59 @@ def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=S
     return "".join(parts)
 
 
-def run(folder, text, name="model_session"):
-    """Run the deck in `folder`; returns {name: value} of what it echoed. Raises on any failure."""
+# a lost operating point: ngspice would go on with every later analysis from a transient op (a
+# session of ss_hot seed 2 ran past 25 minutes so), so the first sign ends the run
+FAILURE = re.compile(r"^\s*(Error|ERROR|error:)|simulation\(s\) aborted|doAnalyses:|Transient op started|Warning: source stepping failed")
+POLL_S = 1.0
+POLLS = 1800                       # the session's bound: 30 min of polls
+
+
+def failures(log_text):
+    """The lines of an ngspice log that void a session (errors, a lost operating point)."""
+    return [line for line in log_text.split("\n") if FAILURE.search(line)]
+
+
+def run(folder, text, name="model_session", polls=POLLS):
+    """Run the deck in `folder`; returns {name: value} of what it echoed. Raises on any failure.
+
+    stdout and stderr go to files as ngspice writes them, so a run that is stopped still leaves its
+    log; the first failing line stops the run (ngspice's own process, by its id).
+    """
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
-    # figures are read from stdout alone: ngspice's notes on stderr can land inside a line
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + "\n" + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|error:)", line)
-              or "simulation(s) aborted" in line or "doAnalyses:" in line]
-    if done.returncode or errors:
-        raise SessionError(f"ngspice failed (exit {done.returncode}): {errors[:3]}; see {folder / (name + '.log')}")
-    if "Transient op" in log:
-        raise SessionError(f"no operating point was found (a transient op stood in); see {folder / (name + '.log')}")
+    out_path, err_path = folder / f"{name}.out", folder / f"{name}.err"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=out, stderr=err, text=True)
+        try:
+            for _ in range(polls):
+                try:
+                    process.wait(timeout=POLL_S)
+                    break
+                except subprocess.TimeoutExpired:
+                    pass
+                early = failures(err_path.read_text(errors="replace")) + failures(out_path.read_text(errors="replace"))
+                if early:
+                    raise SessionError(f"ngspice stopped at {early[:3]}; see {folder / (name + '.log')}")
+            else:
+                raise SessionError(f"ngspice still ran after {polls} polls of {POLL_S:g} s; see {folder / (name + '.log')}")
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            (folder / f"{name}.log").write_text(out_path.read_text(errors="replace") + "\n"
+                                                + err_path.read_text(errors="replace"))
+    stdout = out_path.read_text(errors="replace")
+    errors = failures(stdout + "\n" + err_path.read_text(errors="replace"))
+    if process.returncode or errors:
+        raise SessionError(f"ngspice failed (exit {process.returncode}): {errors[:3]}; see {folder / (name + '.log')}")
+    return echoed(stdout)
+
+
+def echoed(stdout):
+    """{name: value} of the `name = number` lines of ngspice's stdout (names in lower case)."""
     values = {}
-    for line in done.stdout.split("\n"):
+    for line in stdout.split("\n"):
         match = FIGURE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))

@@ -7,6 +7,11 @@ rrf rfsrc rfin 50
 * lo at 0 V: lop low, lon high, so m4 (rf gate) drives ifn against m6 (vbmix gate) on ifp
 vlo losrc 0 dc 0
 rlo losrc lo 50
+* and held so by 0.01 ohm: at rest the lo buffer's regenerative pair and duty loop have two dc
+* states, and tt seed 1 lost the op near the middle one (design notes)
+rlopr xdut.lop 0 0.01
+vlonh lonh 0 {vdd}
+rlonr xdut.lon lonh 0.01
 * test current into the transconductors' gate: rb and cc make a 3.7 MHz high-pass from the pin, so
 * the pin can't drive the gate at 2.5 MHz; 1 A ac, the gain is a ratio of node voltages
 iinj 0 xdut.xmix.rfg dc 0 ac 1

@@ -1,6 +1,7 @@
 """Tests of the cascade model (murfrontend/model.py) and its session's readers (benches/model_session.py)."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -255,5 +256,49 @@ def test_deck_forces_each_lo_state_before_its_sweep(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
     text = model_session.deck(header, "n.spice", codes=[8])
-    # lon high for m4's sweep, lop high for m3's: a die's rest state may be either
-    assert text.index("alter vfn dc = 1.08") < text.index("dc_mix_n.txt") < text.index("alter vfp dc = 1.08") < text.index("dc_mix_p.txt")
+    # lon high for m4's sweep (the hold's rest state), lop high for m3's, and back to rest before the
+    # transient: a die's own rest state may be either
+    assert text.index("vfn fn 0 dc {vdd}") < text.index("dc_mix_n.txt") < text.index("alter vfp dc = 1.08")
+    assert text.index("alter vfp dc = 1.08") < text.index("dc_mix_p.txt") < text.index("alter vfp dc = 0")
+    assert text.index("alter vfp dc = 0") < text.index("tran 10p")
+    # the hold conducts at every operating point and lets go in the transient's second nanosecond
+    assert "vgh gh 0 dc 100 pwl(0 100 1n 100 2n 0)" in text
+
+
+def test_failures_pick_the_lines_that_void_a_session():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Transient op started\nerror_amp = 3\nError: no such vector fr\n")
+    assert model_session.failures(log) == ["Note: Transient op started", "Error: no such vector fr"]
+    assert model_session.failures("Note: Dynamic gmin stepping completed\nWarning: singular matrix\n") == []
+
+
+def test_echoed_reads_figures_and_leaves_the_rest():
+    values = model_session.echoed("a_static_8 = 4.38769\nalna_hg_tone = \nx = 1 2\nDIE_VBMIX = -3.5e-1\n")
+    assert values == {"a_static_8": 4.38769, "die_vbmix": -0.35}
+
+
+def _fake_ngspice(folder, script):
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+
+
+def test_run_stops_at_a_lost_operating_point(tmp_path, monkeypatch):
+    # a stand-in ngspice that loses its op and would run on for 60 s
+    _fake_ngspice(tmp_path, "echo 'a_static_8 = 1.0'\necho 'Note: Transient op started' >&2\nsleep 60\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(model_session.SessionError, match="Transient op"):
+        model_session.run(tmp_path, "* deck\n", polls=20)
+    assert "Transient op started" in (tmp_path / "model_session.log").read_text()
+
+
+def test_run_reads_stdout_and_refuses_a_failed_exit(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, "echo 'k_lo = 0.5'\necho 'Note: a note' >&2\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    assert model_session.run(tmp_path, "* deck\n", polls=20) == {"k_lo": 0.5}
+    _fake_ngspice(tmp_path, "echo 'k_lo = 0.5'\nexit 1\n")
+    with pytest.raises(model_session.SessionError, match="exit 1"):
+        model_session.run(tmp_path, "* deck\n", polls=20)
+    _fake_ngspice(tmp_path, "sleep 60\n")
+    with pytest.raises(model_session.SessionError, match="polls"):
+        model_session.run(tmp_path, "* deck\n", polls=2)
