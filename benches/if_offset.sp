@@ -10,9 +10,9 @@ rlo losrc lo 50
 * duty integrator starts in its settled range (0.39..0.65 V): from vdd it would slew ~200 ns at
 * ss_cold with lop stalled (design notes); bench startup shows the real start
 .ic v(xdut.xlo.vc)=0.5
-* lo buffer held at rest for the operating point (lop low, lon high), released from 1 to 2 ns (as
+* lo buffer held at rest for the operating point (lop low, lon high), let go in the first 10 ps (as
 * tone_sources.spice)
-vlohold lohold 0 dc 100 pwl(0 100 1n 100 2n 0)
+vlohold lohold 0 dc 100 pwl(0 100 10p 0)
 blopr xdut.lop 0 i = v(lohold)*v(xdut.lop)
 blonr xdut.lon vdd i = v(lohold)*(v(xdut.lon) - v(vdd))
 .control

@@ -52,8 +52,9 @@ vhn hn 0 dc 0
 rhn ifn hn 1e12
 * lo buffer held for every operating point, lop low and lon high (m4 on ifn), as v(gh) siemens:
 * at rest its regenerative pair and duty loop have two dc states, and tt seed 1 lost the op near
-* the middle one (design notes); a transient releases it from 1 to 2 ns
-vgh gh 0 dc 100 pwl(0 100 1n 100 2n 0)
+* the middle one (design notes); a transient lets go in its first 10 ps (a 2 ns hold moved k_lo
+* at 100 ns by 0.07 dB)
+vgh gh 0 dc 100 pwl(0 100 10p 0)
 vfp fp 0 dc 0
 bfp xdut.lop fp i = v(gh)*(v(xdut.lop) - v(fp))
 vfn fn 0 dc {{vdd}}

@@ -261,8 +261,8 @@ def test_deck_forces_each_lo_state_before_its_sweep(tmp_path):
     assert text.index("vfn fn 0 dc {vdd}") < text.index("dc_mix_n.txt") < text.index("alter vfp dc = 1.08")
     assert text.index("alter vfp dc = 1.08") < text.index("dc_mix_p.txt") < text.index("alter vfp dc = 0")
     assert text.index("alter vfp dc = 0") < text.index("tran 10p")
-    # the hold conducts at every operating point and lets go in the transient's second nanosecond
-    assert "vgh gh 0 dc 100 pwl(0 100 1n 100 2n 0)" in text
+    # the hold conducts at every operating point and lets go in the transient's first 10 ps
+    assert "vgh gh 0 dc 100 pwl(0 100 10p 0)" in text
 
 
 def test_failures_pick_the_lines_that_void_a_session():
