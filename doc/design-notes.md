@@ -638,3 +638,68 @@ ff_cold seed 1 and ss_hot seed 3 of the trim bench lost a code (figures now read
 -30.1 dBm (the sweeps now force the LO each way). ss_hot seed 2 of the trim bench ran past its 25 min
 limit with no log; tt seed 1 still finds no operating point. The aim of 30 min for CI is not met: the
 trim's 48 runs and dcc_loop's four 1.1 us runs at 5 ps lead the time.
+
+## Operating points under mismatch
+
+Runs: hand decks of the trim bench's session (its header moved to 27 C, 1.2 V, and its cells.spice)
+for tt seed 1 and ss_hot seed 2, from the folders of the sign-off run of 51132de, one op or a few
+ops each; then `signoff sim signoff/murfrontend.toml BENCH --corner C --samples N -j 2` on this
+branch. Mixer core extracted, the other blocks schematic.
+
+1. tt seed 1 lost its operating point at some trim codes ("trouble with node iref"). Runs (tt seed
+   1, trim point): an op at code 8, then low gain, high gain and code 9 in one session: code 9 lost
+   (dynamic and true gmin stepping, source stepping and the transient op all fail, every node NaN);
+   code 9 alone in a fresh session: found (VBMIX 0.369526 V); a reset before each of the 16 codes:
+   codes 12 and 13 lost; code 12 alone in a fresh session: lost, 40 s. So the loss is not only
+   the history of the session: some draws and codes have no op that gmin stepping reaches from
+   zero. The same decks with LOP held low and LON high through 0.01 ohm: codes 8, 9, 12 and 13 all
+   found in one dynamic gmin pass, 1.3 to 2 s a deck, with VBMIX 0.366666 / 0.369526 V at codes 8 /
+   9 as in the free ops that converged (the same die). Cause: with the LO at rest the LO buffer
+   has no unique dc state. Stage 1 is self-biased at mid-rail and stage 2's input sits on ia1's
+   trip point (the VM replica), so the trunk is a chain of inverters at their switching points;
+   the xa pair latches and the duty loop's amplifier saturates (its own comment). Which way LOP and
+   LON rest is set by offsets times the trunk's gain, and Newton's iterates cross the high-gain
+   middle, where the matrix is near singular; node iref is only the first node of the list that
+   turned NaN. The IREF source's min/max only acts while v(vdd) moves (source stepping, a ramp),
+   and earlier remedies on the bias side (compliance, gmin, bias nodesets) could not reach that state.
+   Fix (benches): every op of the model session, the conversion decks (benches/tone_sources.spice)
+   and bench if_offset holds LOP low and LON high, the nominal die's rest state (M4 on IFN), by a B
+   source of v(hold) siemens to the rail; a transient lets go within its first 10 ps, so the LO
+   then drives the buffer from the state the op found. trim_steps holds both through 0.01 ohm (a
+   static-LO .ac only). A die that rests the other way is held against its latch at the op: in the
+   model session's static-LO .ac that fixes which side pair is read (M4 against M6) at every code,
+   as trim_steps always assumed. The transient with a 1 to 2 ns hold moved the nominal k_LO at
+   100 ns by 0.07 dB (trim bench at tt, commit 8e355de: nominal code 5 where the run of 51132de
+   chose 6), since the duty loop is still settling in the model's window; with the 10 ps release
+   the nominal ss_hot point reads as before (code 4, 26.88 dB, error 0.14 dB).
+   Also tried: the op from a supply ramp (`optran 1 0 0 10n 3u 1u`, ngspice's transient op with a
+   1 us ramp) finds a state at ss_hot seed 2 in 31 s, but it is the end of a transient, not an op:
+   at tt seed 1 code 8 it read VBMIX 0.366670 against 0.366666 V and LOP at -0.13 mV.
+   A circuit change that would give the buffer one rest state (not run): a small deliberate offset
+   at stage 2's input, e.g. Y centred a few tens of mV off VM, so that LOP rests low on every draw.
+2. ss_hot seed 2: the trim bench's model session at the trim point ran past 25 minutes with no
+   log. Run: its deck by hand (ngspice -b, stdout to a file): the first op was already lost (die
+   pair empty), and ngspice went on with each of the ~25 analyses through a failed gmin and source
+   stepping and a transient op of its own, about 2.5 min each (four analyses in ten minutes). The
+   same cause as note 1 (the supply-ramp state below has LOP high for this die). Fixes: the hold of note 1 (the session now
+   takes 43 s); benches/model_session.py writes ngspice's stdout and stderr to files as it runs,
+   so a stopped run leaves its log, and ends ngspice (its own process, by id) at the first failing
+   line (an error, a failed source stepping, a transient op), so a lost op fails the bench at
+   once.
+
+Figures after the fix (`signoff sim`, -j 2, this branch):
+- trim, tt, `--samples 2`, commit 8e355de (1 to 2 ns release), all 12 runs with values in 1582 s:
+  tt seed 1 code 5 at every point, CG 27.170 / 28.022 / 26.782 / 27.956 dB at (-20 C, 1.08 V) /
+  (-20 C, 1.32 V) / (85 C, 1.08 V) / (85 C, 1.32 V), model error 0.030..0.143 dB, the die pair of
+  model and transient equal (VBMIX 0.366666 V); seed 2 code 9, 27.033 / 27.809 / 27.240 / 28.427 dB;
+  cg_trimmed_mismatch 26.782..28.427 dB over 8 values.
+- trim, ss_hot, `--samples 2 --at vdd=1.08 --at temp=85`, commit 33c7d1d, 380 s: nominal code 4,
+  26.879 dB, error 0.142 dB; seed 1 26.820 dB; seed 2 code 8, 27.216 dB, error 0.007 dB (trim point
+  session 43 s, model point 40 s, whole run 3.3 min).
+- model_iip2, tt, `--samples 5`, commit 33c7d1d, 413 s: IIP2 10.997 / 18.903 / 22.231 / 31.983 /
+  48.506 dBm for seeds 1..5; duty 49.2..50.1 %; a2 of M3 / M4 6.61..6.77 mA/V2, a1 1.18..1.26 mS.
+  Seed 1 misses the stretch row's 14 dBm.
+- trim_steps and if_offset, tt, `--samples 3`, commit 33c7d1d, 110 s: min_step_db 0.1010 / 0.1083 /
+  0.1033 dB for seeds 1..3 (nominal 0.0971 dB), every code found; IF offset -1.504 / -13.045 /
+  +6.296 mV (the run of 51132de: -1.717 / -13.800 / +6.305 mV; the op's hold moves the 80 ns reading
+  of the dies that rest the other way).
