@@ -32,8 +32,8 @@ def main():
         trim_header = folder / "header_trim_point.spice"
         trim_header.write_text(model_session.header_at(Path(header).read_text(), TRIM_TEMP, TRIM_VDD))
         fig, values = model_at(folder / "model_trim_point", trim_header, netlist, range(16), "model_session")
-        # a code whose operating point was lost has no reading; the search fails only if it reads it
-        fig.check(every_code=False, polynomials=False)
+        # a lost operating point ends the session (model_session.run), so every code has its reading
+        fig.check(every_code=True, polynomials=False)
         result = trim.trim(lambda code: model.if_amplitude(fig, code) if code in fig.a_static else None)
         trim.write_code(folder / "trim_code.txt", result)
         # the model's cg at the chosen code, at the row's supply and temperature
