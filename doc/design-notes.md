@@ -703,3 +703,21 @@ Figures after the fix (`signoff sim`, -j 2, this branch):
   0.1033 dB for seeds 1..3 (nominal 0.0971 dB), every code found; IF offset -1.504 / -13.045 /
   +6.296 mV (the run of 51132de: -1.717 / -13.800 / +6.305 mV; the op's hold moves the 80 ns reading
   of the dies that rest the other way).
+- trim_steps, ss_hot, `--samples 3`, commit 7aaa748, 14 s: min_step_db 0.0587..0.0638 dB over seeds
+  1..3 (nominal 0.0558 dB). With the tt run above, row trim_monotonic_mismatch is met (0.0587 dB
+  worst against 0.02 dB).
+- trim, tt, `--samples 2 --at vdd=1.08 --at temp=85`, commit 33c7d1d, 376 s: nominal code 5,
+  26.866 dB, error 0.126 dB; seed 1 code 6, 26.983 dB, error 0.092 dB; seed 2 code 9, 27.241 dB,
+  error 0.009 dB.
+
+3. The tt nominal die trims to code 5 on this branch where the run of 51132de chose 6 (readings at
+   the trim point 27.944 / 28.151 dB at codes 5 / 6, against 27.866 / 28.074 dB there), and the
+   10 ps release did not bring it back. Runs: the nominal session's deck with the hold and without
+   (its source at 0), from its own op: the same state at t = 0 (LOP 3e-11 / 6e-8 V, LON 1.2 V, VC
+   0.5 V, A1 0.496 V, mid-rail as note 1 says); its transient alone, held / free: IF over the probe
+   at the mixer pin 4.520 / 4.548 dB, against 4.470 dB in the session of 51132de and 4.542 dB in
+   this branch's session (pin level -33.04..-33.05 dBV in all four). Cause: one 41 ns window
+   100 ns into the run scatters by about 0.08 dB with the run's time grid (a breakpoint at 10 ps,
+   the analyses run before it); the circuit's start is the same. So the model's k_LO carries
+   about +/-0.04 dB of numerical spread, a fifth of a trim step near the code boundary; the model
+   error rows (0.5 dB) hold it. Not mended here.
