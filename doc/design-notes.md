@@ -721,3 +721,14 @@ Figures after the fix (`signoff sim`, -j 2, this branch):
    the analyses run before it); the circuit's start is the same. So the model's k_LO carries
    about +/-0.04 dB of numerical spread, a fifth of a trim step near the code boundary; the model
    error rows (0.5 dB) hold it. Not mended here.
+- trim, ss_hot, `--samples 2`, commit 7aaa748, 1232 s: seed 2 code 8 at all four points, CG 27.196 /
+  28.135 / 27.216 / 28.371 dB at (-20 C, 1.08 V) / (-20 C, 1.32 V) / (85 C, 1.08 V) / (85 C,
+  1.32 V), model error 0.007..0.191 dB; cg_trimmed_mismatch 26.820..28.371 dB over 8 values.
+  Row cg_trimmed_mismatch now has a value for every seed and point, all inside 26.5..29.5 dB: tt
+  seeds 1 and 2 and ss_hot seed 2 from this branch's runs above, the other 27 from the run of
+  51132de (26.82..28.36 dB); its pending line is removed, and the next whole sign-off run reads
+  all 36 on one commit.
+- model, tt, nominal, commit 7aaa748, 186 s: CG model / transient 28.491 / 28.453 dB (error 0.039
+  dB), iip3_lg -8.736 dBm, nf_dsb 9.073 dB, k_LO -2.058 dB, as in the run of b82a647 (28.50 /
+  28.46 dB, -8.72 dBm, 9.07 dB); the mixer's input-referred noise 19.35 nV/rtHz (19.8 before): the
+  hold takes the LO buffer's output noise off LOP/LON in the .noise with the LO held.
