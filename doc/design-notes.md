@@ -730,5 +730,5 @@ Figures after the fix (`signoff sim`, -j 2, this branch):
   all 36 on one commit.
 - model, tt, nominal, commit 7aaa748, 186 s: CG model / transient 28.491 / 28.453 dB (error 0.039
   dB), iip3_lg -8.736 dBm, nf_dsb 9.073 dB, k_LO -2.058 dB, as in the run of b82a647 (28.50 /
-  28.46 dB, -8.72 dBm, 9.07 dB); the mixer's input-referred noise 19.35 nV/rtHz (19.8 before): the
-  hold takes the LO buffer's output noise off LOP/LON in the .noise with the LO held.
+  28.46 dB, -8.72 dBm, 9.07 dB); the mixer's input-referred noise 19.35 nV/rtHz (19.8 before), likely
+  since the hold shorts the LO buffer's output noise at LOP/LON in the .noise (not isolated by a run).
