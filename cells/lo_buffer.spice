@@ -39,6 +39,22 @@ XEMA  EA EA VDD VDD sg13_lv_pmos w=1u l=4u ng=1              ; vsg ~0.65 V: EA n
 XEMB  VC EA VDD VDD sg13_lv_pmos w=1u l=4u ng=1              ; mirror output
 XCVC  VC VSS cap_cmim w=18u l=18u                            ; 0.49 pF integrator: crossover 2.7..12.8 MHz (dcc_loop)
 
+* common duty loop: the average of LOP and LON against a reference near VDD/2 steers both
+* predrivers' fall, so each output's own duty is held, not only LOP - LON
+XRCP  LOP SC VSS rppd w=0.5u l=60u                           ; 31 k: sc = (lop + lon)/2, lo ripple cancels
+XRCN  LON SC VSS rppd w=0.5u l=60u                           ; as XRCP
+XCSC  SC VSS cap_cmim w=8u l=8u                              ; 96 fF: pole ~75 MHz, as the differential sense
+XRR1  VDD VR VSS rppd w=0.5u l=118u                          ; 61 k, ~9 uA through the pair
+XRR2  VR VSS VSS rppd w=0.5u l=122u                          ; 63 k: vr 0.508 VDD, the gap between the average and the crossing duty at ss_cold
+XCVR  VR VSS cap_cmim w=8u l=8u                              ; 96 fF holds vr against the pair's kick
+* error amplifier: nmos pair, pmos mirror; VCM falls as SC rises
+XCT   CT VBLN VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1          ; tail 4 x the differential loop's: vcm slews 0.5 V in ~20 ns from the op
+XCA   CA VR CT VSS sg13_lv_nmos w=4u l=2u ng=1               ; reference side (diode): weak inversion
+XCB   VCM SC CT VSS sg13_lv_nmos w=4u l=2u ng=1              ; sense side, drain on VCM
+XCMA  CA CA VDD VDD sg13_lv_pmos w=4u l=4u ng=1              ; mirror scaled with the tail
+XCMB  VCM CA VDD VDD sg13_lv_pmos w=4u l=4u ng=1             ; mirror output
+XCVCM VCM VSS cap_cmim w=13u l=13u                           ; 0.25 pF integrator
+
 * stage 2: squaring trunk
 XA1N  A1 Y VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1           ; ia1: light load on Y, stage 1 still squares at -11 dBm
 XA1P  A1 Y VDD VDD sg13_lv_pmos w=2.86u l=0.13u ng=2          ; ia1 p/n 2.2: rise and fall balanced on the slow sine at Y
@@ -62,10 +78,14 @@ XXAN2 P2 N2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1            ; mirror half
 XXAP2 P2 N2 VDD VDD sg13_lv_pmos w=1.54u l=0.13u ng=2         ; mirror half
 
 * predrivers and pair xb
-XP3N  P3 P2 VSS VSS sg13_lv_nmos w=13u l=0.13u ng=4           ; predriver: fo 2.5 into the driver
-XP3P  P3 P2 VDD VDD sg13_lv_pmos w=21.5u l=0.13u ng=8         ; p/n 1.65 centres duty at ss_cold (20u 53.3 %, 24u 46.4 %)
-XN3N  N3 N2 VSS VSS sg13_lv_nmos w=13u l=0.13u ng=4           ; predriver, as p3
-XN3P  N3 N2 VDD VDD sg13_lv_pmos w=21.5u l=0.13u ng=8         ; p/n 1.65, as p3
+XP3N  P3 P2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4           ; predriver, fixed pull-down: the loop branch adds ~3u
+XP3B  P3 P2 Q3P VSS sg13_lv_nmos w=6u l=0.13u ng=2            ; loop pull-down branch, through XP3S: lon's rise, common duty up
+XP3S  Q3P VCM VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4         ; actuator, 2 x XP3B: vcm 0.8..0.9 V at ss_cold is past its vt
+XP3P  P3 P2 VDD VDD sg13_lv_pmos w=21u l=0.13u ng=8           ; 21u, not 21.5u: +0.3 % common duty, vcm off the top of its range at ss_cold
+XN3N  N3 N2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4           ; predriver, as p3
+XN3B  N3 N2 Q3N VSS sg13_lv_nmos w=6u l=0.13u ng=2            ; loop branch, as XP3B: lop's rise
+XN3S  Q3N VCM VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4         ; actuator, as XP3S
+XN3P  N3 N2 VDD VDD sg13_lv_pmos w=21u l=0.13u ng=8           ; as XP3P
 XXBN1 N3 P3 VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1          ; xb: 0.08 x p3/n3, trims residual skew
 XXBP1 N3 P3 VDD VDD sg13_lv_pmos w=1.69u l=0.13u ng=2         ; p/n 1.54
 XXBN2 P3 N3 VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1          ; mirror half
@@ -89,4 +109,6 @@ xw_sp SP VSS cparasitic c=2f                                  ; sense to the amp
 xw_sn SN VSS cparasitic c=2f                                  ; sense to the amplifier
 xw_vc VC VSS cparasitic c=3f                                  ; integrator to XA2S
 xw_s2 S2 VSS cparasitic c=1f                                  ; ia2's loop branch
+xw_sc SC VSS cparasitic c=2f                                  ; common sense to the amplifier
+xw_vcm VCM VSS cparasitic c=4f                                ; integrator to XP3S and XN3S
 .ends lo_buffer
