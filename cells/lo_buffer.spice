@@ -45,10 +45,10 @@ XRCP  LOP SC VSS rppd w=0.5u l=60u                           ; 31 k: sc = (lop +
 XRCN  LON SC VSS rppd w=0.5u l=60u                           ; as XRCP
 XCSC  SC VSS cap_cmim w=8u l=8u                              ; 96 fF: pole ~75 MHz, as the differential sense
 XRR1  VDD VR VSS rppd w=0.5u l=118u                          ; 61 k, ~9 uA through the pair
-XRR2  VR VSS VSS rppd w=0.5u l=122u                          ; 63 k: vr 0.508 VDD, the gap between the average and the crossing duty at ss_cold
+XRR2  VR VSS VSS rppd w=0.5u l=122u                          ; 63 k: vr 0.508 VDD, the average's lead on the crossing duty
 XCVR  VR VSS cap_cmim w=8u l=8u                              ; 96 fF holds vr against the pair's kick
 * error amplifier: nmos pair, pmos mirror; VCM falls as SC rises
-XCT   CT VBLN VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1          ; tail 4 x the differential loop's: vcm slews 0.5 V in ~20 ns from the op
+XCT   CT VBLN VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1          ; tail 4 x the differential loop's: settles within the bench
 XCA   CA VR CT VSS sg13_lv_nmos w=4u l=2u ng=1               ; reference side (diode): weak inversion
 XCB   VCM SC CT VSS sg13_lv_nmos w=4u l=2u ng=1              ; sense side, drain on VCM
 XCMA  CA CA VDD VDD sg13_lv_pmos w=4u l=4u ng=1              ; mirror scaled with the tail
@@ -81,7 +81,7 @@ XXAP2 P2 N2 VDD VDD sg13_lv_pmos w=1.54u l=0.13u ng=2         ; mirror half
 XP3N  P3 P2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4           ; predriver, fixed pull-down: the loop branch adds ~3u
 XP3B  P3 P2 Q3P VSS sg13_lv_nmos w=6u l=0.13u ng=2            ; loop pull-down branch, through XP3S: lon's rise, common duty up
 XP3S  Q3P VCM VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4         ; actuator, 2 x XP3B: vcm 0.8..0.9 V at ss_cold is past its vt
-XP3P  P3 P2 VDD VDD sg13_lv_pmos w=21u l=0.13u ng=8           ; 21u, not 21.5u: +0.3 % common duty, vcm off the top of its range at ss_cold
+XP3P  P3 P2 VDD VDD sg13_lv_pmos w=21u l=0.13u ng=8           ; 21u: +0.3 % common duty, vcm clear of its top at ss_cold
 XN3N  N3 N2 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4           ; predriver, as p3
 XN3B  N3 N2 Q3N VSS sg13_lv_nmos w=6u l=0.13u ng=2            ; loop branch, as XP3B: lop's rise
 XN3S  Q3N VCM VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4         ; actuator, as XP3S
@@ -93,7 +93,7 @@ XXBP2 P3 N3 VDD VDD sg13_lv_pmos w=1.69u l=0.13u ng=2         ; mirror half
 
 * drivers: each output <= 150 fF of switch gates + 15 fF wire; LOP in phase with LO
 XDPN  LON P3 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16         ; largest within 3.5 mA at tt (3.3); fall 33 ps tt, 48 ps ss_cold
-XDPP  LON P3 VDD VDD sg13_lv_pmos w=56.4u l=0.13u ng=32       ; p/n 1.76 centres the common duty; the loop sets LOP - LON
+XDPP  LON P3 VDD VDD sg13_lv_pmos w=56.4u l=0.13u ng=32       ; p/n 1.76; the two loops set the duty
 XDNN  LOP N3 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16         ; as the LON driver
 XDNP  LOP N3 VDD VDD sg13_lv_pmos w=56.4u l=0.13u ng=32       ; as the LON driver
 

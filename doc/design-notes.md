@@ -638,3 +638,55 @@ ff_cold seed 1 and ss_hot seed 3 of the trim bench lost a code (figures now read
 -30.1 dBm (the sweeps now force the LO each way). ss_hot seed 2 of the trim bench ran past its 25 min
 limit with no log; tt seed 1 still finds no operating point. The aim of 30 min for CI is not met: the
 trim's 48 runs and dcc_loop's four 1.1 us runs at 5 ps lead the time.
+
+## LO buffer: common duty loop and mismatch
+
+The duty loop of DR-12 senses LOP - LON, so the part of the duty common to both outputs (the
+drivers' rise slower than their fall, -0.8 % at ss_cold on the extracted core) and its spread over
+the seeds stayed outside it; with it, seed 2 crossed at 48.69 % and 11.96 ps. Remedy: a second
+loop on the common part. SC = (LOP + LON)/2 through two 31 k rppd against VR, a divider at
+0.508 VDD; an nMOS pair with a pMOS mirror (tail XCT 4 x the differential loop's) integrates on
+0.25 pF (VCM); VCM gates a pull-down branch beside each predriver's nMOS (XP3B/XP3S, XN3B/XN3S,
+6 um input device over a 12 um actuator, fixed nMOS 13 -> 10 um), which speeds the predrivers'
+fall and so both outputs' rise. The two loops are orthogonal: one moves A2's edge (LOP against
+LON), the other both rises alike. At the operating point the chain latches with LOP and LON at
+the rails, SC sits at VDD/2 and VCM near the mirror's balance; the branch only adds pull-down
+while its input is high, so it does not change the static state.
+
+Attempts (scratch decks: the ss_cold deck that signoff writes, nominal and seed 2, the lo_buffer
+swapped, LO at -9 dBm, 300 ns from the operating point with VC's .ic at its settled value (450 ns
+without, attempt 1), duty of each output averaged over the last 10 ns; cm = (LOP + LON)/2):
+
+1. Branch 6 / 6 um, fixed nMOS 11 um, tail 1.3..1.6 uA, 0.49 pF. Failed: VCM still rising after
+   450 ns (0.77 / 0.68 V), cm 48.47 / 48.21 %, edges 53.3 / 56.2 ps. The stack was too weak to
+   make up the 2 um taken from the fixed nMOS, and the integrator too slow.
+2. Fixed nMOS back to 13 um, actuator 12 um, 0.25 pF. Failed: VCM still rising at 300 ns
+   (0.59 / 0.41 V), cm 49.32 / 49.60 %: the weak-inversion pair gives ~0.2 uA for 7 mV of error,
+   0.7 V/us on 0.25 pF.
+3. Tail 0.3 -> 1.2 um (4 x), mirror 4 um, fixed nMOS 10 um. Settled, and the seeds alike (cm
+   49.14 / 49.17 %, VCM 0.84 / 0.77 V), but 0.85 % short of 50: the loop holds the average of
+   LOP and LON at VDD/2, and at ss_cold the average sits above the crossing duty (overshoot, and
+   the edges' unequal shapes). Fix: VR at 0.508 VDD (XRR1 118 um, XRR2 122 um).
+4. With VR at 0.508 VDD: cm 49.50 % with VCM at 0.90 V, the top of its range at 1.08 V. Fix:
+   predriver pMOS 21.5 -> 21 um, +0.3 % common duty without the loop, so VCM settles lower.
+5. Predriver pMOS 21 um (the cell as committed): cm 49.80 / 49.90 %, skew 4.2 / 5.8 ps, VCM
+   0.86 / 0.79 V. Held.
+
+Sign-off run: `signoff sim signoff/murfrontend.toml lo_buffer --corner ss_cold --samples 3 --out
+/tmp/lo/a1_ssc` (mixer core extracted, both loops, seeds 1..3 of the locked draw; 28.6 min on two
+cores), -6 / -9 dBm:
+
+| run | duty % | skew ps | edge ps |
+|---|---|---|---|
+| nominal | 49.72 / 49.72 | 2.47 / 4.24 | 49.3 / 50.8 |
+| seed 1 | 49.80 / 49.78 | 1.47 / 0.51 | 48.5 / 49.4 |
+| seed 2 | 49.83 / 49.85 | 3.69 / 5.78 | 50.5 / 52.3 |
+| seed 3 | 49.43 / 49.46 | 4.02 / 5.74 | 50.0 / 51.5 |
+
+Rows lo_duty_mismatch (49..51 %: 49.43..49.85 %) and lo_skew_mismatch (10 ps: 0.51..5.78 ps) are
+met; before, 48.69..49.51 % and 1.66..11.96 ps. Seed 3 is now the lowest; what is left is the
+offsets of the two amplifiers (about 0.1 % of duty per mV at SC).
+
+Cost: the edges are 2.7..2.9 ps slower at ss_cold nominal (49.3 / 50.8 against 46.6 / 47.9 ps):
+the branch's input devices add 6 um of nMOS gate to P2 and N2 (16 against 13 um) and its drains
+load P3 and N3. Row lo_edge stays missed.
