@@ -690,3 +690,30 @@ offsets of the two amplifiers (about 0.1 % of duty per mV at SC).
 Cost: the edges are 2.7..2.9 ps slower at ss_cold nominal (49.3 / 50.8 against 46.6 / 47.9 ps):
 the branch's input devices add 6 um of nMOS gate to P2 and N2 (16 against 13 um) and its drains
 load P3 and N3. Row lo_edge stays missed.
+
+Other runs of the cell as committed (`signoff sim signoff/murfrontend.toml BENCH --corner C
+--samples 0`, mixer core extracted, both loops):
+
+| bench, corner | figures | before the common loop |
+|---|---|---|
+| lo_buffer, ff_cold | duty 50.60..50.61 %, skew 7.64..7.81 ps, edge 24.1 ps, swing 105.1 % | 50.35 / 50.37 %, 6.1 / 6.3 ps, 23.7 ps |
+| lo_buffer, ss_hot | duty 49.89..49.93 %, skew 0.37..1.07 ps, edge 53.2..54.0 ps, swing 106.7 % | 49.80..49.88 %, 1.4 / 2.2 ps, 50.2..50.9 ps |
+| lo_buffer, tt | duty 50.35..50.39 %, skew 8.40..8.54 ps, edge 32.7..32.8 ps, swing 106.0 % | 50.16 / 50.22 %, 7.1 / 7.3 ps, 32.0 ps |
+| startup, ss_cold | settle 1.232 us | 1.504 us |
+| dcc_loop, ss_cold | phase margin 55.6 deg, unity 15.3 MHz (differential loop) | 58.4 deg, 12.8 MHz |
+| chain, tt | CG 28.34 dB, low gain 11.97 dB, step 16.37 dB, 6.559 mW | 6.444 mW |
+| chain, ss_cold | CG 27.95 dB, low gain 11.58 dB, step 16.37 dB, 4.782 mW | 28.06 dB, 16.36 dB, 4.729 mW (the sign-off run of b82a647) |
+
+The reference at 0.508 VDD is set at ss_cold; where the edges are faster the average leads the
+crossing duty by less, so ff_cold reads 0.25 % and tt 0.2 % higher than before, inside 49..51 %; the skew at tt
+(8.5 ps) and ff_cold (7.8 ps) grows with it, inside 10 ps. The chain's
+power grows 0.115 mW at tt (the common amplifier's ~6 uA tail, the divider's ~10 uA and the
+branches' switching), so the LO buffer draws about 3.27 mA against its 3.5 mA (3.17 mA in the
+power bench before; estimated from the chain, power bench not rerun). The chain at code 8 reads
+0.11 dB less at ss_cold; row trim_centre holds at tt alone (28.34 dB), and the trim was not rerun.
+
+Stability of the common loop, by the method of bench dcc_loop (a 0.8 uA step into VCM, Middlebrook's
+current injection) in a scratch copy of the bench with the probe on VCM, ss_cold, -9 dBm, the step at
+300 ns after an .ic of VC and VCM at their settled values (0.40 / 0.86 V) and 400 ns after it:
+phase margin 87.0 deg, unity 4.6 MHz, 13.6 dB at 1 MHz. Bench dcc_loop probes only VC; a second
+probe on VCM belongs in it before this margin is a sign-off figure.
