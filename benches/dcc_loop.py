@@ -1,5 +1,8 @@
-"""Bench dcc_loop: loop gain and phase margin of the LO buffer's duty-cycle loop, by Middlebrook's current
-injection: a current step I0 into the error amplifier's output in a transient, T(f) = I0 / (j w P(f)) - 1.
+"""Bench dcc_loop: loop gain and phase margin of the LO buffer's duty-cycle loops, by Middlebrook's current
+injection: a current step I0 into an error amplifier's output in a transient, T(f) = I0 / (j w P(f)) - 1.
+
+    python3 benches/dcc_loop.py              the differential loop (LOP against LON), integrator VC
+    python3 benches/dcc_loop.py --net VCM    the common loop (LOP and LON against 0.508 VDD), VCM
 
 An .ac can't see the loop: at the operating point the LO is at rest and the chain latched, so VC has no
 effect there (the loop is open at the operating point by design).
@@ -23,6 +26,8 @@ F_LO = 2442.5e6
 # one injection will do: the output's megohms drive the cmim's ~30 kohm at 10 MHz, a few per cent
 # of error at the crossover
 CELL, NET, PROBE = "lo_buffer", "VC", "vc_dcc"
+# the common loop's integrator: 0.25 pF, its amplifier's output likewise megohms
+NETS = ("VC", "VCM")
 I0 = 0.4e-6             # step: ~16 mV of amplifier offset, ~0.7 % of duty; far above the residual drift
 T_STEP = 700e-9         # by then the loop, wound up at the op, has settled at every corner
 T_STOP = 1100e-9
@@ -75,10 +80,10 @@ rlo losrc lo 50
 .control
 set wr_vecnames
 set wr_singlescale
-save i(v.xdut.xlo.vdcc) v(xdut.xlo.vc)
+save i(v.xdut.xlo.vdcc) v(xdut.xlo.{net})
 tran 5p {stop} {start} 5p
 let iprobe = i(v.xdut.xlo.vdcc)
-let vc = v(xdut.xlo.vc)
+let vc = v(xdut.xlo.{net})
 wrdata dcc.txt iprobe vc
 .endc
 .end
@@ -126,12 +131,24 @@ def margin(frequency, loop):
     return measure.phase_margin(frequency, loop, start_deg=(-180.0, math.degrees(0.05)))
 
 
-def main():
+def integrator(argv):
+    """The integrator node asked for on the command line: VC (no argument) or `--net VCM`."""
+    if not argv:
+        return NET
+    if len(argv) == 2 and argv[0] == "--net" and argv[1] in NETS:
+        return argv[1]
+    raise measure.MeasureError(f"arguments {argv}: give nothing or --net with one of {', '.join(NETS)}")
+
+
+def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        text, moved = insert_probe(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        net = integrator(sys.argv[1:] if argv is None else argv)
+        probe = f"{net.lower()}_dcc"
+        text, moved = insert_probe(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), net=net, probe=probe)
         (folder / "cells_dcc.spice").write_text(text)
-        deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], root=ROOT, plo=PLO_DBM, stop=T_STOP, start=T_STEP - 30e-9)
+        deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], root=ROOT, plo=PLO_DBM, stop=T_STOP,
+                           start=T_STEP - 30e-9, net=net.lower())
         (folder / "dcc.sp").write_text(deck)
         (folder / "dcc.txt").unlink(missing_ok=True)
         done = subprocess.run(["ngspice", "-b", "dcc.sp"], cwd=folder, capture_output=True, text=True)
@@ -144,7 +161,7 @@ def main():
         frequency = np.logspace(math.log10(0.2e6), math.log10(200e6), 121)
         loop = loop_gain(table["time"], table["iprobe"], I0, T_STEP, frequency)
         pm, unity = margin(frequency, loop)
-        print(f"probe moved {moved} drains from {NET} to {PROBE}")
+        print(f"probe moved {moved} drains from {net} to {probe}")
         print(f"i0_na = {I0 * 1e9:.1f}")
         print(f"loop_gain_1mhz_db = {20 * math.log10(abs(np.interp(1e6, frequency, np.abs(loop)))):.3f}")
         print(f"unity_mhz = {unity / 1e6:.3f}")

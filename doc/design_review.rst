@@ -91,10 +91,12 @@ the README's table of results unless a line names another; each says schematic o
      - serious
      - a duty-cycle correction loop: LOP and LON low-passed into an nMOS error amplifier that
        integrates on 0.49 pF and steers a pull-up branch of the second inverter (the rise of A2);
-       the project's row lo_duty tightened to 49..51 %; the part common to both outputs stays
-       outside the loop
-     - row lo_duty (49..51 %) on the extracted core every corner; row dcc_loop_stability (bench
-       dcc_loop); lo_duty_mismatch and lo_skew_mismatch at ss_cold (listed: seed 2 misses)
+       the project's row lo_duty tightened to 49..51 %; a second loop holds the part common to both
+       outputs: their average against 0.508 VDD, integrated on 0.25 pF, steers a pull-down branch
+       of each predriver (both rises alike)
+     - row lo_duty (49..51 %) on the extracted core every corner; rows dcc_loop_stability and
+       dcc_cm_loop_stability (bench dcc_loop, injection at VC or at VCM); lo_duty_mismatch and
+       lo_skew_mismatch at ss_cold with three seeds
    * - DR-13
      - a model with a fixed IF load mis-trims
      - minor
@@ -185,9 +187,12 @@ the README's table of results unless a line names another; each says schematic o
    * - M-5
      - operating points lost at some codes of tt seed 1 when each code re-parses the deck (reset)
      - moderate
-     - none found: codes set by alter (no reset), a compliance limit on IREF, gmin and a nodeset
-       each left some codes failing (design notes)
-     - rows trim_monotonic_mismatch, if_offset_mismatch, cg_trimmed_mismatch at tt seed 1 (listed)
+     - cause: with the LO at rest the LO buffer has no unique dc state (a chain of inverters at
+       their trip points, a latch, a saturated amplifier); every op of the model session, the
+       conversion decks, if_offset and trim_steps holds LOP low and LON high, released within the
+       transient's first 10 ps (design notes, "Operating points under mismatch")
+     - rows trim_monotonic_mismatch, if_offset_mismatch, cg_trimmed_mismatch at tt seed 1;
+       tests/test_model.py (the hold in the deck, the session's early stop on a lost op)
    * - M-6
      - DR-7's search was counted as five readings; the successive approximation's result and the
        code above it are both read within its four

@@ -123,3 +123,28 @@ def test_margin_needs_gain_and_a_crossing():
         dcc.margin(f, 0.5 / (1j * f / 1e5))                  # below 1 everywhere
     with pytest.raises(measure.MeasureError):
         dcc.margin(f, 1e4 / (1j * f / 1e6))                  # never falls to 1
+
+
+def test_integrator_argument_picks_vc_or_vcm_and_refuses_others():
+    dcc = load()
+    assert dcc.integrator([]) == "VC"
+    assert dcc.integrator(["--net", "VCM"]) == "VCM"
+    assert dcc.integrator(["--net", "VC"]) == "VC"
+    for bad in (["--net"], ["--net", "vcm"], ["--net", "SC"], ["VCM"], ["--net", "VCM", "x"]):
+        with pytest.raises(measure.MeasureError):
+            dcc.integrator(bad)
+
+
+def test_probe_on_vcm_moves_the_common_loop_amplifier_drains():
+    dcc = load()
+    cell = (".subckt lo_buffer VDD VSS VCM SC CA CT Q3P\n"
+            "XCB   VCM SC CT VSS sg13_lv_nmos w=4u l=2u ng=1\n"
+            "XCMB  VCM CA VDD VDD sg13_lv_pmos w=4u l=4u ng=1\n"
+            "XCVCM VCM VSS cap_cmim w=13u l=13u\n"
+            "XP3S  Q3P VCM VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4\n"
+            ".ends lo_buffer\n")
+    text, moved = dcc.insert_probe(cell, net="VCM", probe="vcm_dcc")
+    assert moved == 2
+    assert "XCB vcm_dcc SC CT VSS" in text and "XCMB vcm_dcc CA VDD VDD" in text
+    assert "XCVCM VCM VSS cap_cmim" in text and "XP3S  Q3P VCM VSS VSS" in text
+    assert "vdcc vcm_dcc VCM dc 0" in text
