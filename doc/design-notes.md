@@ -846,5 +846,9 @@ power bench before; estimated from the chain, power bench not rerun). The chain 
 Stability of the common loop, by the method of bench dcc_loop (a 0.8 uA step into VCM, Middlebrook's
 current injection) in a scratch copy of the bench with the probe on VCM, ss_cold, -9 dBm, the step at
 300 ns after an .ic of VC and VCM at their settled values (0.40 / 0.86 V) and 400 ns after it:
-phase margin 87.0 deg, unity 4.6 MHz, 13.6 dB at 1 MHz. Bench dcc_loop probes only VC; a second
-probe on VCM belongs in it before this margin is a sign-off figure.
+phase margin 87.0 deg, unity 4.6 MHz, 13.6 dB at 1 MHz. Bench dcc_cm_loop (`python3
+benches/dcc_loop.py --net VCM`: the same bench with its probe on VCM, a 0.4 uA step at 700 ns from
+the operating point, no .ic) and its row dcc_cm_loop_stability (>= 45 deg) now hold it at every
+corner: `signoff sim signoff/murfrontend.toml dcc_cm_loop --corner C` on commit 320ff7d, core
+extracted: 89.7 deg at 1.79 MHz (5.2 dB at 1 MHz) at tt, 89.3 deg at 3.96 MHz (12.1 dB at 1 MHz) at
+ss_cold; the whole run's four corners are in the README's results.
