@@ -31,6 +31,7 @@ MODEL_FIGURES = {
     "model_iip2.iip2_dbm": "model",
     "trim.cg_untrimmed_db": "model",
     "trim.cg_db": "transistors, code from the model",
+    "trim.trim_model_error_db": "model against transistors",
 }
 
 # datasheet-only figures: (bench, figure, what, unit)
