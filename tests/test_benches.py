@@ -1,6 +1,5 @@
 """Tests of the benches' own scripts: the cmfb probe insertion and the chain's conversion gain."""
 
-import importlib.util
 import math
 import re
 from pathlib import Path
@@ -9,16 +8,13 @@ import numpy as np
 import pytest
 
 from murfrontend import measure
+import loader  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+load = loader.load
 
 
 def test_cmfb_probe_moves_only_the_load_gates():

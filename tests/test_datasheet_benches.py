@@ -1,6 +1,5 @@
 """Tests of the datasheet's bench figures: the LO leakage at RFIN (chain) and the power per block (power)."""
 
-import importlib.util
 import math
 from pathlib import Path
 
@@ -8,16 +7,13 @@ import numpy as np
 import pytest
 
 from murfrontend import measure
+import loader  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 F_LO, F_IF = 2442.5e6, 2.5e6
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+load = loader.load
 
 
 def write_rfin(path, leak_dbm, seed=5):

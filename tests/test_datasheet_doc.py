@@ -1,21 +1,18 @@
 """Tests of the datasheet's generator (doc/datasheet_figures.py) and the plot script's readers (doc/plots.py)."""
 
-import importlib.util
 import struct
 import zlib
 from pathlib import Path
 
 import numpy as np
 import pytest
+import loader  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return loader.load(name, "doc")
 
 
 sheet = load("datasheet_figures")

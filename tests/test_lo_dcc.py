@@ -1,6 +1,5 @@
 """Tests of bench dcc_loop's own code: the probe insertion, the loop gain from a step, the margin."""
 
-import importlib.util
 import math
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 import pytest
 
 from murfrontend import measure
+import loader  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 F_LO = 2442.5e6
@@ -25,10 +25,7 @@ XO VC A 0 0 sg13_lv_nmos w=1u l=1u ng=1
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("dcc_loop", ROOT / "benches" / "dcc_loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return loader.load("dcc_loop")
 
 
 def test_probe_moves_only_the_drains_on_vc_inside_the_buffer():
