@@ -36,34 +36,47 @@ logic fault.
 
 ## Results
 
-Sign-off run of this step: `.ci/run` on a fresh clone of b82a647 with ../shared beside it, 94 min on
-8 cores (424 CPU-min; the trim bench's 48 runs take about a quarter): `signoff/mixer_core.toml`
-SIGNOFF PASS; `signoff/murfrontend.toml` SIGNOFF OPEN (every failing item on the pending list).
-The mixer core from its extraction, the LNA, bias and LO buffer from their schematics; "model"
-marks the cascade model (its parameters from the same run's sessions of the whole macro).
+Sign-off run of this step: `.ci/run` on a fresh clone of 320ff7d with ../shared beside it, 85 min on
+8 cores (aim of 30 min not met; the LO benches' 450 ns and 1.1 us transients at a 5 ps step and the
+trim's 48 runs lead): `signoff/mixer_core.toml` SIGNOFF PASS; `signoff/murfrontend.toml` SIGNOFF
+OPEN with two open items, both on the pending list: row lo_edge and fault cmfb_cff_missing. The
+mixer core from its extraction, the LNA, bias and LO buffer from their schematics ("extracted"
+below); "model" marks the cascade model (its parameters from the same run's sessions of the macro).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| cg_tt / cg_corners: CG, high gain, code 8 (chain) | 26.5..29.5 / 22..34 dB | 28.47 | 27.58 | 28.06 | 28.47 | extracted |
-| gain_step (chain) | 12..18 dB | 16.47 | 16.01 | 16.36 | 16.68 | extracted |
-| power (chain) | <= 9.5 mW at tt | 6.45 | | | | extracted |
-| model_agreement: model against the chain transient | <= 1 dB | 0.040 | 0.022 | 0.033 | 0.079 | model, extracted |
-| iip3_lg (model) | >= -13 dBm | -8.72 | -8.88 | -9.02 | -8.20 | model |
-| nf_dsb (model, estimate from .noise) | <= 12 dB | 9.07 | 10.11 | 8.79 | 8.64 | model |
-| cg_trimmed: code from the model at 27 C, 1.2 V; CG at 1.08/1.32 V, -20/85 C | 26.5..29.5 dB | 27.06..28.28 | 26.88..28.19 | | 27.11..28.11 | extracted, code from the model |
-| cg_trimmed_mismatch, 3 seeds | 26.5..29.5 dB | 26.85..28.07 | 26.82..28.36 | | 26.98..28.27 | pending: 17 of 36 runs gave no value |
-| trim_model_error (project row) | <= 0.5 dB | <= 0.19 | <= 0.14 | | <= 0.25 | model, extracted |
+| cg_tt / cg_corners: CG, high gain, code 8 (chain) | 26.5..29.5 / 22..34 dB | 28.31 | 27.52 | 27.95 | 28.24 | extracted |
+| gain_step (chain) | 12..18 dB | 16.51 | 16.01 | 16.37 | 17.03 | extracted |
+| power (chain) | <= 9.5 mW at tt | 6.56 | | | | extracted |
+| s11_hg / s11_lg | <= -10 dB | -20.6 / -21.5 | -14.4 / -18.6 | -14.5 / -16.8 | -19.2 / -14.5 | extracted |
+| lna_nf | <= 5 dB | 3.40 | 3.98 | 3.27 | 3.05 | extracted |
+| model_agreement: model against the chain transient | <= 1 dB | 0.004 | 0.054 | 0.007 | 0.036 | model, extracted |
+| iip3_lg (model) | >= -13 dBm | -8.73 | -8.88 | -9.02 | -8.20 | model |
+| nf_dsb (model, estimate from .noise) | <= 12 dB | 9.19 | 10.13 | 8.85 | 8.89 | model |
+| cg_trimmed: code from the model at 27 C, 1.2 V; CG at 1.08/1.32 V, -20/85 C | 26.5..29.5 dB | 27.01..28.07 | 27.02..28.20 | | 27.19..28.18 | extracted, code from the model |
+| cg_trimmed_mismatch, 3 seeds, 4 points each | 26.5..29.5 dB | 27.03..28.22 | 26.82..28.34 | | 27.01..28.28 | extracted, code from the model |
+| trim_model_error (project row) | <= 0.5 dB | 0.014..0.152 | 0.049..0.151 | | 0.036..0.106 | model, extracted |
+| trim_monotonic / trim_monotonic_mismatch | >= 0.02 dB | 0.097 / 0.098..0.104 | 0.056 / 0.058..0.062 | 0.091 | 0.131 | extracted |
+| lo_duty (-6 / -9 dBm) | 49..51 % | 50.35..50.39 | 49.89..49.93 | 49.72 | 50.60..50.61 | extracted |
+| lo_duty_mismatch / lo_skew_mismatch, 3 seeds | 49..51 % / <= 10 ps | | | 49.43..49.85 / 0.51..5.78 | | extracted |
+| lo_skew | <= 10 ps | 8.54 | 1.07 | 4.24 | 7.81 | extracted |
+| lo_edge | <= 40 ps | 32.8 | 54.0 | 50.8 | 24.1 | extracted; missed (pending) |
+| dcc_loop_stability / dcc_cm_loop_stability | >= 45 deg | 84.8 / 89.7 | 67.2 / 87.3 | 55.6 / 89.3 | 89.6 / 91.4 | extracted |
+| startup | <= 5 us | 1.03 | 1.26 | 1.23 | 1.02 | extracted |
+| if_offset_mismatch, 3 seeds | <= 20 mV | 2.9..15.2 | | | 7.2..13.6 | extracted |
 
-Trimmed codes (nominal): 6 at tt, 4 at ss, 6 at ff; untrimmed CG at the trim point (model) 28.44 /
-28.72 / 28.48 dB. The other rows (S11, LNA NF, CMFB, bias and duty loops, start-up 1.03..1.19 us,
-LO rows, trim steps and reach) are met as in the run's report, except the listed lo_edge,
-lo_duty_mismatch, lo_skew_mismatch and trim_monotonic_mismatch; if_offset_mismatch is now met.
-Stretch rows: nf_dsb_stretch misses at ss_hot (10.11 dB), iip2 reads 13.1..49.3 dBm over the seeds
-that ran (listed). Planted faults: lna_cex_to_vss (s11_hg) and lna_steer_fingers (iip3_lg, a model
-figure) are caught, layout_lo_swapped by LVS; cmfb_cff_missing stays listed (DR-15).
-Datasheet: doc/datasheet.md (its generated tables are from a two-corner trial run until regenerated
-with `make datasheet` from a sign-off run's folder). Design notes: doc/design-notes.md; review
-table: doc/design_review.rst; open items: signoff/pending, printed by CI.
+Trimmed codes (nominal): 6 at tt, 5 at ss, 7 at ff; untrimmed CG at the trim point (model, code 8)
+28.34 / 28.61 / 28.28 dB. The other rows (CMFB and bias loops, LO swing, trim reach, mixer
+inversion) are met as in the run's report. Stretch rows: nf_dsb_stretch misses at tt and ss_hot
+(10.13 dB worst), iip2 reads 9.69 / 28.04 / 21.48 / 12.81 / 66.55 dBm over seeds 1..5 (seeds 1 and 4
+miss 14 dBm), cg_untrimmed and power_blocks are met; all listed in signoff/pending. Planted faults:
+lna_cex_to_vss (s11_hg) and lna_steer_fingers (iip3_lg, a model figure) are caught, layout_lo_swapped
+by LVS; cmfb_cff_missing stays listed (DR-15). Outside CI, on e3a93b8 (the cells of this run
+less the LO buffer's common duty loop): the two-tone transistor IIP3 at ss_cold in low gain is -5.55 dBm against
+the model's -9.02 dBm (`make iip3`), and the LNA is unconditionally stable from 0.1 to 10 GHz at the
+four corners (`make stability`). Datasheet: doc/datasheet.md (its tables and curves from this run);
+design notes: doc/design-notes.md; review table: doc/design_review.rst; open items: signoff/pending,
+printed by CI.
 
 ## Set-up
 

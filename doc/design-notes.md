@@ -852,3 +852,18 @@ the operating point, no .ic) and its row dcc_cm_loop_stability (>= 45 deg) now h
 corner: `signoff sim signoff/murfrontend.toml dcc_cm_loop --corner C` on commit 320ff7d, core
 extracted: 89.7 deg at 1.79 MHz (5.2 dB at 1 MHz) at tt, 89.3 deg at 3.96 MHz (12.1 dB at 1 MHz) at
 ss_cold; the whole run's four corners are in the README's results.
+
+## Sign-off run of 320ff7d
+
+`.ci/run` on a fresh clone of 320ff7d with ../shared beside it: 85 min on 8 cores; pytest 171
+passed; mixer_core SIGNOFF PASS; murfrontend SIGNOFF OPEN, open items row lo_edge (53.99 ps at
+ss_hot, 50.82 ps at ss_cold) and fault cmfb_cff_missing, both listed. spec: 30 of 31 items in 4585 s;
+faults 479 s. Every trim run gave a value (48 of 48, where b82a647 gave 31 and tt seed 1 none):
+cg_trimmed_mismatch 26.82..28.34 dB, trim_model_error at most 0.152 dB, nominal codes 6 / 5 / 7 at
+tt / ss / ff (the common duty loop moved ss and ff up a code against the run of b82a647).
+Model against the chain (error dB): 0.004 tt, 0.054 ss_hot, 0.007 ss_cold, 0.036 ff_cold. The
+common duty loop's cost shows in the chain: CG at code 8 28.31 dB at tt (28.47 before), power 6.56
+mW (6.45). IIP2 per seed moved with the LO buffer's change (9.69 / 28.04 / 21.48 / 12.81 / 66.55 dBm;
+the branch's run before the merge read 11.0 / 18.9 / 22.2 / 32.0 / 48.5 dBm): the IM2 follows each
+die's residual duty and a2 mismatch. The README's table and the datasheet's tables and curves come
+from this run.
