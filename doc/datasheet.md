@@ -39,7 +39,8 @@ RFIN --(Q10)----|  lna: cascode CS  |--------->|  mixer_core: Cc, M3..M6|----> I
   TRIM3..TRIM0 set the mixer's current I_u (14 + code) through binary-weighted branches.
 - LO buffer (cells/lo_buffer.spice): 50 ohm rppd termination, a current-defined CMOS first stage
   whose nMOS and pMOS gates are AC-coupled separately, a split second stage with a cross-coupled
-  regenerative pair, and a duty-cycle correction loop on LOP and LON.
+  regenerative pair, and two duty-cycle correction loops on LOP and LON: one on
+  their difference, one on their common part against 0.508 VDD.
 - Mixer core (cells/mixer_core.spice, drawn by layout/mixer_core.py): differential
   switched-transconductor mixer; transconductors M3..M6 in weak inversion, each with its own rppd
   source resistor, LO switches in their sources, pMOS loads with resistive common-mode feedback
