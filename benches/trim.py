@@ -34,7 +34,7 @@ def main():
         fig, values = model_at(folder / "model_trim_point", trim_header, netlist, range(16), "model_session")
         # a lost operating point ends the session (model_session.run), so every code has its reading
         fig.check(every_code=True, polynomials=False)
-        result = trim.trim(lambda code: model.if_amplitude(fig, code) if code in fig.a_static else None)
+        result = trim.trim(lambda code: model.if_amplitude(fig, code))
         trim.write_code(folder / "trim_code.txt", result)
         # the model's cg at the chosen code, at the row's supply and temperature
         point, _ = model_at(folder / "model_point", header, netlist, sorted({result.code, 8}), "model_session")
