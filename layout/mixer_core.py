@@ -2,7 +2,13 @@
 
 Floor plan: cc top left, cb bottom left, rb between them; the transconductor quad in the middle
 (m3 m5 over m6 m4, each pair on a diagonal) with rd, switches and tap ring mirrored about the drain
-channel; pmos loads above, the bias replica below; cmfb resistors, c_ff and c_if on the right.
+channel; pmos loads above; the bias replica below, drawn as the quad's lower half on the core's axis
+(mr as m3's row, its four rr as the quad's rd, msr as a switch, in a ring of its own), with the
+mpr/mpm row under the VDD trunk and the mx/ms row beside it;
+over the loads the IF passives mirrored about the core's vertical axis: c_ff1, the two halves of
+c_if stacked on the axis, c_ff2, then rc1 and rc2; IFP left, IFN right, pins on the top edge.
+Supplies: VSS from both tap rows through a network mirrored about both axes of the quad, VDD on a
+2 um trunk; straps and via arrays sized by the kit's current rules (notes in doc/design-notes.md).
 """
 
 import hashlib
@@ -23,18 +29,18 @@ GM_DUMMY = {"w": 2 * GM["w"] / GM["ng"], "l": GM["l"], "ng": 2}  # quad row end 
 SW = {"w": 20, "l": 0.13, "ng": 4}        # s3..s6 lo switches
 SWQ = {"w": 10, "l": 0.13, "ng": 2}       # q3..q6 half-size charge dummies
 LOAD = {"w": 32, "l": 1.0, "ng": 8}       # mp1, mp2 pmos loads
-MR = {"w": 32, "l": 0.13, "ng": 4}        # mr replica transconductor
-MSR = {"w": 5, "l": 0.13, "ng": 1}        # msr replica switch
-MPR = {"w": 8, "l": 1.0, "ng": 2}         # mpr, mpm replica loads
-MX = {"w": 5, "l": 1.0, "ng": 1}          # mx, ms mirror
+MR = GM                                   # mr1..mr4 (4 x 32/0.13 um, ng 4): m3's 16 fingers of 8 um in one row
+MSR = SW                                  # msr replica switch, a whole switch
+MPRM = {"w": 40, "l": 1.0, "ng": 10}      # mpr (8 fingers, a whole load) and mpm (the middle 2) in one row
+MXS = {"w": 5, "l": 2.0, "ng": 1}         # mx, ms (10/2 um, ng 2): a row of one-finger devices, dummy mx ms ms mx dummy
 RD = {"w": 4, "l": 2.63}                  # rd3..rd6 degeneration
-RR = {"w": 4, "l": 4 * 2.63, "n": 4}      # rr1..rr4 in series, 2.63 um each, one serpentine
+RR = RD                                   # rr1..rr4, each an rd: two parallel pairs in series
 RB = {"w": 0.5, "l": 19.4, "n": 8}        # rb: 8 serial segments, the same ends as rc1, rc2
 RBIG = {"w": 0.5, "l": 194, "n": 8}       # rc1, rc2: 8 serial segments each
 CC = 51.6                                 # cc side, 4 pF
 CB = 44.7                                 # cb side, 3 pF
 CF = 14.14                                # cf1, cf2 side, 0.3 pF
-CIF = 10.0                                # cif side, 0.15 pF
+CIF = 7.05                                # cifa, cifb side, 0.075 pF each (cross-connected halves of C_IF)
 
 # layers (layer, datatype)
 ACTIV, POLY, CONT, M1, M2, M3, M4, M5, TM1 = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -45,6 +51,8 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 # pins: RF on the top edge, VBMIX on the left edge, supplies and IF on the bottom edge (y = EDGE);
 # LOP, LON inside, on their risers beside the switch rows
 EDGE = 1.0
+XL, YB = 69.0, 39.7         # the quad's left column and the core's lower tap row: the core axis sits at
+                            # x 78.96, so the IF row mirrored about it clears Cc's TopMetal1 by 2.4 um
 
 LIB = gdstk.Library("mixer_core", unit=1e-6, precision=1e-9)
 TOP = LIB.new_cell("mixer_core")
@@ -135,10 +143,11 @@ class Mos:
     """A placed MOS PCell with its gate bar, gate pads and source/drain bars on Metal1.
 
     (x, y) is the active's lower left corner; flip puts the gate and drain side at low y.
-    Strips 0, 2, .. are joined by the source bar, 1, 3, .. by the drain bar.
+    Strips 0, 2, .. are joined by the source bar, 1, 3, .. by the drain bar; with bars False the
+    strips are left to the caller (a row that holds more than one device).
     """
 
-    def __init__(self, cell, x, y, flip=False, pads="L"):
+    def __init__(self, cell, x, y, flip=False, pads="L", bars=True):
         self.x, self.y, self.flip = x, y, flip
         big = max(bbox_of(cell, ACTIV), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
         self.aw, self.wf = big[1][0] - big[0][0], big[1][1] - big[0][1]
@@ -160,6 +169,10 @@ class Mos:
             outer = c - 0.33 if side == "L" else c + 0.33
             self.box(M1, outer, wf + 0.15, c + 0.13 if side == "L" else c - 0.13, wf + 0.41)
             self.pad[side] = self.pt(c - 0.10 if side == "L" else c + 0.10, wf + 0.28)
+        self.dy = self.pt(0, wf + 0.95)[1]
+        self.sy = self.pt(0, -0.95)[1]
+        if not bars:
+            return
         odd, even = strips[1::2], strips[0::2]
         for s in odd:
             self.box(M1, s - 0.08, wf, s + 0.08, wf + 0.80)
@@ -171,8 +184,10 @@ class Mos:
         self.box(M1, self.sx[0], -1.10, self.sx[1], -0.80)
         self.d = self.pt((self.dx[0] + self.dx[1]) / 2, wf + 0.95)
         self.s = self.pt((self.sx[0] + self.sx[1]) / 2, -0.95)
-        self.dy = self.pt(0, wf + 0.95)[1]
-        self.sy = self.pt(0, -0.95)[1]
+
+    def xs(self, i):
+        """Absolute x of strip i."""
+        return self.x + self.strips[i]
 
     def pt(self, lx, ly):
         return (self.x + lx, self.y + (self.wf - ly if self.flip else ly))
@@ -285,7 +300,7 @@ def core(xL, yc):
                 pts[("lonet", s, rel)] = net
             pts[name + "_col"] = xcol
         # tap row of this half
-        tap("ptap1", ring_l, lo_y(r["t0"], r["t1"]), ring_r - ring_l if s > 0 else ring_r - ring_l + 5.2, 1.0)
+        tap("ptap1", ring_l, lo_y(r["t0"], r["t1"]), ring_r - ring_l, 1.0)
     # ring sides
     for x in (ring_l, ring_r - 1.0):
         tap("ptap1", x, yc - r["t0"] + 0.5, 1.0, 2 * r["t0"] - 1.0)
@@ -294,13 +309,44 @@ def core(xL, yc):
     return pts
 
 
+def via_array(x, y, lo, hi, nx=2, ny=4):
+    """nx x ny cuts of each via level lo..hi-1 (Via1..Via4) centred on (x, y), with a pad on every
+    metal lo..hi enclosing the array by 0.1 um. Pitch 0.48 um (0.29 um apart, legal in any array:
+    V1.b1, Vn.b1). Each cut carries 0.4 mA (JMAXVIA1..4, SG13G2 process spec 2.15)."""
+    p = 0.48
+    hx, hy = (nx - 1) * p / 2, (ny - 1) * p / 2
+    for level in range(lo, hi):
+        if level > 4:
+            raise ValueError("via_array: Via1..Via4 only")
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = x - hx + i * p, y - hy + j * p
+                rect(VIA[level], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+    for level in range(lo, hi + 1):
+        rect(METAL[level], x - hx - 0.195, y - hy - 0.195, x + hx + 0.195, y + hy + 0.195)
+
+
+def row_bus(x1, x2, y, vx1=None):
+    """Metal2 bus over a 1 um tap row (lower edge y) from x1 to x2, joined to the row's Metal1 by two
+    Via1 rows every 0.96 um from vx1 (default x1) on: the row's resistance less than halved, and
+    2 mA of Metal2 (JMAXM2)."""
+    rect(M2, x1, y + 0.07, x2, y + 0.93)
+    vx1 = x1 if vx1 is None else vx1
+    n = int((x2 - vx1 - 0.6) / 0.96) + 1
+    x0 = (vx1 + x2) / 2 - (n - 1) * 0.96 / 2
+    for i in range(n):
+        for cy in (y + 0.26, y + 0.74):
+            rect(VIA[1], x0 + i * 0.96 - 0.095, cy - 0.095, x0 + i * 0.96 + 0.095, cy + 0.095)
+
+
 def build():
     r = rows()
-    yb = 39.7                   # the core's lower tap row, over the bias replica
-    xL, yc = 60.0, yb + r["t1"]
+    yb = YB                     # the core's lower tap row, over the bias replica
+    xL, yc = XL, YB + r["t1"]
     p = core(xL, yc)
     near, far = r["near_line"], r["far_line"]
     xR, xc, aw = p["xR"], p["xc"], p["aw"]
+    ring_l, ring_r = p["ring_l"], p["ring_r"]
     # gate cross in the channel: rfg on Metal2, VBMIX on Metal1
     tl, br, tr, bl = p["m3_gate"], p["m4_gate"], p["m5_gate"], p["m6_gate"]
     via(*tl, 1, 2)
@@ -310,27 +356,60 @@ def build():
     x_rfg, x_vb = xc - 0.6, xc + 0.6
     via(x_rfg, yc - 0.4, 2, 3)
     via(x_vb, yc + 0.4, 1, 3, pad1=False)
-    # drains: IFP left column, IFN right column, Metal2 straps across the channel
+    # drains: IFP left column, IFN right column, Metal2 straps across the channel (mirrored about xc)
     x_ifp, x_ifn = xL + 4.0, xR + aw - 4.0
     for x in (x_ifp, x_ifn):
         via(x, yc - 0.65, 1, 2, pad1=False)
         via(x, yc + 0.65, 1, 3, pad1=False)
         wire(M2, [(x, yc - 0.65), (x, yc + 0.65)])
-    # lo lines and their Metal3 risers on the right
-    x_a, x_b = p["ring_r"] + 2.0, p["ring_r"] + 3.0
+    # lo lines and their Metal3 risers on the right, 3 um clear of the VSS trunk on the ring's side.
+    # The risers are twisted at yc (LOP on Metal4 over LON there): each LO net runs half its riser
+    # on the inner track and half on the outer, each has one line to either track and one line
+    # under the other's riser (an outer riser alone reads ~0.35 fF, 2.7 %, more than the inner)
+    x_a, x_b = ring_r + 4.0, ring_r + 5.0
+    track = {(+1, "LOP"): x_b, (+1, "LON"): x_a, (-1, "LOP"): x_a, (-1, "LON"): x_b}
     for s in (+1, -1):
         for rel in (near, far):
             net = p[("lonet", s, rel)]
             xs = p[("lo", s, rel)]
             y = yc + s * rel
-            xr = x_a if net == "LOP" else x_b
+            xr = track[(s, net)]
             wire(M2, [(min(xs), y), (xr, y)])
             via(xr, y, 2, 3)
-    wire(M3, [(x_a, yc - far), (x_a, yc + near)])
-    wire(M3, [(x_b, yc - near), (x_b, yc + far)])
+    wire(M3, [(x_a, yc - far), (x_a, yc - 1.0)])
+    via(x_a, yc - 1.0, 3, 4)
+    wire(M4, [(x_a, yc - 1.0), (x_a, yc + 1.0), (x_b, yc + 1.0)])
+    via(x_b, yc + 1.0, 3, 4)
+    wire(M3, [(x_b, yc + 1.0), (x_b, yc + near)])
+    wire(M3, [(x_b, yc - near), (x_b, yc), (x_a, yc), (x_a, yc + far)])
     # lo pins at the risers' lower ends, not on the edge: each um of LO wire costs LO buffer current
     label(30, "LOP", x_a, yc - far, port=True)
     label(30, "LON", x_b, yc - near, port=True)
+
+    # VSS: both tap rows strapped on Metal2, joined at the four ring corners (2 x 4 cuts a level) to
+    # a 2 um Metal3 trunk on each side of the ring; the trunks meet a 2 um Metal4 bar across the core
+    # at yc (3 x 4 cuts), and the bar's centre (3 x 4 cuts) is fed by a 2 um Metal5 strap down the
+    # axis to the pin. The network is mirrored about both axes of the quad: M3 and M4 (and M5, M6)
+    # return alike, through the same cuts and the same lengths.
+    y_lo, y_up = yc - r["t0"] + 1.02, yc + r["t0"] - 1.02
+    for x in (ring_l + 0.5, ring_r - 0.5):
+        for y in (y_lo, y_up):
+            via_array(x, y, 1, 3, 2, 4)
+        # the arrays' Metal1 and Metal2 pads reach into the tap rows (no notch)
+        for layer in (M1, M2):
+            rect(layer, x - 0.435, yc - r["t1"] + 0.5, x + 0.435, y_lo)
+            rect(layer, x - 0.435, y_up, x + 0.435, yc + r["t1"] - 0.5)
+        rect(M3, x - 1.0, y_lo - 0.915, x + 1.0, y_up + 0.915)
+        via_array(x, yc, 3, 4, 3, 4)
+    row_bus(ring_l + 0.1, ring_r - 0.1, yc - r["t1"])
+    row_bus(ring_l + 0.1, ring_r - 0.1, yc + r["t0"])
+    rect(M4, ring_l - 0.5, yc - 1.0, ring_r + 0.5, yc + 1.0)
+    via_array(xc, yc, 4, 5, 3, 4)
+    y_vss = 3.0
+    rect(M5, xc - 1.0, y_vss - 1.0, xc + 1.0, yc + 1.0)
+    via_array(xc, y_vss, 3, 5, 3, 4)
+    rect(M3, xc - 1.0, EDGE, xc + 1.0, y_vss + 0.9)
+    label(30, "VSS", xc, EDGE + 0.3, port=True)
 
     # pmos loads above the core, gates (cmfb) joined in the middle, sources to the well tie row
     load = mos_cell("pmos", LOAD)
@@ -342,25 +421,17 @@ def build():
     g1, g2 = mp1.pad["R"], mp2.pad["L"]
     rect(M1, g1[0], g1[1] - 0.13, g2[0], g1[1] + 0.13)
     rect(NWELL, mp1.x - 1.5, y_ld - 1.5, mp2.x + la + 1.5, y_nt + 1.5)
-    tap("ntap1", mp1.x - 1.0, y_nt, la * 2 + 4.0, 1.0)
+    x_nt0, x_nt1 = mp1.x - 1.0, mp1.x + 3.0 + la * 2
+    tap("ntap1", x_nt0, y_nt, x_nt1 - x_nt0, 1.0)
     for m in (mp1, mp2):
         rect(M1, m.x + m.sx[0], m.sy, m.x + m.sx[1], y_nt + 0.3)
-    # ifp, ifn up to the load drains
-    wire(M3, [(x_ifp, yc + 0.65), (x_ifp, mp1.dy)])
-    via(x_ifp, mp1.dy, 1, 3, pad1=False)
-    wire(M3, [(x_ifn, yc + 0.65), (x_ifn, mp2.dy)])
-    via(x_ifn, mp2.dy, 1, 3, pad1=False)
-    # vdd: load tie row to the left riser
-    x_vdd = xL - 7.0
-    rect(M1, x_vdd - 0.2, y_nt + 0.1, mp1.x - 0.5, y_nt + 0.9)
-    via(x_vdd, y_nt + 0.5, 1, 3)
-
-    # cmfb: gate join up to Metal4, east to the cmfb resistors
-    x_cm = 110.75
-    gmid = ((g1[0] + g2[0]) / 2, g1[1])
-    via(*gmid, 1, 4)
-    wire(M4, [gmid, (x_cm, gmid[1])])
-    via(x_cm, gmid[1], 3, 4)
+    row_bus(x_nt0 + 0.2, x_nt1 - 0.2, y_nt, vx1=x_nt0 + 2.2)
+    # VDD: 2 um Metal3 trunk from the pin up the left of the ring to the tie row (4 x 2 cuts a level)
+    x_vdd = xL - 10.5
+    rect(M3, x_vdd - 1.0, EDGE, x_vdd + 1.0, y_nt + 1.0)
+    rect(M3, x_vdd - 1.0, y_nt, x_nt0 + 2.0, y_nt + 1.0)
+    via_array(x_nt0 + 1.0, y_nt + 0.5, 1, 3, 4, 2)
+    label(30, "VDD", x_vdd, EDGE + 0.3, port=True)
 
     # rfg riser to Metal4 between the core and the loads, west to Rb and Cc
     y_rfg = yc + r["t1"] + 1.5
@@ -391,129 +462,263 @@ def build():
     wire(M4, [(35.25, 52.0), (EDGE, 52.0)])
     label(50, "VBMIX", EDGE + 0.3, 52.0, port=True)
 
-    # cb: top plate VBMIX (TopMetal1 tab east), bottom plate VSS (Metal5 tab east to the ring)
+    # cb: top plate VBMIX (TopMetal1 tab east), bottom plate VSS (Metal5 tab east to the VSS strap)
     cb0 = (1.5, 1.5)
     mim(CB, *cb0)
     rect(TM1, cb0[0] + CB - 1.0, 19.0, 49.8, 21.0)
     via(49.0, y_vb, 4, 6)
-    rect(M5, cb0[0] + CB, yb - 0.2, 56.0, yb + 1.3)
-    via(55.5, yb + 0.5, 1, 5)
-    wire(M3, [(55.5, yb + 0.5), (55.5, EDGE)])
-    label(30, "VSS", 55.5, EDGE + 0.3, port=True)
-    # vbmix: Metal4 line at y 20 from Rb to the replica; the core's riser down the channel
-    wire(M4, [(35.25, y_vb), (88.73, y_vb)])
+    rect(M5, cb0[0] + CB, y_vss - 1.0, xc, y_vss + 1.0)
+    # vbmix: the core's riser down the channel to the Metal4 line at y 20 from Rb; the replica's
+    # ms drain joins the line at its east end, mr's gate the riser
     wire(M3, [(x_vb, yc + 0.4), (x_vb, y_vb)])
     via(x_vb, y_vb, 3, 4)
+    x_ms = replica(xc, yb, x_vdd, x_vb, y_vb)
+    wire(M4, [(35.25, y_vb), (x_ms, y_vb)])
 
-    # bias replica below the core: nMOS row flipped (gates and drains down), pMOS row under it
-    mr = Mos(mos_cell("nmos", MR), 80.0, 29.5, flip=True, pads="L")
-    msr = Mos(mos_cell("nmos", MSR), 56.0, 32.5, flip=True, pads="L")
-    mx = Mos(mos_cell("nmos", MX), 84.0, 32.5, flip=True, pads="L")
-    ms = Mos(mos_cell("nmos", MX), 87.2, 32.5, flip=True, pads="L")
-    rr = rppd_cell(RR, pitch=5.5)
-    TOP.add(gdstk.Reference(rr, (58.0, 37.0), x_reflection=True))
-    # vss: sources of msr, mx, ms up to the core's bottom tap row
-    for m in (msr, mx, ms):
-        rect(M1, m.x + m.sx[0], m.sy - 0.15, m.x + m.sx[1], yb + 0.3)
-    # rs: rr right end to mr source
-    rect(M1, 77.5, 37.13, 80.3, 37.43)
-    rect(M1, 79.92, 37.13, 80.3, mr.sy + 0.15)
-    # r4: msr drain to rr left end on Metal2
-    via(msr.d[0], msr.d[1], 1, 2, pad1=False)
-    via(60.0, 37.28, 1, 2)
-    wire(M2, [msr.d, (60.0, msr.d[1]), (60.0, 37.28)])
-    # msr gate to vdd
+    if_band(xc, mp1, mp2, (g1, g2), x_ifp, x_ifn, y_nt)
+
+
+def replica(xc, yb, x_vdd, x_vb, y_vb):
+    """The bias replica under the core's lower tap row (yb); returns the x of ms's drain riser.
+
+    A column centred on the core's axis xc, drawn as the quad's lower half (m6, m4) is: mr as m3's
+    16 fingers of 8 um with the same-finger dummy at each row end, gate and drain up; under it the
+    four rr as the quad's rd (4 x 2.63 um, current down), two side by side in each of two rows
+    (rr1 | rr2 from rs to r1, rr3 | rr4 from r1 to r4); msr, a whole switch; a tap row; a ptap ring
+    (this row, two side columns, the core's lower tap row) closes it. Under the ring, in one row:
+    mpr and mpm in one pMOS row of ten 4 um fingers with mpm the middle two (common centroid) and
+    its well tie below; mx and ms as four one-finger devices mx ms ms mx (common centroid), each in
+    its own active with its drain on the right, a same-finger dummy at each end. Every path carries
+    the replica's 0.11 mA (code 15, 85 C) at least twice by the kit's current rules: Metal1 >= 0.3
+    um, one Via1 cut (0.4 mA) or more.
+    """
+    # mr row: m3's cell, unflipped as m6 and m4, its drain bar 0.6 um under the core's tap row
+    aw = mos_aw(MR)
+    xm = xc - aw / 2
+    ya = yb - 1.7 - MR["w"] / MR["ng"]                 # mr active, lower edge
+    mr = Mos(mos_cell("nmos", MR), xm, ya, flip=False, pads="R")
+    ring_l, ring_r = xm - 5.0, xm + aw + 5.0           # the ring's side columns, as the quad's
+    # rr rows: rd's pcell reflected as the quad's lower half draws it; pitch 5.5 um across, each
+    # row's near pads at the same distance from its driver as in the quad
+    rd = rppd_cell(RR)
+    o1 = ya - 2.13                                     # rr1, rr2 body top (near pads above it)
+    o2 = o1 - RR["l"] - 1.22 - 0.6                     # rr3, rr4 body top: 0.6 um between the rows' pSD
+    xr = (xc - 4.75, xc + 0.75)                        # body left edges
+    for y0 in (o1, o2):
+        for x0 in xr:
+            TOP.add(gdstk.Reference(rd, (x0, y0), x_reflection=True))
+    pad_l, pad_r = xr[0] + 0.02, xr[1] + RR["w"] - 0.02
+    # rs: mr source bar down to rr1, rr2 (Metal1 9.5 um wide)
+    rect(M1, pad_l, o1 + 0.13, pad_r, mr.sy + 0.15)
+    label(8, "rs", xc, o1 + 0.5)
+    # r1: rr1, rr2 far pads to rr3, rr4 near pads
+    rect(M1, pad_l, o2 + 0.13, pad_r, o1 - RR["l"] - 0.13)
+    label(8, "r1", xc, o2 + 0.8)
+    # msr: a whole switch, unflipped, drain up to rr3, rr4's far pads; source down to the tap row
+    sw_aw = mos_aw(MSR)
+    ys = o2 - RR["l"] - 0.13 - 2.0 - MSR["w"] / MSR["ng"]
+    msr = Mos(mos_cell("nmos", MSR), xc - sw_aw / 2, ys, flip=False, pads="L")
+    rect(M1, pad_l, msr.dy - 0.15, pad_r, o2 - RR["l"] - 0.13)
+    label(8, "r4", xc, msr.dy)
+    yt = ys - 1.81 - 1.0                               # tap row, lower edge
+    rect(M1, msr.x + msr.sx[0], msr.sy, msr.x + msr.sx[1], yt + 0.8)
+    # msr gate to VDD: Metal3 west to the VDD trunk
     gx, gy = msr.pad["L"]
-    via(gx, gy, 1, 2)
-    wire(M2, [(gx, gy), (gx, 17.5)])
-    via(gx, 17.5, 1, 2)
-    # pmos replica loads
-    pload = mos_cell("pmos", MPR)
-    mpr = Mos(pload, 78.5, 20.0, flip=False, pads="R")
-    mpm = Mos(pload, 84.0, 20.0, flip=False, pads="L")
-    rect(NWELL, 76.8, 16.4, 88.9, 24.6)
-    tap("ntap1", 77.5, 17.0, 10.7, 1.0)
-    for m in (mpr, mpm):
-        rect(M1, m.x + m.sx[0], 17.5, m.x + m.sx[1], m.sy + 0.15)
-    rect(M1, x_vdd - 0.2, 17.1, 78.0, 17.9)
-    via(x_vdd, 17.5, 1, 3)
-    wire(M3, [(x_vdd, 17.5), (x_vdd, y_nt + 0.5)])
-    wire(M3, [(x_vdd, 17.5), (x_vdd, EDGE)])
-    label(30, "VDD", x_vdd, EDGE + 0.3, port=True)
-    # rd: mr drain, mpr drain and gate, mpm gate
-    rect(M1, 80.0, mpr.dy - 0.15, 80.6, mr.dy + 0.15)
-    mpr.dbar(82.36)
-    rect(M1, 81.9, mpr.pad["R"][1] - 0.13, 82.36, mpr.dy + 0.15)
-    rect(M1, 81.9, mpr.pad["R"][1] - 0.13, mpm.pad["L"][0], mpr.pad["R"][1] + 0.13)
-    label(8, "rd", 80.3, 26.5)
-    # x: mpm drain, mx drain and gate, ms gate
-    mpm.dbar(84.5)
-    rect(M1, 84.5, mpm.dy - 0.15, 84.89, mx.dy + 0.15)
-    mx.dbar(83.43)
-    rect(M1, 83.2, mx.dy - 0.15, 83.66, mx.pad["L"][1] + 0.13)
-    rect(M1, mx.x + mx.dx[1], mx.dy - 0.15, ms.pad["L"][0], mx.dy + 0.15)
-    rect(M1, ms.pad["L"][0] - 0.13, mx.dy - 0.15, ms.pad["L"][0] + 0.13, ms.pad["L"][1] + 0.13)
-    label(8, "x", 84.7, 28.0)
-    # vbmix: mr gate and ms drain down to the Metal4 line
-    via(*mr.pad["L"], 1, 3)
-    wire(M3, [mr.pad["L"], (mr.pad["L"][0], y_vb)])
-    via(mr.pad["L"][0], y_vb, 3, 4)
-    via(*ms.d, 1, 3, pad1=False)
-    wire(M3, [ms.d, (ms.d[0], y_vb)])
-    via(ms.d[0], y_vb, 3, 4)
+    via(gx, gy, 1, 3)
+    wire(M3, [(gx, gy), (x_vdd, gy)])
+    # end dummies of the mr row, all terminals to the ring's side columns (VSS), as in the quad
+    dummy = mos_cell("nmos", GM_DUMMY)
+    for side, xd, ring_x in (("L", xm - 2.62, ring_l + 0.5), ("R", xm + aw + 1.3, ring_r - 0.5)):
+        d = Mos(dummy, xd, ya, flip=False, pads=side)
+        d.dbar(ring_x)
+        d.sbar(ring_x)
+        px, py = d.pad[side]
+        rect(M1, ring_x, py - 0.13, px, py + 0.13)
+    # ring: tap row under msr (on east over the mx/ms row), side columns up to the core's tap row
+    for x in (ring_l, ring_r - 1.0):
+        tap("ptap1", x, yt + 1.5, 1.0, yb - yt - 2.0)
+        rect(M1, x + 0.1, yt + 0.8, x + 0.9, yb + 0.2)
+    # mr gate: Metal3 west to the core's vbmix riser
+    gx, gy = mr.pad["R"]
+    via(gx, gy, 1, 3)
+    wire(M3, [(gx, gy), (x_vb, gy)])
+    # rd: two Via1 cuts on mr's drain bar (0.8 mA), Metal2 west past the ring, down to the pMOS row
+    x_rd = ring_l - 2.7
+    for cx in (mr.d[0] - 0.24, mr.d[0] + 0.24):
+        rect(VIA[1], cx - 0.095, mr.dy - 0.095, cx + 0.095, mr.dy + 0.095)
+    rect(M2, mr.d[0] - 0.44, mr.dy - 0.2, mr.d[0] + 0.44, mr.dy + 0.2)
+    label(8, "rd", mr.d[0], mr.dy)
 
-    # cmfb resistors with dummy poly ends, c_ff under them, c_if lower
+    # pMOS row under the VDD trunk: strips 0, 2, .. 10 VDD; 1, 3 and 7, 9 rd (mpr, 8 fingers);
+    # 5 x (mpm, the middle 2 fingers)
+    pa = mos_aw(MPRM)
+    wf = MPRM["w"] / MPRM["ng"]
+    xp, yp = x_vdd - 7.5, 4.1                          # active's lower left corner
+    yn = yp - 1.6 - 1.0                                # well tie row, lower edge
+    p = Mos(mos_cell("pmos", MPRM), xp, yp, flip=False, pads="LR", bars=False)
+    rect(NWELL, xp - 1.5, yn - 0.6, xp + pa + 1.5, yp + wf + 0.6)
+    tap("ntap1", xp - 1.0, yn, pa + 2.0, 1.0)
+    for i in range(0, 11, 2):
+        p.box(M1, p.strips[i] - 0.08, -0.80, p.strips[i] + 0.08, 0)
+    p.box(M1, p.strips[0] - 0.23, -1.10, p.strips[10] + 0.23, -0.80)
+    rect(M1, p.xs(0) - 0.23, yn + 0.5, p.xs(10) + 0.23, p.sy)
+    # VDD: the trunk's 2 x 2 cuts a level straight onto the well tie row
+    via_array(x_vdd, yn + 0.5, 1, 3, 2, 2)
+    # rd bars, each joined to its gate pad (mpr is a diode, mpm's gate on it)
+    bars = {}
+    for side, (a, b) in (("L", (1, 3)), ("R", (7, 9))):
+        for i in (a, b):
+            p.box(M1, p.strips[i] - 0.08, wf, p.strips[i] + 0.08, wf + 0.80)
+        if side == "L":
+            x1, x2 = -0.60, p.strips[b] + 0.23
+            p.box(M1, -0.60, wf + 0.15, -0.34, wf + 1.10)
+        else:
+            x1, x2 = p.strips[a] - 0.23, pa + 0.60
+            p.box(M1, pa + 0.34, wf + 0.15, pa + 0.60, wf + 1.10)
+        p.box(M1, x1, wf + 0.80, x2, wf + 1.10)
+        bars[side] = p.pt((p.strips[a] + p.strips[b]) / 2, wf + 0.95)
+    for bx, by in bars.values():
+        via(bx, by, 1, 2, pad1=False)
+    wire(M2, [bars["L"], bars["R"]])
+    # rd from mr down to the bars' join, between strips 3 and 5
+    x_rd = (p.xs(3) + p.xs(5)) / 2
+    wire(M2, [(mr.d[0], mr.dy), (x_rd, mr.dy), (x_rd, bars["L"][1])])
+    # x: mpm's drain strip up to Metal2, east to the mx/ms row
+    x5 = p.xs(5)
+    y_x = yp + wf + 1.85
+    p.box(M1, p.strips[5] - 0.08, wf, p.strips[5] + 0.08, wf + 1.85)
+    via(x5, y_x, 1, 2)
+    label(8, "x", x5, yp + wf + 0.5)
+
+    # mx/ms row under the ring's tap row, flipped (gates and drains down, sources up to the row):
+    # mx ms ms mx, four one-finger devices in their own actives, each with its drain on the right
+    # (translated copies, common centroid; the extraction names a finger's right diffusion its
+    # drain, as bench bias_loop reads ms), a same-finger dummy (every terminal VSS) at each end;
+    # one poly gate (x) across the four
+    cell = mos_cell("nmos", MXS)
+    na, wn = mos_aw(MXS), MXS["w"]
+    pitch = na + 1.3
+    x0 = xc + 8.0 - (6 * na + 5 * 1.3) / 2             # left dummy's active
+    yq = yt - 1.81 - wn
+    devs = []
+    for k in range(6):
+        outer = {0: "L", 5: "R"}.get(k, "")
+        pads = outer or {1: "L", 4: "R"}.get(k, "")
+        m = Mos(cell, x0 + k * pitch, yq, flip=True, pads=pads, bars=bool(outer))
+        if outer:
+            m.strap(outer)
+            rect(M1, m.x + m.sx[0], m.sy, m.x + m.sx[1], yt + 0.5)
+        devs.append(m)
+    mx1, ms1, ms2, mx2 = devs[1:5]
+    # the gate: one poly bar from mx1's pad to mx2's
+    a, b = mx1.pt(-0.65, wn + 0.10), mx2.pt(na + 0.65, wn + 0.46)
+    rect(POLY, a[0], a[1], b[0], b[1])
+    # sources (left strips) up to the tap row, drains (right strips) down
+    for m in devs[1:5]:
+        m.box(M1, m.strips[0] - 0.08, -0.80, m.strips[0] + 0.08, 0)
+        rect(M1, m.xs(0) - 0.23, m.sy - 0.15, m.xs(0) + 0.23, yt + 0.5)
+        m.box(M1, m.strips[1] - 0.08, wn, m.strips[1] + 0.08, wn + 0.80)
+    # x: mx1's drain under its source to its gate pad (left), mx2's drain to its pad (right)
+    mx1.box(M1, -0.60, wn + 0.15, -0.34, wn + 1.10)
+    mx1.box(M1, -0.60, wn + 0.80, mx1.strips[1] + 0.23, wn + 1.10)
+    mx2.box(M1, na + 0.34, wn + 0.15, na + 0.60, wn + 1.10)
+    mx2.box(M1, mx2.strips[1] - 0.23, wn + 0.80, na + 0.60, wn + 1.10)
+    xj = [mx1.pt((-0.60 + mx1.strips[1] + 0.23) / 2, wn + 0.95),
+          mx2.pt((mx2.strips[1] - 0.23 + na + 0.60) / 2, wn + 0.95)]
+    for bx, by in xj:
+        via(bx, by, 1, 2, pad1=False)
+    wire(M2, xj)
+    # x from mpm: Metal2 east, down the gap between ms1 and ms2 to the x join
+    x_down = (ms1.x + na + ms2.x) / 2
+    wire(M2, [(x5, y_x), (x_down, y_x), (x_down, xj[0][1])])
+    # vbmix: ms1 and ms2 drains joined under them, a stub down to Metal3, which rises to Metal4
+    rect(M1, ms1.xs(1) - 0.23, ms1.pt(0, wn + 0.80)[1], ms2.xs(1) + 0.23, ms1.pt(0, wn + 1.10)[1])
+    x3 = (ms1.xs(1) + ms2.xs(1)) / 2
+    y3 = ms1.pt(0, wn + 1.70)[1]
+    rect(M1, x3 - 0.155, y3, x3 + 0.155, ms1.pt(0, wn + 0.80)[1])
+    via(x3, y3, 1, 3)
+    wire(M3, [(x3, y3), (x3, y_vb)])
+    via(x3, y_vb, 3, 4)
+    # ring's tap row over the row's east end
+    tap("ptap1", ring_l, yt, devs[5].x + na + 1.3 - ring_l, 1.0)
+    return x3
+
+
+def if_band(xc, mp1, mp2, gates, x_ifp, x_ifn, y_nt):
+    """IF passives over the loads, mirrored about the core's axis xc with IFP on the left, IFN on the
+    right: C_ff and the two C_IF halves in one row, Rc1 and Rc2 with their end dummies above; the
+    IF lines rise to pins on the top edge. C_IF is two cross-connected halves stacked on the axis:
+    cifa (top plate IFP, bottom IFN) over cifb (top IFN, bottom IFP), so each IF net holds one top
+    and one bottom plate, and neither IF line crosses the axis (the crossing is in the dielectric)."""
+    # IF risers from the load drains up to a Metal4 bus under the row, west/east to the IF spines
+    y_bus = y_nt + 2.3
+    x_sp, x_sn = xc - 22.5, xc + 22.5
+    for x, spine, drain in ((x_ifp, x_sp, mp1.dy), (x_ifn, x_sn, mp2.dy)):
+        wire(M3, [(x, YB + rows()["t1"] + 0.65), (x, y_bus)])
+        via(x, drain, 1, 3, pad1=False)
+        via(x, y_bus, 3, 4)
+        wire(M4, [(x, y_bus), (spine, y_bus)], width=0.5)
+        via(spine, y_bus, 3, 4)
+    # row 1: cf1 | cifa over cifb | cf2
+    gap, gap_v = 3.0, 2.0
+    yr1 = y_bus + 1.7
+    ya, yb_ = yr1 + CIF + gap_v, yr1
+    y_mid = yr1 + CIF + gap_v / 2
+    mim(CIF, xc - CIF / 2, ya)
+    mim(CIF, xc - CIF / 2, yb_)
+    ycf = yr1 + (2 * CIF + gap_v - CF) / 2
+    cf1_x, cf2_x = xc - CIF / 2 - gap - CF, xc + CIF / 2 + gap
+    mim(CF, cf1_x, ycf)
+    mim(CF, cf2_x, ycf)
+    # top plates: cifa to cf1 (IFP), cifb to cf2 (IFN), on TopMetal1
+    rect(TM1, cf1_x + CF - 1.0, ya + 1.0, xc - CIF / 2 + 1.0, ya + CIF - 1.0)
+    rect(TM1, xc + CIF / 2 - 1.0, yb_ + 1.0, cf2_x + 1.0, yb_ + CIF - 1.0)
+    # bottom plates: Metal5 tab, Via4, Metal4 out to the spine; cifa (IFN) east, cifb (IFP) west
+    for sign, y, spine in ((+1, ya + CIF / 2, x_sn), (-1, yb_ + CIF / 2, x_sp)):
+        xe = xc + sign * (CIF / 2 + 0.6)
+        rect(M5, xe - sign * 0.05, y - 0.5, xe + sign * 0.6, y + 0.5)
+        via(xe + sign * 0.3, y, 4, 5)
+        wire(M4, [(xe + sign * 0.3, y), (spine, y)])
+        via(spine, y, 3, 4)
+    # cf bottom plates (cmfb) to the axis on Metal4, down to the cmfb riser
+    for sign, edge in ((-1, cf1_x + CF), (+1, cf2_x)):
+        xe = edge - sign * 0.6
+        rect(M5, xe + sign * 0.05, y_mid - 0.5, xe - sign * 0.6, y_mid + 0.5)
+        via(xe - sign * 0.3, y_mid, 4, 5)
+        wire(M4, [(xe - sign * 0.3, y_mid), (xc, y_mid)])
+    via(xc, y_mid, 3, 4)
+    # cf top plates (IFP, IFN) out to the spines on TopMetal1
+    for x_out, spine in ((cf1_x + 1.0, x_sp), (cf2_x + CF - 1.0, x_sn)):
+        rect(TM1, min(x_out, spine - 0.9), y_mid - 1.0, max(x_out, spine + 0.9), y_mid + 1.0)
+        via(spine, y_mid, 3, 6)
+    # row 2: cmfb resistors side by side about the axis, a shorted rppd dummy segment at each end
     big = rppd_cell(RBIG)
-    TOP.add(gdstk.Reference(big, (95.0, 60.0)))
-    TOP.add(gdstk.Reference(big, (112.0, 60.0)))
-    # dummy segments at both ends, shorted onto the end they flank (IFP, IFN)
+    y0 = yr1 + 2 * CIF + gap_v + 1.4
+    x0 = xc - 15.75
+    TOP.add(gdstk.Reference(big, (x0, y0)))
+    TOP.add(gdstk.Reference(big, (x0 + 17.0, y0)))
     seg = rppd_cell({"w": RBIG["w"], "l": RBIG["l"] / RBIG["n"]})
-    top_pad = 60.0 + RBIG["l"] / RBIG["n"] + 0.28
-    for x, strap, end in ((93.0, 92.0, 95.48), (128.0, 129.2, 126.02)):
-        TOP.add(gdstk.Reference(seg, (x, 60.0)))
-        rect(M1, min(x + 0.02, end), 59.57, max(x + 0.48, end), 59.87)
+    top_pad = y0 + RBIG["l"] / RBIG["n"] + 0.28
+    yl1, yl2 = y0 - 0.43, y0 - 0.13
+    for x, strap, end, spine in ((x0 - 2.0, x0 - 3.0, x0 + 0.48, x_sp), (x0 + 33.0, x0 + 34.2, x0 + 31.02, x_sn)):
+        TOP.add(gdstk.Reference(seg, (x, y0)))
+        rect(M1, min(x + 0.02, end), yl1, max(x + 0.48, end), yl2)
         rect(M1, min(x + 0.02, strap), top_pad - 0.15, max(x + 0.48, strap + 0.3), top_pad + 0.15)
-        rect(M1, strap, 59.57, strap + 0.3, top_pad + 0.15)
-        rect(M1, min(strap, x), 59.57, max(strap + 0.3, x + 0.48), 59.87)
-    rect(M1, 109.02, 59.57, 112.48, 59.87)
-    via(x_cm, 59.72, 1, 3)
-    wire(M3, [(x_cm, gmid[1]), (x_cm, 46.0)])
-    via(x_cm, 46.0, 3, 5)
-    label(50, "cmfb", 100.0, gmid[1])
-    mim(CF, 95.0, 40.0)
-    mim(CF, 113.0, 40.0)
-    rect(M5, 95.0 + CF, 45.0, 113.0, 47.0)
-    # ifp: load drain riser east on Metal4, down Metal3 at x 95.25 to rc1, cf1 and cif
-    y_ifp, y_ifn = yc + 20.0, yc + 18.0
-    via(x_ifp, y_ifp, 3, 4)
-    wire(M4, [(x_ifp, y_ifp), (95.25, y_ifp)])
-    via(95.25, y_ifp, 3, 4)
-    via(95.25, 59.72, 1, 3)
-    wire(M3, [(95.25, y_ifp), (95.25, 27.0)])
-    rect(TM1, 96.0, 40.0 + CF - 1.0, 98.0, 57.8)
-    via(97.0, 56.8, 3, 6)
-    wire(M3, [(95.25, 56.8), (97.0, 56.8)])
-    wire(M3, [(95.25, 27.0), (95.25, EDGE)])
-    label(30, "IFP", 95.25, EDGE + 0.3, port=True)
-    # ifn: down Metal3 at x 126.25 to rc2, cf2 and cif
-    via(x_ifn, y_ifn, 3, 4)
-    wire(M4, [(x_ifn, y_ifn), (126.25, y_ifn)])
-    via(126.25, y_ifn, 3, 4)
-    via(126.25, 59.72, 1, 3)
-    wire(M3, [(126.25, y_ifn), (126.25, 27.0)])
-    rect(TM1, 124.0, 40.0 + CF - 1.0, 126.0, 57.8)
-    via(125.0, 56.8, 3, 6)
-    wire(M3, [(125.0, 56.8), (126.25, 56.8)])
-    wire(M3, [(126.25, 27.0), (126.25, EDGE)])
-    label(30, "IFN", 126.25, EDGE + 0.3, port=True)
-    # cif: top plate IFP (tab west), bottom plate IFN (Metal5 tab east)
-    mim(CIF, 98.0, 22.0)
-    rect(TM1, 94.3, 26.0, 99.0, 28.0)
-    via(95.25, 27.0, 3, 6)
-    rect(M5, 98.0 + CIF, 26.0, 111.0, 28.0)
-    via(110.5, 27.0, 4, 5)
-    wire(M4, [(110.5, 27.0), (126.25, 27.0)])
-    via(126.25, 27.0, 3, 4)
+        rect(M1, strap, yl1, strap + 0.3, top_pad + 0.15)
+        rect(M1, min(strap, x, spine - 0.25), yl1, max(strap + 0.3, x + 0.48, spine + 0.25), yl2)
+        via(spine, (yl1 + yl2) / 2, 1, 3, pad1=False)
+    rect(M1, x0 + 14.02, yl1, x0 + 17.48, yl2)
+    # cmfb: load gates' join up the axis on Metal3, through row 1, to the resistors' middle
+    gmid = ((gates[0][0] + gates[1][0]) / 2, gates[0][1])
+    via(*gmid, 1, 3)
+    wire(M3, [gmid, (xc, (yl1 + yl2) / 2)])
+    via(xc, (yl1 + yl2) / 2, 1, 3, pad1=False)
+    label(30, "cmfb", xc, gmid[1] + 3.0)
+    # IF spines to pins on the top edge
+    y_top = y0 + RBIG["l"] / RBIG["n"] + 2.5
+    for spine, name in ((x_sp, "IFP"), (x_sn, "IFN")):
+        wire(M3, [(spine, y_bus), (spine, y_top)], width=0.5)
+        label(30, name, spine, y_top - 0.3, port=True)
 
 
 def main():

@@ -32,7 +32,9 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 800, 900)
+    box = view.active_cellview().cell.dbbox()
+    height = 900
+    view.save_image(png, round(height * box.width() / box.height()) + 40, height)
     print(f"plot: {png}")
 
 
