@@ -19,13 +19,25 @@ TOP_CODE = 15
 
 FULL_SCALE = 0.2  # V diff peak: 41 dB at -45 dBm, 7 dB over the highest untrimmed row (34 dB)
 
+# the largest designed step: the mixer current is I_u (14 + code), so no code step moves the current by
+# more than 20 log(15/14) = 0.60 dB, and the gain, degenerated and loaded by the transconductors' own
+# output conductance, by less (DR-6, DR-11). A final bracket wider than this is no neighbouring pair of
+# codes (a trim line wired in another order, a broken branch), and its nearer end may lie far from the
+# target: the die is refused (R-7)
+MAX_STEP_DB = 20.0 * math.log10(15.0 / 14.0)
+
+# two distances to the target within this are a tie, which keeps the lower code: a reading's round trip
+# through a peak amplitude moves its dB value by ~1e-14, so an exact comparison would be chance
+TIE_DB = 1e-9
+
 # one netlist and seed in two sessions: round-off only; another mismatch draw: mV and % (DR-8)
 VBMIX_TOLERANCE = 20e-6
 CURRENT_TOLERANCE = 2e-4
 
 
 class TrimError(measure.MeasureError):
-    """The die can't be trimmed: a bad reading, a gain that does not rise, 28 dB out of reach, or another die."""
+    """The die can't be trimmed: a bad reading, a gain that does not rise, 28 dB out of reach, a final
+    bracket wider than a designed step, or another die."""
 
 
 @dataclass
@@ -36,30 +48,43 @@ class TrimResult:
     target_db: float = TARGET_DB
 
 
-def trim(read_if_amplitude, target_db=TARGET_DB, full_scale=FULL_SCALE):
-    """Trim one die by read_if_amplitude(code) -> IF peak in V; returns a TrimResult or raises TrimError."""
+def readings_text(readings):
+    """The readings in the order taken, as `code: gain dB` pairs, for a refusal's message."""
+    if not readings:
+        return "no reading taken"
+    return "readings " + ", ".join(f"{code}: {gain:.3f}" for code, gain in readings.items()) + " dB"
+
+
+def trim(read_if_amplitude, target_db=TARGET_DB, full_scale=FULL_SCALE, max_step_db=MAX_STEP_DB):
+    """Trim one die by read_if_amplitude(code) -> IF peak in V; returns a TrimResult or raises TrimError.
+
+    Every refusal names the readings taken until then.
+    """
     reference = measure.available_amplitude(TONE_DBM)
     readings = {}
+
+    def refuse(message):
+        return TrimError(f"{message} ({readings_text(readings)})")
 
     def gain(code):
         if code in readings:
             return readings[code]
         amplitude = read_if_amplitude(code)
         if amplitude is None:
-            raise TrimError(f"code {code}: no reading")
+            raise refuse(f"code {code}: no reading")
         if not isinstance(amplitude, numbers.Real) or not math.isfinite(amplitude):
-            raise TrimError(f"code {code}: reading {amplitude!r} is not a finite peak amplitude")
+            raise refuse(f"code {code}: reading {amplitude!r} is not a finite peak amplitude")
         if amplitude <= 0:
-            raise TrimError(f"code {code}: reading {amplitude:g} V is not positive")
+            raise refuse(f"code {code}: reading {amplitude:g} V is not positive")
         if amplitude >= full_scale:
-            raise TrimError(f"code {code}: reading {amplitude:g} V is at or above full scale {full_scale:g} V")
+            raise refuse(f"code {code}: reading {amplitude:g} V is at or above full scale {full_scale:g} V")
         readings[code] = measure.gain_db(float(amplitude), reference)
         # every pair of readings taken, in code order
         ordered = sorted(readings.items())
         for (low, g_low), (high, g_high) in zip(ordered, ordered[1:]):
             if g_high <= g_low:
-                raise TrimError(f"gain does not rise with code: {g_low:.3f} dB at code {low}, "
-                                f"{g_high:.3f} dB at code {high}")
+                raise refuse(f"gain does not rise with code: {g_low:.3f} dB at code {low}, "
+                             f"{g_high:.3f} dB at code {high}")
         return readings[code]
 
     # successive approximation from the msb: keep each bit while the gain is at or below the target,
@@ -70,13 +95,21 @@ def trim(read_if_amplitude, target_db=TARGET_DB, full_scale=FULL_SCALE):
             code |= bit
     # pinned ends
     if code == TOP_CODE and gain(TOP_CODE) < target_db:
-        raise TrimError(f"{target_db:g} dB out of reach: {gain(TOP_CODE):.3f} dB at code {TOP_CODE}")
+        raise refuse(f"{target_db:g} dB out of reach: {gain(TOP_CODE):.3f} dB at code {TOP_CODE}")
     if code == 0 and gain(0) > target_db:
-        raise TrimError(f"{target_db:g} dB out of reach: {gain(0):.3f} dB at code 0")
+        raise refuse(f"{target_db:g} dB out of reach: {gain(0):.3f} dB at code 0")
     # the code and the one above bracket the target: the nearer is kept (a tie keeps the lower); the
     # four readings hold both but at the low end, where code 0 is a fifth; no code is read twice
-    if code < TOP_CODE and abs(gain(code + 1) - target_db) < abs(gain(code) - target_db):
-        code += 1
+    if code < TOP_CODE:
+        width = gain(code + 1) - gain(code)
+        if width > max_step_db:
+            raise refuse(f"codes {code} and {code + 1} bracket {target_db:g} dB {width:.3f} dB apart, "
+                         f"wider than the largest designed step {max_step_db:.3f} dB")
+        if abs(gain(code + 1) - target_db) < abs(gain(code) - target_db) - TIE_DB:
+            code += 1
+    if abs(readings[code] - target_db) > max_step_db / 2.0:
+        raise refuse(f"code {code} keeps {readings[code]:.3f} dB, more than half the largest designed "
+                     f"step ({max_step_db / 2.0:.3f} dB) from {target_db:g} dB")
     return TrimResult(code, readings[code], dict(readings), target_db)
 
 

@@ -226,3 +226,84 @@ def test_same_die_bad_pair_raises(bad):
         trim.same_die(MODEL, bad)
     with pytest.raises(trim.TrimError):
         trim.same_die(bad, MODEL)
+
+
+# ---- the tie rule ----
+
+def test_an_exact_tie_keeps_the_lower_code_and_a_hair_either_way_decides():
+    # 27.895 dB lies 0.235 dB over code 6 (27.66) and as far under code 7 (28.13), within round-off
+    middle = (TABLE[6] + TABLE[7]) / 2
+    assert trim.trim(Reader(), target_db=middle).code == 6
+    # a micro-decibel either way decides
+    assert trim.trim(Reader(), target_db=middle - 1e-6).code == 6
+    assert trim.trim(Reader(), target_db=middle + 1e-6).code == 7
+
+
+# ---- a bracket wider than a designed step (R-7) ----
+
+# trim lines wired in the order (2, 0, 1, 3): TRIM0..TRIM3 drive the branches of 4, 1, 2 and 8 units
+# on top of the fixed 14, so the codes no longer step by one unit
+WIRED = (4, 1, 2, 8)
+
+
+def units_wired(code, weights=WIRED):
+    return 14 + sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+
+
+def wired_table(gain_at_code8, weights=WIRED):
+    """Gains of a die whose trim lines are wired out of order; gain follows the current, 20 log(units)."""
+    return [gain_at_code8 + 20 * math.log10(units_wired(code, weights) / units_wired(8, weights))
+            for code in range(16)]
+
+
+def test_wired_order_case_is_refused_and_names_the_readings():
+    # a die 0.84 dB high with the lines wired (2, 0, 1, 3): readings 8: 29.42, 4: 26.52, 6: 27.03,
+    # 7: 28.97 dB all rise, and code 6 would be kept at 27.03 dB, 0.97 dB off
+    readings = {8: 29.42, 4: 26.52, 6: 27.03, 7: 28.97}
+    table = [readings.get(code, 0.0) for code in range(16)]
+    reader = Reader(table)
+    with pytest.raises(trim.TrimError, match="wider than the largest designed step") as refusal:
+        trim.trim(reader)
+    assert reader.calls == [8, 4, 6, 7]
+    assert "readings 8: 29.420, 4: 26.520, 6: 27.030, 7: 28.970 dB" in str(refusal.value)
+
+
+@pytest.mark.parametrize("offset", np.arange(-1.6, 1.61, 0.1))
+def test_a_wired_out_of_order_die_is_refused_or_trimmed_within_half_a_step(offset):
+    # at every die offset the search either keeps a code within half a designed step of 28 dB or
+    # refuses; it never keeps a far code (up to 1.6 dB off without the bracket's check)
+    table = wired_table(28.4 + offset)
+    try:
+        result = trim.trim(Reader(table))
+    except trim.TrimError as refusal:
+        assert "readings" in str(refusal)
+        return
+    assert abs(result.gain_db - 28.0) <= trim.MAX_STEP_DB / 2
+
+
+def test_wired_in_order_die_trims_at_every_offset():
+    # the same die law with the lines in order: never refused within the reach
+    for offset in np.arange(-1.0, 1.01, 0.1):
+        result = trim.trim(Reader(wired_table(28.4 + offset, weights=(1, 2, 4, 8))))
+        assert abs(result.gain_db - 28.0) <= trim.MAX_STEP_DB / 2
+
+
+def test_largest_designed_step_is_one_unit_over_fourteen():
+    assert trim.MAX_STEP_DB == pytest.approx(0.5993, abs=1e-4)
+
+
+def test_a_kept_code_far_from_target_is_refused_at_the_top():
+    # 28 dB just reached at code 15 is kept; a bracket can't form above code 15, so the kept reading
+    # is held to half a step of the target on its own
+    table = [t - TABLE[15] + 28.0 for t in TABLE]
+    assert trim.trim(Reader(table)).code == 15
+
+
+@pytest.mark.parametrize("refusal, table, target", [
+    ("out of reach", TABLE, 24.0),
+    ("does not rise", TABLE[:4] + [28.60] + TABLE[5:], 28.0),
+])
+def test_every_refusal_names_the_readings(refusal, table, target):
+    with pytest.raises(trim.TrimError, match=refusal) as error:
+        trim.trim(Reader(table), target_db=target)
+    assert "readings 8: " in str(error.value)
