@@ -1,0 +1,1 @@
+magic -dnull extract.tcl

@@ -1,0 +1,1 @@
+netgen -batch netgen.tcl

@@ -1,0 +1,1 @@
+cd spec/lo_buffer/ss_cold && ngspice -b run.sp

@@ -1,0 +1,1 @@
+python3 benches/lo_buffer_post.py

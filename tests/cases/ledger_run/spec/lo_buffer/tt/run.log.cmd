@@ -1,0 +1,1 @@
+cd spec/lo_buffer/tt && ngspice -b run.sp
