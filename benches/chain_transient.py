@@ -11,6 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import chain_post  # noqa: E402
 import model_session  # noqa: E402
 
+# bench chain's high-gain transient (benches/chain.sp): the reference follows the chain's line
+TRAN = "tran 10p 500n 90n 20p"
+
 DECK = """* whole-chain transient of murfrontend, high gain, code {code}, {vdd:g} V, {temp:g} C
 .include {header}
 .include {netlist}
@@ -23,7 +26,7 @@ set wr_singlescale
 * the point: the code by alters, no reset
 op
 {levels}save v(ifp) v(ifn) v(rfsrc) v(vdd) i(vvdd)
-tran 10p 500n 90n 20p
+{tran}
 wrdata chain_hg.txt v(ifp) v(ifn) v(rfsrc) v(vdd) i(vvdd)
 * the die pair at code 8, 27 c, 1.2 v
 alterparam code=8
@@ -49,7 +52,7 @@ def run(folder, header, netlist, code, vdd, temp):
     if abs(point - vdd) > 1e-9:
         raise model_session.SessionError(f"the header's supply {point:g} V is not the point's {vdd:g} V")
     text = DECK.format(header=header, netlist=netlist, root=model_session.ROOT, code=code, vdd=vdd,
-                       temp=temp, branch=branch, levels=model_session.levels(vdd, code=code))
+                       temp=temp, branch=branch, levels=model_session.levels(vdd, code=code), tran=TRAN)
     values = model_session.run(folder, text, name="chain_transient")
     cg, _, cm, _, _ = chain_post.convert(folder / "chain_hg.txt")
     return cg, cm, model_session.die_pair(values)

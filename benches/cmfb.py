@@ -23,7 +23,8 @@ CELL, NET, PROBE_NET, LOAD = "mixer_core", "cmfb", "cmfb_tian", "sg13_lv_pmos"
 def split_at_gates(netlist, cell=CELL, net=NET, probe=PROBE_NET, model=LOAD, drain=None):
     """The netlist with the gates of `model` devices inside `cell` moved from `net` to `probe`, and the probe added.
 
-    With `drain` given, only devices whose drain is on that net move (one side of a mirror).
+    With `drain` given, only devices with that net on a channel terminal move (one side of a mirror):
+    drain or source, since an extraction may name a finger's terminals either way round.
     """
     lines = netlist.replace("\n+", " ").split("\n")
     inside, moved, out = False, 0, []
@@ -40,7 +41,8 @@ def split_at_gates(netlist, cell=CELL, net=NET, probe=PROBE_NET, model=LOAD, dra
             out += [f"vtian {net} {probe} dc 0 ac {{tian_v}}", f"itian 0 {net} dc 0 ac {{tian_i}}"]
             inside = False
         elif (inside and first[:1] in ("x", "m") and len(words) > 5 and words[5].lower() == model
-              and words[2].lower() == net.lower() and (drain is None or words[1].lower() == drain.lower())):
+              and words[2].lower() == net.lower()
+              and (drain is None or drain.lower() in (words[1].lower(), words[3].lower()))):
             words[2] = probe
             line = " ".join(words)
             moved += 1

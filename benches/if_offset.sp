@@ -7,14 +7,8 @@ vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
 vlo losrc 0 dc 0 sin(0 {2*sqrt(0.1*pwr(10, plo_dbm/10))} {flo})
 rlo losrc lo 50
-* duty integrator starts in its settled range (0.39..0.65 V): from vdd it would slew ~200 ns at
-* ss_cold with lop stalled (design notes); bench startup shows the real start
-.ic v(xdut.xlo.vc)=0.5
-* lo buffer held at rest for the operating point (lop low, lon high), let go in the first 10 ps (as
-* tone_sources.spice)
-vlohold lohold 0 dc 100 pwl(0 100 10p 0)
-blopr xdut.lop 0 i = v(lohold)*v(xdut.lop)
-blonr xdut.lon vdd i = v(lohold)*(v(xdut.lon) - v(vdd))
+* the lo buffer held at the operating point where the design puts it running, let go in the first 10 ps
+.include lo_start.spice
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,16 +1,21 @@
-"""Low-gain IIP3 of the whole macro by a two-tone transistor transient at ss_cold (DR-5), outside CI.
+"""IIP3 of the whole macro by a two-tone transistor transient (DR-5), outside CI: two cases, low gain at
+ss_cold (the row iip3_lg's worst corner) and high gain at tt (the datasheet's figure).
 
-The netlist is the one signoff assembles for bench lna_ac at the corner (its run folder's model,
-option, temperature and supply lines and its cells.spice, so the mixer core is its extraction); the
-deck around it is written here and run by ngspice -b, one run per input level, two side by side.
+The netlist is the one signoff assembles for bench lna_ac at the case's corner (its run folder's
+model, option, temperature and supply lines and its cells.spice, so the mixer core is its
+extraction); the deck around it is written here and run by ngspice -b, one run per case and input
+level, two side by side. Besides the IF, the run keeps LNAOUT, so each IM3 product is split into what
+the LNA hands the mixer (its RF IM3, carried to the IF by the tone's own conversion) and the rest,
+the mixer's.
 
-    python3 benches/iip3_two_tone.py                     make iip3: -30 and -24 dBm per tone
-    python3 benches/iip3_two_tone.py --levels=-33,-27    other levels (two or more)
+    python3 benches/iip3_two_tone.py                     make iip3: both cases, two levels each
+    python3 benches/iip3_two_tone.py --case=lg           one case
+    python3 benches/iip3_two_tone.py --case=hg --levels=-48,-42    other levels (two or more)
     python3 benches/iip3_two_tone.py --post              the figures again from the last runs' files
     python3 benches/iip3_two_tone.py --reltol=1e-4       the same at a tighter tolerance (own folders)
 
-Prints "name = number" lines per level (suffix _m30 for -30 dBm) and across levels, and exits
-non-zero when a run or a measurement fails.
+Prints "name = number" lines per case and level (prefix lg_ or hg_, suffix _m30 for -30 dBm) and
+across levels, and exits non-zero when a run or a measurement fails.
 """
 
 import argparse
@@ -21,6 +26,7 @@ import subprocess
 import sys
 import time
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +38,6 @@ from murfrontend import measure  # noqa: E402
 CONFIG = "signoff/murfrontend.toml"
 LIMITS = ROOT / "signoff" / "murfrontend.limits.toml"
 OUT = ROOT / "build" / "iip3"
-CORNER = "ss_cold"
 
 F_LO = 2442.5e6
 # IF offsets of the two tones: IM3 at 2 f1 - f2 = 1.6 MHz and 2 f2 - f1 = 3.4 MHz
@@ -46,9 +51,21 @@ SETTLE = 3.0e-6
 MARGIN = 10e-9
 # an empty bin for the numerical floor: no odd product f1 + k (f2 - f1) and no even one k (f2 - f1)
 F_FLOOR = 1.4e6
-LEVELS = (-30.0, -24.0)
 PLO_DBM = -6.0
 WAVES = ["v(ifp)", "v(ifn)", "v(rfsrc)"]
+LNA_WAVE = "v(xdut.lnaout)"
+
+
+@dataclass(frozen=True)
+class Case:
+    corner: str
+    hg: int          # CTRLG: 1 high gain, 0 low gain
+    levels: tuple    # available power of each tone, dBm
+
+
+# low gain at ss_cold (e3a93b8: -5.55 dBm at -30 dBm, IM3 slope 2.67 up to -24 dBm); high gain at tt,
+# where the model reads about -17 dBm: -45 and -39 dBm keep the IF under 0.2 V and IM3 40 dB down
+CASES = {"lg": Case("ss_cold", 0, (-30.0, -24.0)), "hg": Case("tt", 1, (-45.0, -39.0))}
 
 
 class TwoToneError(RuntimeError):
@@ -132,11 +149,62 @@ def level_name(p_dbm):
     return ("m" if p_dbm < 0 else "p") + text
 
 
-def measure_level(path, p_in_dbm, settle=None, window=None):
-    """Figures of one level's run from its waveform file (a dict of name: value)."""
+def rf_amplitudes(t, v, frequencies, start, window):
+    """Complex peak amplitudes (A e^(j theta) of A cos(2 pi f t + theta)) of v at each RF frequency,
+    fitted together by least squares over [start, start + window] on the simulator's points.
+
+    At LNAOUT the tones, their IM3 products, the LO's feedthrough and the switching's images lie
+    0.2 MHz apart around fLO, where 5 us holds whole periods of the offsets but not of fLO itself:
+    a DFT would leak the tones (70 dB above the IM3) into the IM3 bins, a joint fit does not.
+    """
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    keep = (t >= start) & (t <= start + window)
+    if keep.sum() < 16 * F_LO * window:
+        raise TwoToneError(f"{keep.sum()} samples in the window: too few for RF at {F_LO / 1e9:g} GHz")
+    tk = t[keep]
+    basis = [np.ones_like(tk)]
+    for f in frequencies:
+        basis += [np.cos(2 * np.pi * f * tk), np.sin(2 * np.pi * f * tk)]
+    coefficients, *_ = np.linalg.lstsq(np.array(basis).T, v[keep], rcond=None)
+    return [complex(coefficients[1 + 2 * i], -coefficients[2 + 2 * i]) for i in range(len(frequencies))]
+
+
+def lna_split(t, v_if, v_rf, p_in_dbm, start, window):
+    """Each IM3 product split between the LNA and the mixer, and the LNA's own IIP3 at LNAOUT.
+
+    The LNA's IM3 at LNAOUT (at fLO + 2 f_IF1 - f_IF2 and fLO + 2 f_IF2 - f_IF1) reaches the IF as
+    the nearby tone does: times the tone's complex conversion IF / LNAOUT. What is left of the IF's
+    IM3 is the mixer's own. Returns per side: the LNA's IIP3 from LNAOUT, the two parts' amplitudes
+    at the IF and the angle between them (0 deg: they add; 180 deg: they cancel).
+    """
+    # the tones, their third- and second-order products and the images about fLO
+    offsets = [F_IF1, F_IF2, 2 * F_IF1 - F_IF2, 2 * F_IF2 - F_IF1, F_IF2 - F_IF1, F_IF1 + F_IF2, 2 * F_IF1, 2 * F_IF2]
+    frequencies = [F_LO] + [F_LO + sign * f for f in offsets for sign in (1, -1)]
+    amplitude = dict(zip(frequencies, rf_amplitudes(t, v_rf, frequencies, start, window)))
+    out = {}
+    for side, (tone, im3) in {"low": (F_IF1, 2 * F_IF1 - F_IF2), "high": (F_IF2, 2 * F_IF2 - F_IF1)}.items():
+        rf_tone, rf_im3 = amplitude[F_LO + tone], amplitude[F_LO + im3]
+        if_tone = measure.tone(t, v_if, tone, start, whole_periods(tone, window))
+        if_im3 = measure.tone(t, v_if, im3, start, whole_periods(im3, window))
+        if abs(rf_tone) == 0 or abs(if_tone) == 0:
+            raise TwoToneError("no tone at LNAOUT or at the IF: nothing to split")
+        lna_part = rf_im3 * if_tone / rf_tone
+        mixer_part = if_im3 - lna_part
+        angle = math.degrees(abs(np.angle(lna_part / mixer_part))) if abs(mixer_part) > 0 else 0.0
+        out[side] = {"lna_iip3_dbm": iip3_dbm(p_in_dbm, abs(rf_tone), abs(rf_im3)),
+                     "im3_lna_part_uv": 1e6 * abs(lna_part), "im3_mixer_part_uv": 1e6 * abs(mixer_part),
+                     "lna_mixer_angle_deg": angle}
+    return out
+
+
+def measure_level(path, p_in_dbm, settle=None, window=None, split=False):
+    """Figures of one level's run from its waveform file (a dict of name: value).
+
+    split: the file holds LNAOUT too, and each IM3 product is split between the LNA and the mixer.
+    """
     settle = SETTLE if settle is None else settle
     window = WINDOW if window is None else window
-    table = measure.read_table(path, WAVES)
+    table = measure.read_table(path, WAVES + ([LNA_WAVE] if split else []))
     t = table["time"]
     if t[-1] < settle + window - 1e-12:
         raise TwoToneError(f"{path}: the run ends at {t[-1] * 1e6:.4g} us, before the window does")
@@ -153,18 +221,24 @@ def measure_level(path, p_in_dbm, settle=None, window=None):
     low, high, worst = sides(p_in_dbm, tones)
     floor = abs(measure.tone(t, v_if, F_FLOOR, start, whole_periods(F_FLOOR, window)))
     available = measure.available_amplitude(p_in_dbm)
-    return {
+    figures = {
         "p_in_dbm": p_in_dbm,
         "fund_low_mv": 1e3 * tones["low"][0],
         "fund_high_mv": 1e3 * tones["high"][0],
         "im3_low_uv": 1e6 * tones["low"][1],
         "im3_high_uv": 1e6 * tones["high"][1],
         "floor_uv": 1e6 * floor,
-        "cg_lg_db": measure.gain_db(tones["low"][0], available),
+        "cg_db": measure.gain_db(tones["low"][0], available),
         "iip3_low_dbm": low,
         "iip3_high_dbm": high,
         "iip3_dbm": worst,
     }
+    if split:
+        for side, parts in lna_split(t, v_if, table[LNA_WAVE], p_in_dbm, start, window).items():
+            figures.update({f"{name.replace('_uv', '')}_{side}_uv" if name.endswith("_uv") else f"{name}_{side}": value
+                            for name, value in parts.items()})
+        figures["lna_iip3_dbm"] = min(figures["lna_iip3_dbm_low"], figures["lna_iip3_dbm_high"])
+    return figures
 
 
 def across_levels(results):
@@ -222,14 +296,14 @@ def header_lines(run_sp, patterns):
     return lines
 
 
-def deck(header, cells, p_dbm, settle=None, window=None, reltol=None):
+def deck(header, cells, p_dbm, case, settle=None, window=None, reltol=None):
     settle = SETTLE if settle is None else settle
     window = WINDOW if window is None else window
     stop = settle + window + MARGIN
     emf = "2*sqrt(0.1*pwr(10, p_dbm/10))"
     return "\n".join([
         f"* iip3 two-tone: {p_dbm:g} dBm per tone at fLO + {F_IF1 / 1e6:g} and fLO + {F_IF2 / 1e6:g} MHz,"
-        f" low gain, code 8, {CORNER}",
+        f" {'high' if case.hg else 'low'} gain, code 8, {case.corner}",
         *header,
         *([f".option reltol={reltol:g}"] if reltol else []),
         f".include {cells}",
@@ -246,11 +320,11 @@ def deck(header, cells, p_dbm, settle=None, window=None, reltol=None):
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
-        "alterparam hg=0",
+        f"alterparam hg={case.hg}",
         "reset",
-        "save " + " ".join(WAVES),
+        "save " + " ".join(WAVES + [LNA_WAVE]),
         f"tran 10p {stop * 1e9:g}n {settle * 1e9:g}n 20p",
-        "wrdata iip3.txt " + " ".join(WAVES),
+        "wrdata iip3.txt " + " ".join(WAVES + [LNA_WAVE]),
         ".endc",
         "",
     ])
@@ -293,76 +367,89 @@ def tag(reltol):
     return f"_reltol{reltol:.0e}" if reltol else ""
 
 
-def folder_of(p_dbm, reltol=None):
-    """A level's run folder: build/iip3/m30, or build/iip3/m30_reltol1e-04 for a tighter run."""
-    return OUT / (level_name(p_dbm) + tag(reltol))
+def folder_of(name, p_dbm, reltol=None):
+    """A case's level's run folder: build/iip3/lg/m30, or build/iip3/lg/m30_reltol1e-04 for a tighter run."""
+    return OUT / name / (level_name(p_dbm) + tag(reltol))
 
 
-def simulate(levels, reltol=None):
-    header, cells = signoff_netlist(CORNER, OUT / "base")
+def simulate(runs, reltol=None):
+    """Run each (case name, level) of `runs`, two ngspice runs at a time."""
     pending = []
-    for p_dbm in levels:
-        folder = folder_of(p_dbm, reltol)
-        folder.mkdir(parents=True, exist_ok=True)
-        for old in ("iip3.txt", "run.log", "minutes.txt"):
-            (folder / old).unlink(missing_ok=True)
-        spiceinit(folder)
-        (folder / "run.sp").write_text(deck(header, cells, p_dbm, reltol=reltol))
-        pending.append((p_dbm, folder))
+    for name in dict.fromkeys(name for name, _ in runs):
+        case = CASES[name]
+        header, cells = signoff_netlist(case.corner, OUT / name / "base")
+        for p_dbm in [p for n, p in runs if n == name]:
+            folder = folder_of(name, p_dbm, reltol)
+            folder.mkdir(parents=True, exist_ok=True)
+            for old in ("iip3.txt", "run.log", "minutes.txt"):
+                (folder / old).unlink(missing_ok=True)
+            spiceinit(folder)
+            (folder / "run.sp").write_text(deck(header, cells, p_dbm, case, reltol=reltol))
+            pending.append((name, p_dbm, folder))
     active, failed = {}, []
     # two ngspice runs at a time, one thread each; os.wait returns whichever ends first
     while pending or active:
         while pending and len(active) < 2:
-            p_dbm, folder = pending.pop(0)
+            name, p_dbm, folder = pending.pop(0)
             log = open(folder / "run.log", "w")
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            active[process.pid] = (p_dbm, folder, process, log, time.monotonic())
+            active[process.pid] = (name, p_dbm, folder, process, log, time.monotonic())
         pid, status = os.wait()
         if pid not in active:
             continue
-        p_dbm, folder, process, log, began = active.pop(pid)
+        name, p_dbm, folder, process, log, began = active.pop(pid)
         process.returncode = code = os.waitstatus_to_exitcode(status)
         log.close()
         minutes = (time.monotonic() - began) / 60.0
         (folder / "minutes.txt").write_text(f"{minutes:.2f}\n")
-        print(f"ngspice at {p_dbm:g} dBm ended after {minutes:.1f} min", flush=True)
+        print(f"ngspice, case {name}, {p_dbm:g} dBm, ended after {minutes:.1f} min", flush=True)
         if code:
-            failed.append(f"ngspice at {p_dbm:g} dBm exited with {code}")
+            failed.append(f"ngspice, case {name}, {p_dbm:g} dBm, exited with {code}")
     if failed:
         raise TwoToneError("; ".join(failed))
-    for p_dbm in levels:
-        check_log(folder_of(p_dbm, reltol) / "run.log")
+    for name, p_dbm in runs:
+        check_log(folder_of(name, p_dbm, reltol) / "run.log")
 
 
-def post(levels, reltol=None):
-    results, lines = [], []
-    for p_dbm in levels:
-        folder = folder_of(p_dbm, reltol)
-        check_log(folder / "run.log")
-        figures = measure_level(folder / "iip3.txt", p_dbm)
-        results.append(figures)
-        lines += [f"{name}_{level_name(p_dbm)} = {value:.4f}" for name, value in figures.items()]
-        lines.append(f"run_minutes_{level_name(p_dbm)} = {float((folder / 'minutes.txt').read_text()):.2f}")
-    lines += [f"{name} = {value:.4f}" for name, value in across_levels(results).items()]
+def post(runs, reltol=None):
+    lines = []
+    for name in dict.fromkeys(name for name, _ in runs):
+        results = []
+        for p_dbm in [p for n, p in runs if n == name]:
+            folder = folder_of(name, p_dbm, reltol)
+            check_log(folder / "run.log")
+            figures = measure_level(folder / "iip3.txt", p_dbm, split=True)
+            results.append(figures)
+            lines += [f"{name}_{key}_{level_name(p_dbm)} = {value:.4f}" for key, value in figures.items()]
+            lines.append(f"{name}_run_minutes_{level_name(p_dbm)} = {float((folder / 'minutes.txt').read_text()):.2f}")
+        lines += [f"{name}_{key} = {value:.4f}" for key, value in across_levels(results).items()]
     print("\n".join(lines))
     (OUT / f"figures{tag(reltol)}.txt").write_text("\n".join(lines) + "\n")
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="two-tone transient IIP3 of the macro, low gain, ss_cold")
-    parser.add_argument("--levels", default=",".join(f"{p:g}" for p in LEVELS),
-                        help="available power of each tone in dBm, commas between (two or more)")
+    parser = argparse.ArgumentParser(description="two-tone transient IIP3 of the macro: low gain at ss_cold, high gain at tt")
+    parser.add_argument("--case", choices=["both", *CASES], default="both", help="which case (both by default)")
+    parser.add_argument("--levels", help="available power of each tone in dBm, commas between (two or more; "
+                        "one case only); the case's own levels by default")
     parser.add_argument("--post", action="store_true", help="measure the last runs' files again")
     parser.add_argument("--reltol", type=float, help="a tighter ngspice reltol than the configuration's 1e-3, "
                         "to see the numerical floor move (run folders get a suffix)")
     args = parser.parse_args(argv)
-    levels = [float(word) for word in args.levels.split(",")]
-    if len(levels) < 2 or len(set(levels)) != len(levels):
-        parser.error("give two or more different levels")
+    names = list(CASES) if args.case == "both" else [args.case]
+    if args.levels:
+        if len(names) != 1:
+            parser.error("--levels needs one --case")
+        levels = [float(word) for word in args.levels.split(",")]
+        if len(levels) < 2 or len(set(levels)) != len(levels):
+            parser.error("give two or more different levels")
+        runs = [(names[0], p) for p in levels]
+    else:
+        runs = [(name, p) for name in names for p in CASES[name].levels]
     try:
         if not args.post:
-            simulate(levels, args.reltol)
-        post(levels, args.reltol)
+            simulate(runs, args.reltol)
+        post(runs, args.reltol)
     except (TwoToneError, measure.MeasureError) as error:
         print(f"iip3_two_tone failed: {error}", file=sys.stderr)
         return 1

@@ -13,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model_session  # noqa: E402
 from murfrontend import measure, model  # noqa: E402
 
-# the duty loop settles in ~350 ns (bench lo_buffer): the transient runs this long before its
-# window of 100 lo periods, where bench model's needs 100 ns
+# the duty loops settle in ~350 ns (bench lo_buffer): the session's transient runs on this long
+# before its duty window of 100 lo periods (the model's other readings end at ~105 ns)
 SETTLE_DUTY = 450e-9
 
 
@@ -22,9 +22,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        text = model_session.deck(header, netlist, codes=[8], tran_stop=SETTLE_DUTY + model_session.WINDOW)
+        text = model_session.deck(header, netlist, codes=[8], mixer_sweeps=True, iip2=True, duty_settle=SETTLE_DUTY)
         values = model_session.run(folder, text)
-        fig = model_session.figures(folder, values).check(every_code=False)
+        fig = model_session.figures(folder, values, duty_settle=SETTLE_DUTY).check(every_code=False, lna=())
         print(f"iip2_dbm = {model.iip2_dbm(fig):.3f}")
         # for the record
         print(f"duty_lop_pct = {100 * fig.duty['P']:.3f}")

@@ -1,7 +1,15 @@
 """The cascade model's block figures from one ngspice session of the whole macro, probed in place.
 
 The session simulates the netlist that every bench simulates, with the corner's header, so one seed
-is one die (DR-8).
+is one die (DR-8). Each block is excited on its own:
+
+- the LNA from the RF source at RFIN, read at its output (LNAOUT) and at the mixer's gate;
+- the mixer from a test current into its gate (rfg), the RF source quiet, read at the IF;
+
+each once with the LO held (.ac, the static gains at every code) and once with the LO running (one
+short transient, the two excitations one after the other). A whole-chain transient with the tone at
+RFIN (benches/chain_transient.py) is the reference the model is judged against; nothing of it feeds
+the model.
 """
 
 import math
@@ -15,35 +23,56 @@ from murfrontend import measure, model
 
 ROOT = Path(__file__).resolve().parents[1]
 F_LO = 2442.5e6
+PERIOD = 1.0 / F_LO
 F_TONE = F_LO + 2.5e6
-N_PROBE = 100                      # probe at fLO (N + 1) / N: IF fLO / N, window N LO periods
-F_PROBE = F_LO * (N_PROBE + 1) / N_PROBE
-F_IF_PROBE = F_LO / N_PROBE
 F_IIP2 = F_LO + 11.25e6            # middle of the IIP2 tones (fLO + 10 and + 12.5 MHz)
-WINDOW = N_PROBE / F_LO
-SETTLE = 100e-9                    # as bench chain: the gate's dc settles from the LO's kick (Rb Cc 43 ns)
+TONE_DBM = -45.0                   # the chain's and the trim's tone
+
+# the transient, in LO periods from its start (the LO buffer let go in its first 10 ps): the mixer's
+# window first, from 100 ns as bench chain's (the duty loops settle over ~100 ns at ss_cold, and the
+# LO's start leaves a decaying fLO component on the gate for ~40 ns: design notes), then the lna's
+N_MIX = 100                        # mixer window: IF at fLO/100, 100 LO periods (40.9 ns)
+F_GATE = F_LO * (N_MIX + 1) / N_MIX
+F_IF_PROBE = F_LO / N_MIX
+MIX_START = 245                    # 100.3 ns
+MIX_END = MIX_START + N_MIX
+# the test current (from 0) stops at its first zero crossing after the window, a whole number of its
+# periods, where a second source of the opposite sign starts
+GATE_OFF = math.ceil(MIX_END * (N_MIX + 1) / N_MIX) / F_GATE
+RF_ON = MIX_END + 2                # the rf tone starts (phase 0) two lo periods after the mixer's window
+N_LNA = 50                         # lna window: tone at fLO 51/50, 51 of its periods in 50 LO periods
+F_LNA = F_LO * (N_LNA + 1) / N_LNA
+LNA_START = RF_ON + 6              # 2.5 ns after the tone starts: the tanks' q ~3 settle in ~0.4 ns
+LNA_END = LNA_START + N_LNA
+N_DUTY = 100                       # duty window (bench model_iip2): 100 LO periods at the run's end
+
 BRANCH = ["xmpc4", "xmtc0", "xmtc1", "xmtc2", "xmtc3"]   # bias cascodes sourcing VBMIX
 SWEEP_MIX = (10e-6, 0.25e-6)       # +/- current into rfg through Rb (10 kohm): +/- 100 mV
 SWEEP_LNA = (5e-6, 0.125e-6)       # +/- current into g1 through R_B and VB1 (~25 kohm): +/- 125 mV
 SPAN_MIX, SPAN_LNA = 0.06, 0.08    # fit spans at the gates, V
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.#-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NOISE_LINE = re.compile(r"^\s*(onoise_\S.*?)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NOISE_SUM_TOLERANCE = 1e-3         # devices' totals against the printed output total, in power
 
-# probes at the top level draw no mismatch: a test current into the mixer's rf gate, dc currents
-# into the two rf gates, if and lo holds, each a source behind 1 Tohm that an alter turns into a
-# 10 mohm hold after the operating point
+# probes at the top level draw no mismatch (only the kit's devices do)
 CIRCUIT = """* model session of murfrontend: block figures of the whole macro, one die
 .include {header}
 .include {netlist}
 .include {root}/cells/murfrontend.spice
 .include {root}/benches/fixture.spice
-.param flo={flo} fprobe={fprobe} prf_dbm=-45 plo_dbm=-6
+.param flo={flo} flna={flna} fgate={fgate} prf_dbm={prf_dbm:g} plo_dbm=-6
 vvdd vdd 0 {{vdd}}
-vrf rfsrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, prf_dbm/10))}} {{fprobe}}) ac 1
+* rf source: ac 1 for .ac and .noise; in the transient a tone at flna from rf_on (phase 0)
+vrf rfsrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, prf_dbm/10))}} {{flna}} {rf_on}n) ac 1
 rrf rfsrc rfin 50 temp=16.85
 vlo losrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, plo_dbm/10))}} {{flo}})
 rlo losrc lo 50
+* test current into the mixer's rf gate: ac for the static gains; in the transient a tone at fgate
+* from 0, cancelled from gate_off on by a second source of the opposite sign (a whole number of its
+* periods later); the control section sets both amplitudes to give the gate what the tone gives it
+iinj 0 xdut.xmix.rfg dc 0 sin(0 0 {{fgate}} 0) ac 0
+iinjx 0 xdut.xmix.rfg dc 0 sin(0 0 {{fgate}} {gate_off}n)
 * probes at rest
-iinj 0 xdut.xmix.rfg dc 0 ac 0
 iqm 0 xdut.xmix.rfg dc 0
 iql 0 xdut.xlna.g1 dc 0
 vhp hp 0 dc 0
@@ -52,8 +81,7 @@ vhn hn 0 dc 0
 rhn ifn hn 1e12
 * lo buffer held for every operating point, lop low and lon high (m4 on ifn), as v(gh) siemens:
 * at rest its regenerative pair and duty loop have two dc states, and tt seed 1 lost the op near
-* the middle one (design notes); a transient lets go in its first 10 ps (a 2 ns hold moved k_lo
-* at 100 ns by 0.07 dB)
+* the middle one (design notes); a transient lets go in its first 10 ps
 vgh gh 0 dc 100 pwl(0 100 10p 0)
 vfp fp 0 dc 0
 bfp xdut.lop fp i = v(gh)*(v(xdut.lop) - v(fp))
@@ -86,7 +114,7 @@ echo "die_branch = $&die_branch"
 
 CONTROL_RF_POINT = """ac lin 1 {frequency} {frequency}
 let alna = mag(v(xdut.lnaout))/0.5
-let hgate = mag(v(xdut.xmix.rfg))/mag(v(xdut.lnaout))
+let hgate = mag(v(xdut.xmix.rfg) - v(xdut.vbmix))/mag(v(xdut.lnaout))
 let hgs = mag(v(xdut.xlna.g1) - v(xdut.xlna.s1))/0.5
 echo "alna_{mode}_{point} = $&alna"
 echo "hgate_{mode}_{point} = $&hgate"
@@ -96,6 +124,15 @@ echo "hgs_{mode}_{point} = $&hgs"
 CONTROL_IF_POINT = """ac lin 1 {frequency} {frequency}
 let ifgain = mag(v(ifp) - v(ifn))/mag(v(xdut.xmix.rfg) - v(xdut.vbmix))
 echo "a_static_{name} = $&ifgain"
+"""
+
+# the test current's amplitude: the gate voltage that the tone gives at the tone (high gain, per
+# volt of emf, from the .ac above) over the gate's impedance to the test current at fgate
+CONTROL_GATE_LEVEL = """ac lin 1 {fgate} {fgate}
+let zgate = mag(v(xdut.xmix.rfg) - v(xdut.vbmix))
+let igate_a = {emf}*$gate_per_emf/zgate
+echo "igate_a = $&igate_a"
+set igate = "$&igate_a"
 """
 
 CONTROL_NOISE = """* noise with the lo held, code 8, high gain: the mixer's if noise by device, then the lna's
@@ -108,7 +145,7 @@ let f_lna = inoise_spectrum^2/(4*1.380649e-23*290*50)
 echo "f_lna = $&f_lna"
 """
 
-CONTROL_DC = """* quasi-static polynomials, if held at its operating point, code 8, high gain
+CONTROL_DC_MIX = """* quasi-static polynomials of the rf transconductors, if held at its operating point, code 8
 op
 let hold_p = v(ifp)
 let hold_n = v(ifn)
@@ -128,15 +165,29 @@ alter vfp dc = 0
 alter vfn dc = {vdd}
 alter rhp = 1e12
 alter rhn = 1e12
-dc iql -{lna_i} {lna_i} {lna_step}
-wrdata dc_lna.txt v(xdut.xlna.g1) v(xdut.xlna.s1) l.xdut.xlna.xls.l1#branch
 """
 
-CONTROL_TRAN = """* lo running, probe tone at flo x 101/100, code {code}
-save v(rfsrc) v(xdut.lnaout) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(vdd)
-tran 10p {stop} {start} 20p
-wrdata tran.txt v(rfsrc) v(xdut.lnaout) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(vdd)
+# the lna's output current, into lnaout through ld (ld's and rd's currents stand in a fixed ratio at
+# dc), against m1's gate-source voltage: in low gain it holds the steering split too
+CONTROL_DC_LNA = """* quasi-static polynomial of the lna, {mode_words}
+{levels}dc iql -{lna_i} {lna_i} {lna_step}
+wrdata dc_lna_{mode}.txt v(xdut.xlna.g1) v(xdut.xlna.s1) l.xdut.xlna.xld.l1#branch
 """
+
+CONTROL_TRAN = """* lo running, code {code}: the mixer from its gate (rf quiet), then the lna from rfin (gate current off)
+alter @iinj[sin] = [ 0 $igate {fgate} 0 ]
+alter @iinjx[sin] = [ 0 -$igate {fgate} {gate_off}n ]
+save {nodes}
+tran 10p {stop:.4f}n 0 20p
+wrdata tran.txt {nodes}
+"""
+TRAN_NODES = ["v(rfsrc)", "v(xdut.lnaout)", "v(xdut.xmix.rfg)", "v(xdut.vbmix)", "v(ifp)", "v(ifn)",
+              "v(xdut.lop)", "v(xdut.lon)", "v(vdd)"]
+
+
+def ns(periods):
+    """LO periods from the transient's start, in ns."""
+    return 1e9 * periods * PERIOD
 
 
 def header_number(header_text, line):
@@ -185,46 +236,67 @@ def header_at(header_text, temp=None, vdd=None):
     return text
 
 
-def deck(header, netlist, codes=range(16), noise=False, sweeps=True, tran_stop=SETTLE + WINDOW, code=8):
-    """The session's deck: the circuit, then the analyses that the model needs.
+def tran_stop_periods(duty_settle=None):
+    """The transient's end in LO periods: the lna window's, or a duty window's after duty_settle (s)."""
+    if duty_settle is None:
+        return LNA_END
+    return max(LNA_END, math.ceil(duty_settle / PERIOD) + N_DUTY)
+
+
+def deck(header, netlist, codes=range(16), noise=False, mixer_sweeps=False, lna_sweeps=False,
+         iip2=False, duty_settle=None, code=8):
+    """The session's deck: the circuit, then only the analyses whose figures the bench reads.
 
     `header` is the path of the corner's header; the supply of its `.param vdd` sets the control levels.
+    codes: the static gain's trim codes; noise: the mixer's if noise and the lna's noise factor;
+    mixer_sweeps / lna_sweeps: the quasi-static polynomials (the lna in both modes); iip2: the .ac
+    points at the IIP2 tones; duty_settle: the transient runs on to a duty window after this (s).
     """
     text = Path(header).read_text()
     vdd = header_vdd(text)
     at_trim_point = abs(vdd - 1.2) < 1e-9 and abs(header_number(text, ".temp ") - 27.0) < 1e-9
     branch = " + ".join(f"@n.xdut.xbias.{name}.nsg13_lv_pmos[ids]" for name in BRANCH)
-    # op at code 8: the die pair (vbmix, and the branch current the bias block sources into it)
-    parts = [CIRCUIT.format(header=header, netlist=netlist, root=ROOT, flo=F_LO, fprobe=F_PROBE),
+    codes = sorted(set(codes) | {code})
+    parts = [CIRCUIT.format(header=header, netlist=netlist, root=ROOT, flo=F_LO, flna=F_LNA, fgate=F_GATE,
+                            prf_dbm=TONE_DBM, rf_on=f"{ns(RF_ON):.6f}", gate_off=f"{1e9 * GATE_OFF:.6f}"),
+             # op at code 8: the die pair (vbmix, and the branch current the bias block sources into it)
              CONTROL_OP.format(branch=branch, name="die" if at_trim_point else "op")]
-    # .ac from the rf source: the lna's gain, the pin-to-gate ratio, the lna's gate-source ratio
-    parts.append("* rf gain from the source (ac emf 1 V, available 0.5 V), high then low gain\n")
+    # .ac from the rf source, lo held: the lna at the tone and at its transient's tone (the ratio
+    # moves the transient's reading to the tone), the pin-to-gate ratio, the gate-source ratio
+    parts.append("* rf gain from the source (ac emf 1 V, available 0.5 V), lo held\n")
+    points = [("tone", F_TONE), ("lna", F_LNA)] + ([("iip2", F_IIP2)] if iip2 else [])
     for mode, hg in (("hg", 1), ("lg", 0)):
         parts.append(levels(vdd, hg=hg))
-        for point, frequency in (("tone", F_TONE), ("probe", F_PROBE), ("iip2", F_IIP2)):
+        for point, frequency in (points if mode == "hg" else [("tone", F_TONE)]):
             parts.append(CONTROL_RF_POINT.format(mode=mode, point=point, frequency=frequency))
+            if (mode, point) == ("hg", "tone"):
+                parts.append("let gpe = mag(v(xdut.xmix.rfg) - v(xdut.vbmix))\nset gate_per_emf = \"$&gpe\"\n")
     # .ac from a test current at the transconductors' gate, lo held, each code: gm(code) r_side(code)
     # as the if over the gate's difference from vbmix (m4 on ifn against m6 on ifp; the current
     # reaches vbmix too through rb); at the gate, as rb and cc make a high-pass at the pin for 2.5 MHz
-    parts.append("* mixer gain from its rf gate, lo held, at each code\n" + levels(vdd, hg=1))
+    parts.append("* mixer gain from its rf gate, lo held, at each code, from the centre outward\n" + levels(vdd, hg=1))
     parts.append("alter vrf acmag=0\nalter iinj acmag=1\n")
-    # from the centre code outward
     for trim_code in sorted(codes, key=lambda c: (c < 8, abs(c - 8))):
         parts.append(levels(vdd, code=trim_code) + CONTROL_IF_POINT.format(frequency=2.5e6, name=trim_code))
-    parts.append(levels(vdd, code=8))
+    parts.append(levels(vdd, code=code))
     parts.append(CONTROL_IF_POINT.format(frequency=F_IF_PROBE, name="probe"))
-    parts.append(CONTROL_IF_POINT.format(frequency=F_IIP2 - F_LO, name="iip2"))
-    # lo held: the lna's noise factor to the mixer gate, the mixer's if noise
+    if iip2:
+        parts.append(CONTROL_IF_POINT.format(frequency=F_IIP2 - F_LO, name="iip2"))
+    parts.append(CONTROL_GATE_LEVEL.format(fgate=F_GATE, emf=2.0 * measure.available_amplitude(TONE_DBM)))
+    # lo held: the mixer's if noise by device, the lna's noise factor to the mixer gate
     if noise:
         parts.append(CONTROL_NOISE)
     parts.append("alter vrf acmag=1\nalter iinj acmag=0\n")
-    # if held: each rf transconductor (lo held one way, then the other) and the lna's input device
-    if sweeps:
-        parts.append(CONTROL_DC.format(vdd=vdd, mix_i=SWEEP_MIX[0], mix_step=SWEEP_MIX[1],
-                                       lna_i=SWEEP_LNA[0], lna_step=SWEEP_LNA[1]))
+    if mixer_sweeps:
+        parts.append(CONTROL_DC_MIX.format(vdd=vdd, mix_i=SWEEP_MIX[0], mix_step=SWEEP_MIX[1]))
+    if lna_sweeps:
+        for mode, hg in (("hg", 1), ("lg", 0)):
+            parts.append(CONTROL_DC_LNA.format(mode=mode, mode_words={"hg": "high gain", "lg": "low gain"}[mode],
+                                               levels=levels(vdd, hg=hg), lna_i=SWEEP_LNA[0], lna_step=SWEEP_LNA[1]))
+        parts.append(levels(vdd, hg=1))
     parts.append(levels(vdd, code=code))
-    # lo running, probe tone at flo x 101/100: the lna's gain and k_lo as switched, and lop/lon
-    parts.append(CONTROL_TRAN.format(code=code, stop=tran_stop, start=tran_stop - WINDOW - 1e-9))
+    # half an lo period past the last window's end, so that the record holds it whole
+    parts.append(CONTROL_TRAN.format(code=code, fgate=F_GATE, gate_off=f"{1e9 * GATE_OFF:.6f}", stop=ns(tran_stop_periods(duty_settle) + 0.5), nodes=" ".join(TRAN_NODES)))
     if not at_trim_point:
         parts.append(CONTROL_DIE.format(branch=branch))
     parts.append(".endc\n.end\n")
@@ -247,7 +319,8 @@ def run(folder, text, name="model_session", polls=POLLS):
     """Run the deck in `folder`; returns {name: value} of what it echoed. Raises on any failure.
 
     stdout and stderr go to files as ngspice writes them, so a run that is stopped still leaves its
-    log; the first failing line stops the run (ngspice's own process, by its id).
+    log; the first failing line stops the run (ngspice's own process, by its id). The noise print's
+    lines (names with spaces too) are returned under their full names.
     """
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
@@ -277,7 +350,7 @@ def run(folder, text, name="model_session", polls=POLLS):
     errors = failures(stdout + "\n" + err_path.read_text(errors="replace"))
     if process.returncode or errors:
         raise SessionError(f"ngspice failed (exit {process.returncode}): {errors[:3]}; see {folder / (name + '.log')}")
-    return echoed(stdout)
+    return {**echoed(stdout), **noise_print(stdout)}
 
 
 def echoed(stdout):
@@ -288,6 +361,42 @@ def echoed(stdout):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def noise_print(stdout):
+    """{name: density} of the output-noise lines of a one-frequency .noise's `print all`.
+
+    ngspice prints each device's total (`onoise_n.xdut.xmix.x4.nsg13_lv_nmos`) and each of its parts
+    under the total's name and a suffix (`..._idid`, `..._flicker`, `..._body thermal noise`).
+    """
+    values = {}
+    for line in stdout.split("\n"):
+        match = NOISE_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def noise_totals(values):
+    """{device line: density} of each device's total, the parts left out; raises unless the totals
+    add up in power to the printed output total (onoise_spectrum).
+
+    A line is a part when another line's name and an underscore begin it; every other onoise_ line
+    but onoise_spectrum is a device's total.
+    """
+    lines = {name: value for name, value in values.items() if name.startswith("onoise_") and name != "onoise_spectrum"}
+    if "onoise_spectrum" not in values:
+        raise SessionError("the noise print holds no onoise_spectrum (the output total)")
+    if not lines:
+        raise SessionError("the noise print holds no device")
+    totals = {name: value for name, value in lines.items()
+              if not any(name.startswith(other + "_") for other in lines if other != name)}
+    summed = math.sqrt(sum(value ** 2 for value in totals.values()))
+    printed = values["onoise_spectrum"]
+    if not (math.isfinite(summed) and printed > 0 and abs(summed ** 2 / printed ** 2 - 1.0) <= NOISE_SUM_TOLERANCE):
+        raise SessionError(f"the devices' noise totals add up to {summed:.6g} V/rtHz, the print's output total "
+                           f"is {printed:.6g}: a device is counted twice or left out")
+    return totals
 
 
 def duty(t, v, level, frequency):
@@ -350,11 +459,9 @@ def mixer_signal_devices(netlist, cell="mixer_core", start=("ifp", "ifn"), stop=
 
 
 def mixer_if_noise(values, signal_devices, path="xdut.xmix"):
-    """IF noise density (V/rtHz) of the mixer's signal-path devices, from the per-device .noise print."""
+    """IF noise density (V/rtHz) of the mixer's signal-path devices: each device's total once."""
     total, found = 0.0, 0
-    for name, density in values.items():
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
-            continue
+    for name, density in noise_totals(values).items():
         parts = name[len("onoise_"):].split(".")
         if len(parts) < 4 or ".".join(parts[1:3]) != path:
             continue
@@ -366,43 +473,74 @@ def mixer_if_noise(values, signal_devices, path="xdut.xmix"):
     return math.sqrt(total)
 
 
-def figures(folder, values, netlist=None):
+def _need(values, name):
+    if name not in values or not math.isfinite(values[name]):
+        raise SessionError(f"the session printed no {name}")
+    return values[name]
+
+
+def transient_figures(folder, values, duty_settle=None):
+    """The lo-running figures of the session's transient (tran.txt): {name: value}.
+
+    Mixer window (the rf tone not started yet): the gate's tone at fgate and the if at fLO/100. Lna
+    window (the test current stopped): the source's emf, lnaout and the gate at flna. Each DFT
+    holds whole periods of its tone and of the LO, so the LO's harmonics and the mixing products drop out.
+    """
+    tran = measure.read_table(Path(folder) / "tran.txt", TRAN_NODES)
+    t = tran["time"]
+    stop = ns(tran_stop_periods(duty_settle)) * 1e-9
+    if t[-1] < stop - 1e-12:
+        raise SessionError(f"the transient ends at {t[-1] * 1e9:.3f} ns, before its windows do ({stop * 1e9:.3f} ns)")
+    gate = tran["v(xdut.xmix.rfg)"] - tran["v(xdut.vbmix)"]
+    mix = MIX_START * PERIOD
+    lna = LNA_START * PERIOD
+    out = {
+        "mix_gate": abs(measure.tone(t, gate, F_GATE, mix, N_MIX + 1)),
+        "mix_if": abs(measure.differential_tone(t, tran["v(ifp)"], tran["v(ifn)"], F_IF_PROBE, mix)),
+        "lna_available": abs(measure.tone(t, tran["v(rfsrc)"], F_LNA, lna, N_LNA + 1)) / 2.0,
+        "lna_pin": abs(measure.tone(t, tran["v(xdut.lnaout)"], F_LNA, lna, N_LNA + 1)),
+        "lna_gate": abs(measure.tone(t, gate, F_LNA, lna, N_LNA + 1)),
+    }
+    # the rf source is quiet in the mixer's window (the test current stops before the rf tone starts)
+    inside = (t >= mix) & (t <= MIX_END * PERIOD)
+    out["mix_rf_source"] = float(np.max(np.abs(tran["v(rfsrc)"][inside]))) if inside.any() else math.nan
+    if duty_settle is not None:
+        start = t[-1] - N_DUTY * PERIOD
+        keep = t >= start
+        vdd = measure.average(t, tran["v(vdd)"], start, t[-1])
+        out["duty_p"] = duty(t[keep], tran["v(xdut.lop)"][keep], vdd / 2, F_LO)
+        out["duty_n"] = duty(t[keep], tran["v(xdut.lon)"][keep], vdd / 2, F_LO)
+    return out
+
+
+def figures(folder, values, netlist=None, duty_settle=None):
     """BlockFigures from the session's files and echoed values; raises SessionError on a gap."""
     folder = Path(folder)
-
-    def need(name):
-        if name not in values or not math.isfinite(values[name]):
-            raise SessionError(f"the session printed no {name}")
-        return values[name]
-
-    tran = measure.read_table(folder / "tran.txt", ["v(rfsrc)", "v(xdut.lnaout)", "v(ifp)", "v(ifn)",
-                                                   "v(xdut.lop)", "v(xdut.lon)", "v(vdd)"])
-    t = tran["time"]
-    start = t[-1] - WINDOW
-    available = abs(measure.tone(t, tran["v(rfsrc)"], F_PROBE, start, N_PROBE + 1)) / 2.0
-    pin = abs(measure.tone(t, tran["v(xdut.lnaout)"], F_PROBE, start, N_PROBE + 1))
-    if_probe = abs(measure.differential_tone(t, tran["v(ifp)"], tran["v(ifn)"], F_IF_PROBE, start))
-    a_lna_probe = pin / available
-    # the transient's gain moved from the probe to the tone, and to low gain, by the .ac ratios
-    a_lna = {"hg": a_lna_probe * need("alna_hg_tone") / need("alna_hg_probe")}
-    a_lna["lg"] = a_lna["hg"] * need("alna_lg_tone") / need("alna_hg_tone")
-    k_lo = (if_probe / pin) / (model.TWO_OVER_PI * need("hgate_hg_probe") * need("a_static_probe"))
+    need = lambda name: _need(values, name)  # noqa: E731
+    tran = transient_figures(folder, values, duty_settle)
+    if not tran["mix_rf_source"] <= 1e-3 * tran["lna_available"]:
+        raise SessionError("the rf source is not quiet in the mixer's window")
+    # the lna with the lo running, moved from its transient's tone to the tone by the lo-held .ac
+    a_lna_hg = tran["lna_pin"] / tran["lna_available"] * need("alna_hg_tone") / need("alna_hg_lna")
+    h_gate = tran["lna_gate"] / tran["lna_pin"] * need("hgate_hg_tone") / need("hgate_hg_lna")
+    # the mixer from its own gate: switched over (2/pi) times the lo-held gain at the same if
+    k_lo = tran["mix_if"] / tran["mix_gate"] / (model.TWO_OVER_PI * need("a_static_probe"))
     a_static = {int(name.rsplit("_", 1)[1]): value for name, value in values.items()
                 if re.fullmatch(r"a_static_\d+", name)}
-    vdd = measure.average(t, tran["v(vdd)"], start, t[-1])
     fig = model.BlockFigures(
-        a_lna=a_lna,
-        a_lna_iip2=a_lna["hg"] * need("alna_hg_iip2") / need("alna_hg_tone"),
-        h_gate=need("hgate_hg_tone"),
+        a_lna={"hg": a_lna_hg, "lg": a_lna_hg * need("alna_lg_tone") / need("alna_hg_tone")},
+        a_lna_iip2=(a_lna_hg * need("alna_hg_iip2") / need("alna_hg_tone")) if "alna_hg_iip2" in values else math.nan,
+        h_gate=h_gate,
         a_static=a_static,
         k_lo=k_lo,
         mixer_poly={},
-        lna_poly=(math.nan, math.nan, math.nan),
-        h_gs_lna=need("hgs_lg_tone"),
-        if_ratio_iip2=need("a_static_iip2") / a_static[8] if 8 in a_static else math.nan,
-        duty={"P": duty(t, tran["v(xdut.lop)"], vdd / 2, F_LO), "N": duty(t, tran["v(xdut.lon)"], vdd / 2, F_LO)},
+        lna_poly={},
+        h_gs_lna={"hg": need("hgs_hg_tone"), "lg": need("hgs_lg_tone")},
+        if_ratio_iip2=(need("a_static_iip2") / a_static[8]) if "a_static_iip2" in values and 8 in a_static else math.nan,
+        duty={"P": tran["duty_p"], "N": tran["duty_n"]} if "duty_p" in tran else {},
         f_lna=values.get("f_lna", math.nan),
     )
+    fig.record = {**tran, "igate_a": values.get("igate_a", math.nan)}
     if (folder / "dc_mix_n.txt").is_file():
         for state, current in (("N", "i(vhn)"), ("P", "i(vhp)")):
             table = measure.read_table(folder / f"dc_mix_{state.lower()}.txt", ["v(xdut.xmix.rfg)", current])
@@ -411,12 +549,16 @@ def figures(folder, values, netlist=None):
             a1, a2, a3 = model.taylor(gate - gate[rest], drain - drain[rest], SPAN_MIX)
             # the transconductor's drain current is what its hold source supplies: i = -(d i_hold)
             fig.mixer_poly[state] = (abs(a1), a2 * np.sign(a1), a3 * np.sign(a1))
-        table = measure.read_table(folder / "dc_lna.txt", ["v(xdut.xlna.g1)", "v(xdut.xlna.s1)", "l.xdut.xlna.xls.l1#branch"])
+    for mode in ("hg", "lg"):
+        path = folder / f"dc_lna_{mode}.txt"
+        if not path.is_file():
+            continue
+        table = measure.read_table(path, ["v(xdut.xlna.g1)", "v(xdut.xlna.s1)", "l.xdut.xlna.xld.l1#branch"])
         vgs = table["v(xdut.xlna.g1)"] - table["v(xdut.xlna.s1)"]
-        drain = table["l.xdut.xlna.xls.l1#branch"]
+        drain = table["l.xdut.xlna.xld.l1#branch"]
         rest = middle(vgs)
         a1, a2, a3 = model.taylor(vgs - vgs[rest], drain - drain[rest], SPAN_LNA)
-        fig.lna_poly = (abs(a1), a2 * np.sign(a1), a3 * np.sign(a1))
+        fig.lna_poly[mode] = (abs(a1), a2 * np.sign(a1), a3 * np.sign(a1))
     if netlist is not None and any(name.startswith("onoise_") for name in values):
         fig.v_n_mix_out = mixer_if_noise(values, mixer_signal_devices(netlist))
     return fig

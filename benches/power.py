@@ -1,4 +1,4 @@
-"""Bench power: the supply power of each block of the macro in the chain's high-gain transient, code 8."""
+"""Bench power: the supply power of each block of the macro in the chain's high-gain conditions, code 8."""
 
 import os
 import re
@@ -10,7 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from murfrontend import measure  # noqa: E402
 
-F_IF = 2.5e6
+F_LO = 2442.5e6
+# the average's window: whole lo periods at the end of the run, so the lo buffer's switching current
+# averages out; the if tone's share of the supply current is far below the figures' last digit
+PERIODS = 100
 TOP = "murfrontend"
 # block cell -> figure label
 BLOCKS = {"lna": "lna", "bias": "bias", "lo_buffer": "lo", "mixer_core": "mix"}
@@ -53,7 +56,7 @@ def split_supplies(text, top=TOP, blocks=BLOCKS):
     return "\n".join(out)
 
 
-DECK = """* power: supply power of each block, high gain, code 8, the chain's high-gain transient
+DECK = """* power: supply power of each block, high gain, code 8, the chain's sources and start
 .include {header}
 .include {netlist}
 .include murfrontend_power.spice
@@ -63,7 +66,9 @@ DECK = """* power: supply power of each block, high gain, code 8, the chain's hi
 set wr_vecnames
 set wr_singlescale
 save v(vdd) i(vvdd) {saves}
-tran 10p 500n 90n 20p
+* the chain's start; block_powers averages the last 100 lo periods (109..150 ns): their sum reads the
+* chain's power_mw (last 400 ns of 500) within 0.15 % at tt (design notes, "Sign-off time")
+tran 10p 150n 90n 20p
 {lets}
 wrdata power.txt v(vdd) i(vvdd) {columns}
 .endc
@@ -71,8 +76,8 @@ wrdata power.txt v(vdd) i(vvdd) {columns}
 """
 
 
-def block_powers(table, labels=tuple(BLOCKS.values()), frequency=F_IF):
-    """Average power (W) of each block and of the whole supply over the last whole IF period.
+def block_powers(table, labels=tuple(BLOCKS.values()), periods=PERIODS, frequency=F_LO):
+    """Average power (W) of each block and of the whole supply over the last `periods` whole LO periods.
 
     table: read_table of power.txt (time, v(vdd), i(vvdd) and i_<label> for each block). Returns
     {label: power}, 'total' from the supply source and 'iref': the total less the blocks' sum.
@@ -81,8 +86,9 @@ def block_powers(table, labels=tuple(BLOCKS.values()), frequency=F_IF):
     if missing := [name for name in wanted if name not in table]:
         raise measure.MeasureError(f"the power record has no {missing}")
     t = table["time"]
-    # the last if period holds exactly 977 lo periods: the lo buffer's switching current averages out
-    start = t[-1] - 1.0 / frequency
+    start = t[-1] - periods / frequency
+    if start < t[0]:
+        raise measure.MeasureError(f"the power record is shorter than {periods} LO periods")
     powers = {label: measure.average(t, table["v(vdd)"] * table[f"i_{label}"], start, t[-1]) for label in labels}
     powers["total"] = -measure.average(t, table["v(vdd)"] * table["i(vvdd)"], start, t[-1])
     powers["iref"] = powers["total"] - sum(powers[label] for label in labels)

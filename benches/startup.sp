@@ -14,6 +14,10 @@ set wr_vecnames
 set wr_singlescale
 * bias lines, if cm, supply current and lop/lon for startup_post.py
 save v(vdd) i(vvdd) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(xdut.vb1) v(xdut.vcas) v(xdut.vbmix) v(xdut.vbln) v(xdut.vblp)
-tran 10p 3.2u 0 20p
+* 2.7 us: the figure's reach is 1.5 us after the ramp (startup_post.py needs 200 ns settled at the end;
+* 1.03..1.26 us read at the corners); a later settling fails the bench, it is never read as met.
+* 200 ps maximum step: the first 2 us hold no lo, and once it runs the step is set by the truncation
+* error at its edges (~20 ps); settle_us reads as at 20 ps (design notes, "Sign-off time")
+tran 10p 2.7u 0 200p
 wrdata startup.txt v(vdd) i(vvdd) v(ifp) v(ifn) v(xdut.lop) v(xdut.lon) v(xdut.vb1) v(xdut.vcas) v(xdut.vbmix) v(xdut.vbln) v(xdut.vblp)
 .endc

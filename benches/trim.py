@@ -16,9 +16,9 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 
 
 def model_at(folder, header, netlist, codes, name):
-    """BlockFigures of a model session in its own folder (no sweeps, no noise)."""
+    """BlockFigures of a model session in its own folder (the static gain at `codes`, no sweeps, no noise)."""
     folder.mkdir(parents=True, exist_ok=True)
-    values = model_session.run(folder, model_session.deck(header, netlist, codes=codes, sweeps=False), name=name)
+    values = model_session.run(folder, model_session.deck(header, netlist, codes=codes), name=name)
     return model_session.figures(folder, values), values
 
 
@@ -33,11 +33,12 @@ def main():
         trim_header.write_text(model_session.header_at(Path(header).read_text(), TRIM_TEMP, TRIM_VDD))
         fig, values = model_at(folder / "model_trim_point", trim_header, netlist, range(16), "model_session")
         # a lost operating point ends the session (model_session.run), so every code has its reading
-        fig.check(every_code=True, polynomials=False)
+        fig.check(every_code=True, mixer=False, lna=())
         result = trim.trim(lambda code: model.if_amplitude(fig, code))
         trim.write_code(folder / "trim_code.txt", result)
         # the model's cg at the chosen code, at the row's supply and temperature
-        point, _ = model_at(folder / "model_point", header, netlist, sorted({result.code, 8}), "model_session")
+        point, point_values = model_at(folder / "model_point", header, netlist, [result.code], "model_session")
+        point.check(every_code=False, mixer=False, lna=())
         cg_model = model.cg_db(point, "hg", result.code)
         cg, cm, tran_pair = chain_transient.run(folder / "transient", header, netlist, result.code, vdd, temp)
         model_pair = model_session.die_pair(values)
@@ -45,8 +46,10 @@ def main():
         print(f"die_model_branch_ua = {1e6 * model_pair[1]:.5f}")
         print(f"die_tran_vbmix_v = {tran_pair[0]:.6f}")
         print(f"die_tran_branch_ua = {1e6 * tran_pair[1]:.5f}")
-        # the transient's session prints the die pair at code 8, 27 C, 1.2 V: the model's die, or fail
+        # the transient's session and the point's model session each print the die pair at code 8,
+        # 27 C, 1.2 V: the trim point's die, or fail
         trim.same_die(model_pair, tran_pair)
+        trim.same_die(model_pair, model_session.die_pair(point_values))
         for code, gain in result.readings.items():
             print(f"reading_code{code}_db = {gain:.4f}")
         print(f"code = {result.code}")

@@ -18,16 +18,37 @@ xrb VB1 g1 VSS rppd w=1u l=77u
 * c_b1 0.94 pF: grounds the replica's noise and r_b's far end at rf
 xcb1 VB1 VSS cap_cmim w=25u l=25u
 
-* bias replicas, drawn beside m1 and m2
-* m1r one m1 finger: takes the 20 uA of vb1, so m1 = 94 x 20 uA
-xm1r nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* m2r one m2 finger at vcas: m1r at m1's vds (~0.19 V, within ~3 mV), no dibl error
-xm2r VB1 VCAS nr VSS sg13_lv_nmos w=1.556u l=0.3u ng=1
-* m2sr 8 m2s fingers on g2s: m1r tracks m1's vds in lg too, so m1's current holds
-xm2sr VB1 g2s nr VSS sg13_lv_nmos w=12.448u l=0.3u ng=8
-* m2c 0.55 um diode: vcas = its vgs at 20 uA; its vth ~0.1 V above the l 0.3 cascode's (rsce),
-* so vds1 = vcas - vgs2 = 0.19 V at every corner and vcas <= 0.742 V at ss
-xm2c VCAS VCAS VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+* bias replicas, drawn beside m1 and m2 (R-13: sized for the untrimmed spread, design notes)
+* m1r 16 m1 fingers, each its own instance (its own mismatch draw, as each finger's l varies on its
+* own): take the 320 uA of vb1, so m1 = 94 x 20 uA as before; m1's current follows the average of
+* 16 thresholds (2.7 mV sigma, 11 mV for one finger): ~0.09 dB of untrimmed cg sigma, 0.36 for one
+xm1r1 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r2 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r3 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r4 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r5 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r6 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r7 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r8 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r9 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r10 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r11 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r12 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r13 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r14 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r15 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xm1r16 nr VB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* m2r 16 m2 fingers at vcas: m1r at m1's vds (~0.19 V, within ~3 mV), no dibl error
+xm2r VB1 VCAS nr VSS sg13_lv_nmos w=24.896u l=0.3u ng=16
+* m2sr 128 m2s fingers (8 per m2r finger) on g2s: m1r tracks m1's vds in lg too, so m1's current holds
+xm2sr VB1 g2s nr VSS sg13_lv_nmos w=199.168u l=0.3u ng=128
+* m2c four 0.55 um diodes, each its own instance: vcas = their vgs at 20 uA each (80 uA); their
+* vth ~0.1 V above the l 0.3 cascode's (rsce), so vds1 = vcas - vgs2 = 0.19 V at every corner and
+* vcas <= 0.742 V at ss; four halve vcas's 15 mV sigma (0.12 dB of untrimmed cg sigma for one)
+xm2c1 VCAS VCAS VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+xm2c2 VCAS VCAS VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+xm2c3 VCAS VCAS VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+xm2c4 VCAS VCAS VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
 * c_cas 3.6 pF: rf ground of the cascode gate, >= 10 x cgg(m2) = 3.45 pF by table (DR-3)
 xccas VCAS VSS cap_cmim w=49u l=49u
 

@@ -43,27 +43,36 @@ xrc2 IFN cmfb VSS rppd w=0.5u l=194u
 * c_ff 0.3 pF >= c_gp 0.27 pF of one load gate (DR-2)
 xcf1 IFP cmfb cap_cmim w=14.14u l=14.14u
 xcf2 IFN cmfb cap_cmim w=14.14u l=14.14u
-* c_if 0.15 pF across ifp/ifn: lo and rf ripple
-xcif IFP IFN cap_cmim w=10u l=10u
+* c_if 0.15 pF across ifp/ifn: lo and rf ripple; drawn as two cross-connected halves of 0.075 pF
+* so that each IF node holds one top plate and one bottom plate (the bottom plate's own parasitic
+* is larger), and the IF routes stay mirrored about the core's axis
+xcifa IFP IFN cap_cmim w=7.05u l=7.05u
+xcifb IFN IFP cap_cmim w=7.05u l=7.05u
 
-* vbmix: transconductor replica at the core's vds (DR-7)
-* loop mr, mpr, mpm, mx, ms sets vbmix so that mr, 1/4 of m3, carries the bias current
-* with its drain at VDD - vsg of mpr, 1/4 of a load: the replica drain follows the output cm
-xmr rd VBMIX rs VSS sg13_lv_nmos w=32u l=0.13u ng=4
-* 4 rd in series: one rd's drop at four times the current
+* vbmix: transconductor replica at the core's vds (DR-7), sized for the untrimmed spread (R-13)
+* loop mr, mpr, mpm, mx, ms sets vbmix so that mr, m3's size in four instances (each its own
+* mismatch draw: 1.0 mV of threshold sigma and 1 nm of length, against 1.9 mV and 2 nm for one 1/4
+* copy), carries m3's current, four times the bias current, with its drain at VDD - vsg of mpr, a
+* whole load: the replica drain follows the output cm
+xmr1 rd VBMIX rs VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xmr2 rd VBMIX rs VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xmr3 rd VBMIX rs VSS sg13_lv_nmos w=32u l=0.13u ng=4
+xmr4 rd VBMIX rs VSS sg13_lv_nmos w=32u l=0.13u ng=4
+* 4 rd, two parallel pairs in series: one rd at m3's current
 xrr1 rs r1 VSS rppd w=4u l=2.63u
-xrr2 r1 r2 VSS rppd w=4u l=2.63u
-xrr3 r2 r3 VSS rppd w=4u l=2.63u
-xrr4 r3 r4 VSS rppd w=4u l=2.63u
-* replica switch 5/0.13 um, 1/4 of a switch, gate at VDD
-xsr r4 VDD VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-* mpr 8/1 um: two load fingers, diode
-xmpr rd rd VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-* mpm 8/1 um: copies the replica current into mx
+xrr2 rs r1 VSS rppd w=4u l=2.63u
+xrr3 r1 r4 VSS rppd w=4u l=2.63u
+xrr4 r1 r4 VSS rppd w=4u l=2.63u
+* replica switch 20/0.13 um, a whole switch, gate at VDD
+xsr r4 VDD VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+* mpr 32/1 um: eight load fingers, a whole load, diode
+xmpr rd rd VDD VDD sg13_lv_pmos w=32u l=1u ng=8
+* mpm 8/1 um: copies a quarter of the replica current into mx, the bias current
 xmpm x rd VDD VDD sg13_lv_pmos w=8u l=1u ng=2
-* mx/ms 5/1 um: 1:1 mirror, ms sinks the bias current from vbmix
-xmx x x VSS VSS sg13_lv_nmos w=5u l=1u ng=1
-xms VBMIX x VSS VSS sg13_lv_nmos w=5u l=1u ng=1
+* mx/ms 10/2 um: 1:1 mirror at the 5/1 um pair's w/l and vgs, four times its area (half its
+* threshold sigma, 1.7 -> 0.9 mV); ms sinks the bias current from vbmix
+xmx x x VSS VSS sg13_lv_nmos w=10u l=2u ng=2
+xms VBMIX x VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 * vbmix bypass 3 pF >= 10 cgg(m5 + m6) (DR-3); dominant pole of the replica loop
 xcb VBMIX VSS cap_cmim w=44.7u l=44.7u
 .ends mixer_core

@@ -4,7 +4,7 @@ Design review table
 Every failing case found in review, with its severity, the fix (or the reason for none) and the test
 or run that covers it. DR-1 to DR-16 are the plan's review (two rounds), S-1 to S-4 the second
 review's cases, R-1 to R-3 the review of the first whole chain, M-1 to M-7 the cases met while
-building the cascade model and the trim. Figures are from the run named in
+building the cascade model and the trim, R-4 to R-13 the review of the built specification. Figures are from the run named in
 the README's table of results unless a line names another; each says schematic or extracted.
 
 .. list-table::
@@ -95,7 +95,7 @@ the README's table of results unless a line names another; each says schematic o
        outputs: their average against 0.508 VDD, integrated on 0.25 pF, steers a pull-down branch
        of each predriver (both rises alike)
      - row lo_duty (49..51 %) on the extracted core every corner; rows dcc_loop_stability and
-       dcc_cm_loop_stability (bench dcc_loop, injection at VC or at VCM); lo_duty_mismatch and
+       dcc_cm_loop_stability (bench dcc_loop: one run, staggered current steps at VCM then VC); lo_duty_mismatch and
        lo_skew_mismatch at ss_cold with three seeds
    * - DR-13
      - a model with a fixed IF load mis-trims
@@ -205,3 +205,94 @@ the README's table of results unless a line names another; each says schematic o
      - moderate
      - none yet in the circuit; the trimmed CG still holds 26.5 dB at that point (~0.35 dB margin)
      - rows cg_trimmed, cg_trimmed_mismatch at 1.08 V, 85 C
+   * - R-4
+     - the model counts the mixer's noise twice: a one-frequency .noise prints each device's total and
+       each of its parts, and every line of a signal device was summed (nf_dsb ~2 dB high)
+     - serious
+     - each device's total counted once, never its parts; the session fails unless the devices' totals
+       add up in power to the printed output total; nf_dsb, the mixer-noise budget and nf_dsb_stretch
+       restated
+     - tests/test_model.py (ngspice's real names: a total line and its parts); bench model at every
+       corner (rows nf_dsb, nf_dsb_stretch); pending row mixer-noise-budget while missed
+   * - R-5
+     - the model's agreement row can hardly fail: k_LO came from the session's own transient with the
+       tone at the RF pin, so the cascade's CG equalled the transient it was judged against
+     - serious
+     - each block excited on its own in the one whole-macro session: the mixer by a test current at its
+       gate with the RF source quiet and the LO running (k_LO), the LNA from RFIN with the test current
+       off; the chain transient with the tone at RFIN stays the reference and feeds nothing
+     - row model_agreement (bench model, every corner); row trim_model_error (bench trim);
+       murfrontend/model.py's docstring names each parameter's source
+   * - R-6
+     - the low-gain IIP3 used the LNA's polynomial swept in high gain; the model's pessimism against
+       the two-tone transient was named, not shown
+     - moderate
+     - the LNA swept in low gain for iip3_lg; the model prints the in-phase and the signed sum of the
+       two stages' third-order terms and the high-gain IIP3; `make iip3` gains the high-gain case at tt
+       and splits the two-tone record into the LNA's and the mixer's terms
+     - row iip3_lg (bench model, every corner); `make iip3` (outside CI; design notes, "Cascade model
+       from its blocks", note 7)
+   * - R-7
+     - the trim keeps a code from a final bracket of any width: with the TRIM lines wired in the order
+       (2, 0, 1, 3) and a die 0.84 dB high the readings 8: 29.42, 4: 26.52, 6: 27.03, 7: 28.97 dB all
+       rise and code 6 is kept at 27.03 dB, 0.97 dB off (up to 1.6 dB at other targets)
+     - serious
+     - murfrontend/trim.py refuses a final bracket wider than the largest designed step (20 log(15/14)
+       = 0.60 dB, the mixer current's step) and a kept code more than half that step from 28 dB;
+       every refusal names the readings taken
+     - tests/test_trim.py (the wired-order readings refused; the same die law at die offsets -1.6 to
+       +1.6 dB refused or kept within 0.30 dB; wired in order, never refused within the reach)
+   * - R-8
+     - slips that no test caught: the duty read from the low time (47 % and 53 % alike), skew's worst
+       taken as the least, swing's worst as the largest, IIP2's a2 paired with the other switch's
+       duty, the trim's tie rule
+     - moderate
+     - tests with unequal values in both orders wherever a worst is picked, and a duty of 47 % told
+       from 53 %; a tie within 1e-9 dB (a reading's round-off) keeps the lower code
+     - tests/test_picks.py (duty 47 / 53 %, smallest swing, largest skew, slowest edge, IIP2 pairing,
+       each in both orders); tests/test_trim.py (the exact tie and a micro-decibel either way); each
+       slip, made in a scratch copy, fails them
+   * - R-9
+     - the core's supplies on minimum Metal3 with single via cuts; the RF pair's ground through one via
+       on one tap row and ~47 um of Metal1 on the other: common degeneration and a systematic gm
+       difference that a capacitance-only extraction cannot show
+     - serious
+     - supply straps and via arrays sized by the kit's current rules (process specification 2.15:
+       Metal2..5 2 mA/um, Metal1 1 mA/um, Via1..4 0.4 mA a cut) for at least twice each strap's DC
+       current; VSS reaches both tap rows through a network mirrored about both axes of the quad
+     - signoff/mixer_core.toml (DRC, LVS); the straps' table in the design notes ("Mixer core layout:
+       supplies, IF symmetry, antenna"); the resistances are hand figures (no extraction holds them)
+   * - R-10
+     - IFP and IFN routed unalike (53.2 against 56.0 fF), C_IF's bottom plate on IFN
+     - minor
+     - IF routes mirrored about the core's axis; C_IF split into two cross-connected halves; LO risers
+       twisted at mid-height
+     - `make caps` inside `make test` (layout/caps.py: extracted IFP/IFN and LOP/LON each within 2 %;
+       tests/test_layout_checks.py)
+   * - R-11
+     - no antenna check: the sign-off runs no antenna rules, and rfg carries Cc's Metal5 plate
+     - moderate
+     - the kit's antenna deck run on the core as the project's own check; zero violations (rfg is
+       protected by Ms's drain diffusion through Rb; without that path its ratio is 84.6 against 200)
+     - `make antenna` inside `make test` (layout/antenna.py, a run that can't start or be read fails;
+       tests/test_layout_checks.py); pending row mixer_core-antenna ('tool:')
+   * - R-12
+     - CI took 85 min on 8 cores, ~560 CPU-min of simulation: nothing left for a smaller machine or the
+       quadrature pair
+     - serious
+     - a time ledger per bench (doc/ledger.py); the LO benches start near their settled state from the
+       design's own bias (benches/lo_start.spice); both duty loops' margins from one run with staggered
+       steps; startup at a larger step where no LO runs; power from a short run; the model sessions run
+       only the analyses their figures read; the core's extraction simulated with its fingers merged
+       back into the schematic's instances (layout/merge_fingers.py: one model evaluation a device)
+     - the time ledger of the final sign-off run in the design notes ("Sign-off time"); doc/ledger.py
+       and tests/test_ledger.py; tests/test_merge_fingers.py
+   * - R-13
+     - the untrimmed spread outran the trim's reach: M1's bias replica was one finger of 94, the
+       mixer's 1/4 of M3, one draw each
+     - serious
+     - M1's replica as 16 of its fingers (each its own instance), four VCAS diodes, the bias block's
+       nMOS mirror at four times the area, the mixer's replica at M3's size in four instances (drawn)
+     - project row cg_untrimmed_sigma (bench untrimmed, 8 seeds at tt, sigma <= 0.3 dB); rows
+       cg_trimmed, cg_trimmed_mismatch, trim_centre, trim_reach_down, trim_reach_up, power
+

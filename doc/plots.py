@@ -133,9 +133,9 @@ def if_output(folder):
 
 
 def lo_waves(folder, periods=4):
-    """(time ps, LOP V, LON V, VDD V, netlist) over the last `periods` LO periods of lo_m6.txt at ss_cold."""
+    """(time ps, LOP V, LON V, VDD V, netlist) over the last `periods` LO periods of lo.txt at ss_cold (LO at -6 dBm)."""
     run = need(folder, "lo_buffer", "ss_cold")["ss_cold"]
-    path = run / "lo_m6.txt"
+    path = run / "lo.txt"
     data = table(path, ["v(vdd)", "v(xdut.lop)", "v(xdut.lon)"])
     t = data["time"]
     start = t[-1] - periods / F_LO

@@ -13,9 +13,12 @@ import gmid  # noqa: E402
 
 IREF = 10e-6
 I_OUT = 20e-6
+# the lna's replicas in units of I_OUT (R-13): vb1 16 of m1's fingers, vcas 4 diodes
+OUTPUT_UNITS = {"VB1": 16, "VCAS": 4, "VBLN": 1}
 I_U, N0 = 0.8e-6, 14            # vbmix unit at 27 C, fixed units: largest step 20 log(15/14) = 0.60 dB
 N_UNIT, P_UNIT = 2e-6, 0.8e-6   # a mirror finger, nmos / pmos: 20 uA = 10 / 25 fingers
-L_M, L_C = 2.0, 1.0             # mirror, cascode length
+L_M, L_C = 2.0, 1.0             # mirror (pMOS), cascode length
+L_MN, W_MN = 4.0, 4.4           # nMOS mirror on an: 4.4/4 um a finger, four times 2.2/2 at one w/l (R-13)
 GMID = 15.0                     # moderate inversion: vdsat ~0.12 V, room for the cascode
 RSH_RPPD, RPPD_DW, RPPD_END = 260.0, 0.006, 35.0
 SS_COLD = 253.15 / 300.15       # ptat factor at -20 C
@@ -64,7 +67,9 @@ def main():
     print("\nnMOS reference: IREF splits 3:2 into the cascoded branch and the level branch")
     i_a, i_b = 0.6 * IREF, 0.4 * IREF
     line("MNC0 + MN0 (3 fingers)", f"{i_a*1e6:.0f} uA", "MNC0 diode-connected at IREF: saturated at every corner")
-    line("MNS (2 fingers, 4.3 um)", f"{i_b*1e6:.0f} uA", "diode at the mirror gate an; width trimmed for its larger VDS (DIBL)")
+    line("MNS (2 fingers, 8.6/4 um)", f"{i_b*1e6:.0f} uA", "diode at the mirror gate an; width trimmed for its larger VDS (DIBL)")
+    line("nMOS mirror on an", f"{W_MN:g}/{L_MN:g} um a finger", "every device on an at the old 2.2/2 um's w/l and four times its area:"
+         " half its threshold sigma, which moves every replica's current alike (R-13)")
     # mirror vds ~ i_b r_x less the cascode's body shift
     r_x = (vds_n + 0.025) / (i_b * SS_COLD * 1.1)
     line("RX estimate", f"{r_x/1e3:.0f} kohm", "IREF - an = VDS target + cascode body shift (25 mV) at ss_cold, wcs rppd")
@@ -82,8 +87,8 @@ def main():
     line("MPB (5 cascode fingers)", f"{i_pb*1e6:.0f} uA", "VSG tracks the cascodes' VSG")
     line("RP estimate", f"{r_p/1e3:.0f} kohm", "pp = VDD - VSG(MPB) - I RP; mirror VSD = I RP - body shift (40 mV)")
     line("RP chosen", f"{rppd_r(0.5, 135)/1e3:.1f} kohm: rppd w=0.5 l=135 um", "the feed runs 4 % high (no cascode); simulated pMOS mirrors 103..106 mV above VDsat")
-    for name in ("VB1", "VCAS", "VBLN"):
-        line(name, f"{I_OUT/P_UNIT:.0f} fingers", f"{I_OUT*1e6:g} uA sourced")
+    for name, units in OUTPUT_UNITS.items():
+        line(name, f"{units * I_OUT / P_UNIT:.0f} fingers", f"{units * I_OUT * 1e6:g} uA sourced")
     line("VBMIX fixed", f"{N0*I_U/P_UNIT:.0f} fingers", f"N0 = {N0} units of {I_U*1e6:g} uA")
     for b in range(4):
         n = (1 << b) * I_U / P_UNIT
@@ -92,8 +97,10 @@ def main():
     line("code steps", f"{max(steps):.3f} .. {min(steps):.3f} dB", "<= 0.6 dB (DR-6)")
 
     print("\nCurrent budget (tt, 27 C)")
-    total = IREF + 8e-6 + 4e-6 + 3 * I_OUT + I_OUT + I_U * (N0 + 15)
-    line("IREF + internal + outputs", f"{total*1e6:.0f} uA at code 15", "<= 300 uA (VBLP's 20 uA included)")
+    total = IREF + 8e-6 + 4e-6 + sum(OUTPUT_UNITS.values()) * I_OUT + I_OUT + I_U * (N0 + 15)
+    line("IREF + internal + outputs", f"{total*1e6:.0f} uA at code 15",
+         "the plan's 300 uA, before the lna's replicas grew for the untrimmed spread (R-13: +360 uA, ~0.43 mW);"
+         " VBLP's 20 uA included")
 
 
 if __name__ == "__main__":

@@ -23,7 +23,9 @@ F0 = 2.44e9
 W0 = 2 * math.pi * F0
 RS = 50.0
 Q_IND = 10.0                 # ind_q10: series R = w0 L / 10
-I_UNIT = 20e-6               # vb1, vcas at 27 C (ptat)
+I_UNIT = 20e-6               # a replica finger's current at 27 C (ptat): vb1 and vcas in units of it
+N_REPLICA = 16               # m1r: m1's fingers, each its own instance (R-13); vb1 = 16 x 20 uA
+N_VCAS = 4                   # m2c: vcas diodes, each its own instance (R-13); vcas = 4 x 20 uA
 VDD_MIN = 1.08
 CMIM = 1.5e-15               # F per um^2
 RPPD_SQ = 260.0              # ohm per square, typical
@@ -87,8 +89,10 @@ def main():
     viip3 = math.sqrt(4 / 3 * abs(a1 / a3))
     say("M1 vIIP3", f"{viip3 * 1e3:.0f} mV", "gate-voltage IIP3 at that bias: gm/ID ~ 10 sits near the gm3 = 0 point,"
         " so LG IIP3 (vgs ~ Qs x input) clears -3 dBm")
-    say("M1", f"w={n1 * wf1:g}u ng={n1}", "L = 0.13 um (highest fT); 1 um fingers, so the replica M1r is one finger")
-    say("M1r", f"w={wf1:g}u ng=1", f"one finger of M1 (same L and finger width): M1 = {n1} x I(VB1)")
+    say("M1", f"w={n1 * wf1:g}u ng={n1}", "L = 0.13 um (highest fT); 1 um fingers, so the replica M1r is made of M1's fingers")
+    say("M1r", f"{N_REPLICA} instances of w={wf1:g}u ng=1",
+        f"M1's finger at M1's density, each its own mismatch draw (R-13): VB1 {N_REPLICA} x 20 uA, M1 = {n1}/{N_REPLICA} x I(VB1);"
+        f" one finger's 11 mV threshold sigma becomes {11 / math.sqrt(N_REPLICA):.1f} mV")
     r1 = t13.at_gmid(g1)
     gm1 = g1 * i1 * (interp_vds("nmos", 0.13, vds1, "tt", g1, "gm") / interp_vds("nmos", 0.13, 0.3, "tt", g1, "gm"))
     cgg1 = r1["cgg"] * n1 * wf1 / 10
@@ -140,8 +144,8 @@ def main():
     wf2 = 1.556
     say("M2", f"w={90 * wf2:.2f}u ng=90", f"90 fingers of {wf2} um carried: the estimate's margin and body effect"
         " are loose; the bench puts VCAS at 0.742 V worst (ss_hot), 38 mV under the limit, and a narrower"
-        " M2 (and so M2s) loads the cascode node less. M2r is one finger at 20 uA")
-    say("M2r", f"w={wf2}u ng=1", "cascode replica at VCAS above M1r: M1r sees M1's VDS (M2 carries 94/90 of the replica density: ~3 mV)")
+        " M2 (and so M2s) loads the cascode node less. M2r is M1r's count of fingers at 20 uA each")
+    say("M2r", f"w={N_REPLICA * wf2:g}u ng={N_REPLICA}", "cascode replica at VCAS above M1r: M1r sees M1's VDS (M2 carries 94/90 of the replica density: ~3 mV)")
     t2 = gmid.table("nmos", 0.3, vds=0.6, corner="tt")
     g2 = gmid_at_density(t2, I_UNIT / wf2)
     vgs2 = t2.at_gmid(g2)["vgs"] + body
@@ -156,7 +160,8 @@ def main():
     wc = I_UNIT / tc.at_gmid(gc)["id_per_um"]
     say("VGS2", f"{vgs2:.3f} V", f"tt, gm/ID {g2:.1f} at 20 uA per finger, plus body effect")
     say("M2c", f"{wc:.2f} um first cut", f"L = 0.13 diode at 20 uA with VGS = VGS2 + VDS1 = {vgs2 + vds1:.3f} V")
-    say("M2c", "w=0.55u ng=1", "carried: bench gives VDS1 0.187..0.194 V and VCAS 0.621..0.742 V over the corners")
+    say("M2c", f"{N_VCAS} instances of w=0.55u ng=1", "carried: bench gives VDS1 0.187..0.194 V and VCAS 0.621..0.742 V over the"
+        f" corners; {N_VCAS} diodes at 20 uA each (VCAS {N_VCAS * 20} uA), each its own draw: half one diode's 15 mV sigma (R-13)")
     cgg2 = t2.at_gmid(g2)["cgg"] * 90 * wf2 / 10
     ccas = 10 * cgg2
     say("C_cas", "w=49u l=49u", f"{CMIM * 49 ** 2 * 1e12:.2f} pF >= 10 x Cgg(M2) = {ccas * 1e12:.2f} pF (DR-3)")
@@ -169,7 +174,7 @@ def main():
     say("k", f"{k:.2f} -> 8", f"step {step_target} dB + {deficit} dB measured deficit: 1.0 dB HG cascode-node loss"
         " (M2s overlap and junction), 1.25 dB more M1 drain current in LG (lower node impedance)")
     say("M2s", f"w={720 * wf2:.2f}u ng=720", "k x M2 (same L and finger), drain to VDD")
-    say("M2sr", f"w={8 * wf2:.3f}u ng=8", "k x M2r on g2s: in LG the replica follows M1's higher VDS")
+    say("M2sr", f"w={8 * N_REPLICA * wf2:.3f}u ng={8 * N_REPLICA}", "k x M2r on g2s: in LG the replica follows M1's higher VDS")
     # m2s in lg: 8/9 of i1 in 1120 um, weak inversion; its cgs
     t2lg = gmid.table("nmos", 0.3, vds=0.6, corner="ss_cold")
     dens_lg = i1 * PTAT_COLD * 8 / 9 / (720 * wf2)          # A per um of m2s in lg
@@ -211,8 +216,10 @@ def check_cell():
     want = {
         "xcdc": "w=52u l=52u", "xlg": "l=9.3n", "xcex": "w=15.17u l=15.17u", "xls": "l=0.9n",
         "xm1": "w=94u l=0.13u ng=94", "xrb": "w=1u l=77u", "xcb1": "w=25u l=25u",
-        "xm1r": "w=1u l=0.13u ng=1", "xm2r": "w=1.556u l=0.3u ng=1", "xm2sr": "w=12.448u l=0.3u ng=8",
-        "xm2c": "w=0.55u l=0.13u ng=1", "xccas": "w=49u l=49u", "xm2": "w=140.04u l=0.3u ng=90",
+        **{f"xm1r{i}": "w=1u l=0.13u ng=1" for i in range(1, N_REPLICA + 1)},
+        "xm2r": "w=24.896u l=0.3u ng=16", "xm2sr": "w=199.168u l=0.3u ng=128",
+        **{f"xm2c{i}": "w=0.55u l=0.13u ng=1" for i in range(1, N_VCAS + 1)},
+        "xccas": "w=49u l=49u", "xm2": "w=140.04u l=0.3u ng=90",
         "xm2s": "w=1120.32u l=0.3u ng=720", "xc2s": "w=97u l=97u", "xsp": "w=2u l=0.13u ng=1",
         "xsn": "w=2u l=0.13u ng=1", "xld": "l=8n", "xcd": "w=10u l=10u", "xrd": "w=2u l=4.8u",
     }

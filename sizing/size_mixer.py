@@ -118,17 +118,21 @@ def main():
         print(f"  code {code:2d}: R_side {1/g_side:.0f} ohm, A = (2/pi) Gm R_side {20*math.log10(a):.2f} dB")
     line("reach", "see above against code 8", f"A(8) = {20*math.log10(a8):.1f} dB; static-LO .ac of the macro: -2.06 / +0.92 dB at codes 0 / 15")
     c_if = 0.15e-12
-    line("C_IF", f"{c_if*1e12:.2f} pF: cmim 10 x 10 um", "LO and RF ripple")
+    line("C_IF", f"{c_if*1e12:.2f} pF: two cmim {cmim_side(c_if / 2):.2f} um square, cross-connected",
+         "LO and RF ripple; each half's bottom plate on the other side, so IFP and IFN load alike (R-10)")
 
     print("\nRF input and VBMIX")
     cc, rb, cb = 4.0e-12, 10e3, 3.0e-12
     line("Cc", f"{cc*1e12:.1f} pF: cmim {cmim_side(cc):.1f} um square", f"gate/pin {20*math.log10(cc/(cc+2*cgg)):.2f} dB")
     line("Rb", f"{rb/1e3:.0f} kohm: rppd w=0.5 l={rppd(rb, 0.5):.0f} um", f"Rb (Cc + 2 Cgg) = {rb*(cc+2*cgg)*1e9:.0f} ns: the gate settles within 100 ns")
-    line("replica", f"1/{RATIO}: 32/0.13 um, {RATIO} x Rd in series, 5/0.13 um switch on", "same device, Rd and switch per finger (DR-7)")
-    line("Mpr, Mpm", f"{W_P/RATIO:g}/{L_P:g} um", "1/4 of a load: the replica drain sits at the output CM")
-    line("Mx, Ms", "5/1 um", "1:1 mirror closing the loop; Ms sinks the bias current at VBMIX")
+    line("replica", f"M3's size: four 32/0.13 um instances, two Rd pairs in series, one 20/0.13 um switch on",
+         f"carries M3's current, {RATIO} x the bias current; four draws of its own (R-13, DR-7)")
+    line("Mpr, Mpm", f"{W_P:g}/{L_P:g} um and {W_P/RATIO:g}/{L_P:g} um",
+         "Mpr a whole load: the replica drain sits at the output CM; Mpm copies a quarter into Mx")
+    line("Mx, Ms", "10/2 um, two fingers", "1:1 mirror at the 5/1 um pair's w/l, four times its area; Ms sinks the bias current at VBMIX")
     line("C_byp (VBMIX)", f"{cb*1e12:.1f} pF: cmim {cmim_side(cb):.1f} um square", f">= 10 x Cgg(M5+M6) = {20*cgg*1e12:.2f} pF; loop pole")
-    line("core current (static)", f"{(2*i_d + 2*i_mix)*1e6:.0f} uA", "two conducting transconductors and the replica loop (budget 1.0 mA)")
+    line("core current (static)", f"{(3*i_d + i_mix)*1e6:.0f} uA",
+         "two conducting transconductors, the replica at M3's current and Mpm's quarter (budget 1.0 mA)")
 
 
 def _vgs_for_id(t, i_per_10um):

@@ -85,6 +85,13 @@ def test_bias_loop_probe_moves_only_the_mirror_output_gate():
     assert "vtian x x_tian" in text
     with pytest.raises(measure.MeasureError):
         cmfb.split_at_gates(netlist, net="x", probe="x_tian", model="sg13_lv_nmos", drain="IFP")
+    # an extraction that names Ms's fingers the other way round: each finger still moves
+    fingers = netlist.replace("xms VBMIX x VSS VSS sg13_lv_nmos w=5u l=1u ng=1\n",
+                              "X1 VBMIX x VSS VSS sg13_lv_nmos w=5u l=1u\nX2 VSS x VBMIX VSS sg13_lv_nmos w=5u l=1u\n")
+    text, moved = cmfb.split_at_gates(fingers, net="x", probe="x_tian", model="sg13_lv_nmos", drain="VBMIX")
+    assert moved == 2
+    assert re.search(r"^X2 VSS x_tian VBMIX VSS", text, re.M)
+    assert re.search(r"^xmx x x VSS VSS", text, re.M)
 
 
 # ---- trim_steps: the mixer's gain at each trim code ----
@@ -229,3 +236,36 @@ def test_crossing_reads_figures_in_order_and_refuses_none():
     assert crossings.figures(log) == [("s11_hg_db", -14.32), ("duty_pct", 48.5), ("duty_pct", 51.2)]
     with pytest.raises(crossings.CrossingError):
         crossings.figures("Error: no such vector\n")
+
+
+# ---- lo_buffer: two levels in one record ----
+
+def lo_record(duty_m9, duty_m6, skew_m6=0.0, start=235e-9, stop=450e-9, vdd=1.08):
+    """lo.txt's columns: -9 dBm until 611 LO periods with duty_m9, then -6 dBm with duty_m6 (LON shifted by skew_m6)."""
+    from test_measure import square
+    period, switch = 1 / 2442.5e6, 611 / 2442.5e6
+    t = np.arange(start, stop, 0.5e-12)
+    first = t < switch
+    lop = np.where(first, square(t, vdd, period, duty_m9, 30e-12), square(t, vdd, period, duty_m6, 30e-12))
+    lon = np.where(first, square(t, vdd, period, 1 - duty_m9, 30e-12, delay=duty_m9 * period),
+                   square(t, vdd, period, 1 - duty_m6, 30e-12, delay=duty_m6 * period + skew_m6))
+    return {"time": t, "v(vdd)": np.full_like(t, vdd), "v(xdut.lop)": lop, "v(xdut.lon)": lon}
+
+
+def test_lo_buffer_reads_each_level_from_its_own_stretch():
+    post = load("lo_buffer_post")
+    for m9, m6 in ((0.47, 0.53), (0.53, 0.47)):                              # unequal, both orders
+        found = post.levels(lo_record(m9, m6, skew_m6=5e-12))
+        assert found["m9"]["duty_pct"] == pytest.approx(100 * m9, abs=0.2)
+        assert found["m6"]["duty_pct"] == pytest.approx(100 * m6, abs=0.2)
+        assert found["m9"]["skew_ps"] == pytest.approx(0.0, abs=0.5)           # the -6 stretch's skew stays out
+        assert found["m6"]["skew_ps"] == pytest.approx(5.0, abs=0.5)
+        assert found["m6"]["edge_ps"] == pytest.approx(24.0, abs=1.0)         # 10-90 % of a 30 ps ramp
+
+
+def test_lo_buffer_refuses_a_record_without_both_stretches():
+    post = load("lo_buffer_post")
+    with pytest.raises(measure.MeasureError):
+        post.levels(lo_record(0.5, 0.5, start=245e-9))                       # -9 dBm stretch cut
+    with pytest.raises(measure.MeasureError):
+        post.levels(lo_record(0.5, 0.5, stop=255e-9))                        # no -6 dBm stretch

@@ -140,7 +140,7 @@ def test_level_from_a_file_known_gain_and_iip3(tmp_path):
     assert figures["iip3_dbm"] == pytest.approx(-13.0, abs=0.1)
     assert figures["iip3_low_dbm"] == pytest.approx(figures["iip3_high_dbm"], abs=0.02)
     # 10 dB less the two-tone compression (1 - 3 (A / A_IP3)^2 = -0.13 dB)
-    assert figures["cg_lg_db"] == pytest.approx(10.0 - 0.13, abs=0.03)
+    assert figures["cg_db"] == pytest.approx(10.0 - 0.13, abs=0.03)
     assert figures["floor_uv"] < 1e-3 * figures["im3_low_uv"]
 
 
@@ -163,6 +163,50 @@ def test_level_refuses_a_wrong_source_level_a_short_run_and_bad_files(tmp_path):
     (tmp_path / "no_rf.txt").write_text(" time v(ifp) v(ifn)\n0 0 0\n1e-9 0 0\n2e-9 0 0\n")
     with pytest.raises(measure.MeasureError):
         tt.measure_level(tmp_path / "no_rf.txt", -36.0)
+
+
+def test_im3_split_between_lna_and_mixer():
+    tt = load("iip3_two_tone")
+    rng = np.random.default_rng(7)
+    window, start = 5e-6, 0.02e-6
+    t = np.concatenate(([0.0], np.cumsum(24e-12 * (0.7 + 0.6 * rng.random(int(5.1e-6 / 24e-12))))))
+    t = t[t <= start + window + 1e-9]
+    p_in = -30.0
+    a = measure.available_amplitude(p_in)
+    # lnaout: the two tones at 10x (20 dB), and the lna's IM3 for an IIP3 of +5 dBm at its input,
+    # 180 deg from the tones (a compressive cubic), on top of LO feedthrough
+    im3_rf = 10 * 0.75 * a ** 3 * 4.0 / (3.0 * measure.available_amplitude(5.0) ** 2)
+    rf = (10 * a * (np.cos(2 * np.pi * (F_LO + F1) * t + 0.2) + np.cos(2 * np.pi * (F_LO + F2) * t - 0.7))
+          - im3_rf * np.cos(2 * np.pi * (F_LO + 2 * F1 - F2) * t + 2 * 0.2 + 0.7)
+          - im3_rf * np.cos(2 * np.pi * (F_LO + 2 * F2 - F1) * t + 2 * (-0.7) - 0.2)
+          + 5e-3 * np.cos(2 * np.pi * F_LO * t))
+    # the if: each rf component moved down by fLO, times 3 at -1.1 rad; the mixer's own IM3 on top,
+    # 2 uV in phase with the lna's at the lower product, 1 uV against it at the upper
+    k, phase = 3.0, -1.1
+    v_if = k * 10 * a * (np.cos(2 * np.pi * F1 * t + 0.2 + phase) + np.cos(2 * np.pi * F2 * t - 0.7 + phase))
+    lna_low = -k * im3_rf * np.cos(2 * np.pi * (2 * F1 - F2) * t + 1.1 + phase)
+    lna_high = -k * im3_rf * np.cos(2 * np.pi * (2 * F2 - F1) * t - 1.6 + phase)
+    v_if = v_if + lna_low + lna_high - 2e-6 * np.cos(2 * np.pi * (2 * F1 - F2) * t + 1.1 + phase) \
+        + 1e-6 * np.cos(2 * np.pi * (2 * F2 - F1) * t - 1.6 + phase)
+    split = tt.lna_split(t, v_if, rf, p_in, start, window)
+    for side in ("low", "high"):
+        assert split[side]["lna_iip3_dbm"] == pytest.approx(5.0, abs=0.05)
+        assert split[side]["im3_lna_part_uv"] == pytest.approx(1e6 * k * im3_rf, rel=1e-2)
+    assert split["low"]["im3_mixer_part_uv"] == pytest.approx(2.0, rel=0.05)
+    assert split["high"]["im3_mixer_part_uv"] == pytest.approx(1.0, rel=0.05)
+    assert split["low"]["lna_mixer_angle_deg"] == pytest.approx(0.0, abs=3.0)
+    assert split["high"]["lna_mixer_angle_deg"] == pytest.approx(180.0, abs=3.0)
+    with pytest.raises(tt.TwoToneError):
+        tt.lna_split(t, v_if, 0 * rf, p_in, start, window)
+
+
+def test_cases_run_low_gain_at_ss_cold_and_high_gain_at_tt():
+    tt = load("iip3_two_tone")
+    assert tt.CASES["lg"].corner == "ss_cold" and tt.CASES["lg"].hg == 0
+    assert tt.CASES["hg"].corner == "tt" and tt.CASES["hg"].hg == 1
+    deck = tt.deck(["* header"], "cells.spice", -45.0, tt.CASES["hg"])
+    assert "alterparam hg=1" in deck and "v(xdut.lnaout)" in deck and ", tt" in deck.split("\n")[0]
+    assert "alterparam hg=0" in tt.deck(["* header"], "cells.spice", -30.0, tt.CASES["lg"])
 
 
 HEADER = """* run at ss, 1.08 V, -20 C, res wcs, cap wcs, hbt wcs

@@ -7,7 +7,9 @@ supply at -20..85 C. Four blocks at transistor level (sg13_lv MOS, rppd, rsil an
 Q = 10 inductors outside the drawn core): a cascode common-source LNA with a current-steering gain
 step, a PTAT bias generator with a 4-bit trim of the mixer current, a regenerative LO buffer and a
 switched-transconductor mixer whose transconductors run in weak inversion. The mixer core is
-drawn (layout/mixer_core.py), DRC-clean and LVS-matched, and every bench simulates its extraction.
+drawn (layout/mixer_core.py), DRC-clean, LVS-matched and antenna-clean, and every bench simulates
+its extraction (with its MOS fingers merged back into the schematic's instances, every parasitic
+capacitor kept: layout/merge_fingers.py).
 The topology follows "2.4-GHz Single-ended Input Low-Power
 Low-Voltage Active Front-end for ZigBee Applications in 90 nm CMOS" (Fiorelli et al.), Section II.
 
@@ -80,24 +82,32 @@ printed by CI.
 
 ## Set-up
 
-Tools the project needs: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python with
-the kit's PCells as `$PYTHON_EXE`, Magic and netgen (for signoff's DRC, LVS and extraction),
-Python 3.11 with numpy and gdstk (pytest for the tests), make, and `signoff`, the sign-off command.
-The last line of `signoff run` decides: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means
-that all that failed is on the pending list).
+Tools the project needs on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's
+Python with the kit's PCells as `$PYTHON_EXE`, Magic and netgen (for signoff's DRC, LVS and
+extraction), make, Python 3.11 or later with its venv module, and `signoff`, the sign-off command.
+The Python packages (numpy, pytest, gdstk, matplotlib) come from `requirements.txt`: every make
+target that needs them first makes the project's venv in `build/venv` when it is missing (or older
+than `requirements.txt`) and then uses it, also for the benches' own scripts. The last line of
+`signoff run` decides: only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that failed
+is on the pending list).
 
 The main job, the whole chain at the typical corner, printing the conversion gain, the gain step
-and the power:
+and the power (it draws the mixer core's GDS into build/gds/ and extracts it into build/extracted/
+first, since every bench simulates that extraction):
 
     make chain
 
 The tests, as CI runs them (pytest of the measurement code, the mixer core's layout into
-build/gds/, then `signoff run` whole on each configuration in `signoff/`):
+build/gds/, the kit's antenna rules on it (`make antenna`), its extracted IFP/IFN and LOP/LON
+capacitances each pair within 2 % (`make caps`), then `signoff run` whole on each configuration in
+`signoff/`):
 
     make test
 
-`.ci/run` installs what the tests use (a Python venv with numpy, pytest and gdstk) and calls
-`make test`. `make bench BENCH=lna_ac CORNER=ss_cold` runs one bench at one corner; `make sizes`
+`.ci/run` installs what a package manager must (make, python3, python3-venv), checks the tools
+that are not packages here, and calls `make test`. `make pytest` runs the tests alone; `make bench
+BENCH=lna_ac CORNER=ss_cold` runs one bench at one corner; `make ledger RUN=build/signoff/murfrontend`
+prints each bench's jobs, CPU-minutes and longest job in one signoff output folder; `make sizes`
 prints every block's sizes with their reasons from the gm/ID tables (`make gmid`); `make gds`
 draws the mixer core; `make layout-plot` redraws doc/mixer_core_layout.png; `make crossings`
 runs each block's shortest bench at the crossings of the ranges (outside CI; results in the
@@ -111,10 +121,10 @@ the datasheet's curves and figures tables from one signoff output folder.
 | path | what |
 |---|---|
 | `cells/` | one block a file (`lna`, `bias`, `lo_buffer`, `mixer_core`, `ind_q10`) and the top `murfrontend.spice`, which only wires them and carries the estimated wire loads between them |
-| `layout/` | `mixer_core.py` (gdstk: the core placed and wired by hand-written coordinates), `pcell.py` (the kit's PCells, one at a time, in KLayout's Python), `plot.py` (the layout picture) |
-| `benches/` | plain ngspice decks of the whole macro and their post-scripts (`chain`, `trim_ends`, `trim_steps`, `lna_ac`, `lna_noise`, `startup`, `lo_buffer`, `if_offset`, `mixer_inversion`), the loop benches (`cmfb.py`, `bias_loop.py`, `dcc_loop.py`, `core_cmfb.py`), the cascade model's and the trim's command benches (`model_session.py`, the model's one ngspice session of the macro; `model.py`, `model_iip2.py`, `trim.py`, `chain_transient.py`), `power.py` (power per block), `crossings.py`, and outside CI `iip3_two_tone.py` and `lna_stability.py` |
+| `layout/` | `mixer_core.py` (gdstk: the core placed and wired by hand-written coordinates), `pcell.py` (the kit's PCells, one at a time, in KLayout's Python), `plot.py` (the layout picture), `antenna.py` (the kit's antenna deck on the core, which the sign-off does not run), `caps.py` (the extracted pairs' capacitances), `merge_fingers.py` (the extraction that the macro's benches simulate: Magic's MOS fingers merged back into the schematic's instances) |
+| `benches/` | plain ngspice decks of the whole macro and their post-scripts (`chain`, `trim_ends`, `trim_steps`, `lna_ac`, `lna_noise`, `startup`, `lo_buffer`, `if_offset`, `mixer_inversion`), `lo_start.spice` (the LO buffer's start near its settled state, from the design's own bias), the loop benches (`cmfb.py`, `bias_loop.py`, `dcc_loop.py` with both duty loops in one run, `core_cmfb.py`), the cascade model's and the trim's command benches (`model_session.py`, the model's one ngspice session of the macro; `model.py`, `model_iip2.py`, `trim.py`, `untrimmed.py`, `chain_transient.py`), `power.py` (power per block), `crossings.py`, and outside CI `iip3_two_tone.py` and `lna_stability.py` |
 | `murfrontend/` | the Python package: `measure.py` (tones, S11, NF, loop gain, LO edges, settling), `model.py` (the cascade model: CG, IIP3, IIP2, DSB NF from block figures), `trim.py` (the trim procedure of test engineering, and the die-identity check) |
 | `sizing/` | `gmid_sweep.sp` and `gmid.py` (gm/ID tables into `build/gmid/`), one `size_<block>.py` a block |
 | `signoff/` | the locked limits (`murfrontend.limits.toml`, `mixer_core.limits.toml`, copies of the project's lock), `murfrontend.toml` (kind models: every row, the core simulated from its extraction), `mixer_core.toml` (kind analog: DRC, LVS, extraction of the drawn core), `pending` |
-| `doc/` | `datasheet.md` (the reference manual; its figures tables generated by `datasheet_figures.py`), `plots.py` and the PNG curves it makes, `design-notes.md` (every design failure, cause and fix, with its run), `design_review.rst` (the review table), `mixer_core_layout.png` |
+| `doc/` | `datasheet.md` (the reference manual; its figures tables generated by `datasheet_figures.py`), `plots.py` and the PNG curves it makes, `design-notes.md` (every design failure, cause and fix, with its run, and the sign-off's time ledger), `design_review.rst` (the review table), `ledger.py` (the time ledger of a signoff output folder), `mixer_core_layout.png` |
 | `tests/` | pytest cases; `faults/` holds the planted faults (patches applied to a copy) |

@@ -867,3 +867,717 @@ mW (6.45). IIP2 per seed moved with the LO buffer's change (9.69 / 28.04 / 21.48
 the branch's run before the merge read 11.0 / 18.9 / 22.2 / 32.0 / 48.5 dBm): the IM2 follows each
 die's residual duty and a2 mismatch. The README's table and the datasheet's tables and curves come
 from this run.
+
+## Mixer core layout: supplies, IF symmetry, antenna
+
+Review findings R-9 (supplies), R-10 (IF symmetry) and R-11 (antenna) on the drawn core of e102090,
+answered by the layout of cb00690. Capacitances are from Magic's extraction (capacitance only:
+`signoff extract signoff/mixer_core.toml`, the same netlist as `signoff run`), benches from
+`signoff sim signoff/murfrontend.toml BENCH --corner tt` with the core extracted, resistances are
+hand figures (the extraction holds none). This floor plan replaces the one described under "Mixer
+core layout" above; the quad, switches, Rd, dummies and tap ring are drawn as there.
+
+Floor plan: 101.5 x 148.7 um, 15095 um2 (128.65 x 148.75 um, 19137 um2 before). The IF passives
+left the right side for a band over the loads, mirrored about the core's vertical axis (x 78.96):
+C_ff1, the two C_IF halves stacked on the axis and C_ff2 in one row, Rc1 and Rc2 with their
+shorted end dummies above; IFP rises on a spine on the left, IFN on the right, to pins on the top
+edge. The quad, loads and replica moved 9 um right so that this band clears Cc's TopMetal1 by
+2.4 um (TM1.b 1.64 um). The bias replica (Mr, Rr, Msr, Mpr, Mpm, Mx, Ms) is unchanged and moved as
+one block; the strip under it (y 0..16, x 60..101, crossed only by the VSS pin, the VSS feed and
+Cb's tab on Metal5) is kept free so that it can grow when it is resized for matching.
+
+### Supplies (R-9)
+
+The layout rules (SG13G2_os_layout_rules.pdf) hold no current rules; the kit's figures are in its
+process specification, SG13G2_os_process_spec.pdf Rev. 1.2, 2.15 "Maximum Current Densities"
+(11 years at 105 C): Metal1 1 mA/um (w > 0.36 um; 0.36 mA for 0.16..0.36 um), Metal2..Metal5
+2 mA/um (w > 0.3 um; 0.6 mA for 0.2..0.3 um), TopMetal1 15 mA/um; Contact 0.3 mA, Via1..Via4
+0.4 mA, TopVia1 1.4 mA a cut. Resistances from its 2.13 and 2.14 (typical): Metal1 110 mohm/sq,
+Metal2..Metal5 88 mohm/sq, Via1..Via4 9 ohm a cut (20 max). Both PDFs were read through their
+deflate streams with Python's zlib (no PDF tool here).
+
+DC current: 0.227 mA from VDD at tt, code 8 (bench power, p_mix 0.2725 mW at 1.2 V, sign-off run
+of 320ff7d). The bias is PTAT with I = I_u (14 + code), so code 15 at 85 C scales it by
+(29/22)(358.15/300.15) = 1.57, to 0.36 mA; VSS adds the VBMIX current that Ms sinks (17.6 uA at
+code 8, 27 C). Design current 0.4 mA a supply; every strap and array carries at least twice it:
+
+| strap (cb00690) | drawn | capacity by 2.15 | carries at most |
+|---|---|---|---|
+| VDD trunk, pin to the load tie row | Metal3 2 um, 98 um | 4 mA | 0.4 mA |
+| VDD onto the tie row | 4 x 2 cuts of Via1 and of Via2 | 3.2 mA | 0.4 mA |
+| load tie row | Metal1 0.94 um and a Metal2 bus 0.86 um (two Via1 rows every 0.96 um) | 0.94 + 1.72 mA | 0.4 mA |
+| replica VDD | 2 x 2 cuts a level, Metal1 0.8 um | 1.6 / 0.8 mA | 0.05 mA |
+| VSS pin and feed down the axis | Metal3 2 um; 3 x 4 cuts of Via3 and Via4; Metal5 2 um, 62 um | 4 / 4.8 / 4 mA | 0.4 mA |
+| bar across the core at yc | 3 x 4 Via4 at its centre, Metal4 2 um | 4.8 / 4 mA | 0.4 / 0.2 mA a half |
+| trunks on the ring's two sides | 3 x 4 Via3 at their middles, Metal3 2 um | 4.8 / 4 mA | 0.2 mA |
+| ring corners | 2 x 4 cuts of Via1 and of Via2 each | 3.2 mA | 0.2 mA |
+| tap rows (upper, lower) | Metal1 0.94 um and a Metal2 bus 0.86 um | 2.66 mA | 0.36 mA (all of the conducting pair's current, half of each LO period) |
+
+Before, VDD and VSS ran on 0.3 um Metal3 (0.6 mA for 0.2..0.3 um, just twice 0.3 mA) with one cut a
+level (0.4 mA, under twice 0.36 mA).
+
+Return paths. In each LO half period one device of each column conducts, both on one tap row: M3
+and M5 (LOP) on the upper, M4 and M6 (LON) on the lower. An impedance that the two conducting
+devices share drops out of the differential current to first order (with both sources on one node
+v_s, i3 - i5 = g (v_rf - v_s) + g v_s = g v_rf; hand analysis): it moves the common mode only.
+What changes the gain is each device's own part of the path, and what the review's case amounts to
+is the LOP half period seeing other paths than the LON half. Before: the pin reached the lower
+row's left corner through ~39 um of 0.3 um Metal3 (~11 ohm) and one Via1 and one Via2 (18 ohm,
+40 max), the upper row ~4 ohm further through the ring's Metal1 sides, and both rows were fed at
+their left ends: the lower row at its corner (M4's switch ~22 um along it), the upper row through
+~47 um of the ring's Metal1 side (M3's switch then ~6 um along it). Now the network is mirrored about
+both axes of the quad: both ends of each strapped row reach a Metal3 trunk on the ring's side, the
+two trunks meet the Metal4 bar at yc, and the bar's centre is fed from the pin by the Metal5 strap
+down the axis. M3 and M4 (and M5 and M6) reach the pin through the same cuts and the same lengths;
+the two rows are mirror images about yc. Hand figures, typical: pin to the bar's centre 4.9 ohm
+(shared by all four, common mode only), bar centre to each row 2.3 ohm (two branches of 4.6 ohm),
+and the row between two conducting switches ~0.5 ohm, the devices' own part: g x 0.5 ohm = 0.06 %
+of the degenerated gm (0.006 dB), alike in both halves. The replica's Msr still returns into the
+lower row (17.6 uA, a few uV).
+
+VDD is still fed at the tie row's left end (now through 8 cuts a level onto the row and its bus):
+the two loads' sources differ by ~0.07 mV at tt (0.1 mA over ~14 um of row at 0.055 ohm/um; hand
+estimate), about 0.25 mV of IF offset against the 20 mV row if the loads' gm/ID is ~10 (taken,
+not simulated). Not mirrored; a centre feed would have to share the axis with the cmfb riser.
+
+### IF symmetry (R-10) and the LO pair
+
+C_IF is two halves of 7.05 x 7.05 um (75.7 fF each by the kit's model, 151.4 fF together; 151.6 fF
+for the 10 x 10 um before): cifa (top plate IFP, bottom IFN) over cifb (top IFN, bottom IFP), so
+each IF node holds one top and one bottom plate (cells/mixer_core.spice: xcifa, xcifb). They are
+stacked on the axis because no wire can cross the mirror axis and be its own mirror image (IFP's
+crossing and IFN's would meet on the axis): on the axis, each half's top plate reaches its own
+side's C_ff on TopMetal1 and its bottom plate its own side's spine on Metal4, and the crossing is
+in the dielectric. The one departure from the mirror is cifa above cifb.
+
+Extracted capacitance a net (sum of every capacitor on it, layout/caps.py; `make caps`):
+
+| net | e102090 | cb00690 |
+|---|---|---|
+| IFP / IFN | 53.17 / 56.04 fF (5.39 %) | 55.98 / 55.66 fF (0.59 %) |
+| LOP / LON | 12.29 / 12.46 fF (1.38 %) | 13.13 / 13.09 fF (0.37 %) |
+| rfg, VBMIX, cmfb | 45.09, 39.91, 30.37 fF | 46.51, 42.08, 33.47 fF |
+| mixer_core.wiring_fF (all) | 364.2 fF | 372.3 fF |
+
+(The 385.5 fF in the section above is an earlier layout's.) Failures met, each with its fix:
+1. M1.b and M2.b at the ring corners: the corner arrays' pads stopped 0.13..0.18 um short of the
+   tap rows' Metal1 and Metal2 bus. Fix: the pads drawn into the rows.
+2. V1.a, V1.b on the load tie row: the array onto the row and the row bus's own Via1s overlapped.
+   Fix: the bus's cuts start past the array.
+3. LOP/LON 2.88 % apart once the LO risers moved 2 um out, clear of the VSS trunk: the outer riser
+   reads 0.35 fF more (swapping the tracks moved the excess to LOP, 2.64 %). Fix: the risers are
+   twisted at yc (LOP over LON on Metal4 for 2 um), so each net runs half on each track and each
+   has one line to each track: 0.37 %. Risers at the old 2 and 3 um from the ring with the twist
+   read 13.08 / 13.00 fF, only 0.05 fF less, so they stay 3 um clear. The LO nets carry 0.8 fF more
+   than before (longer lines, the twist, the VSS feed crossing the lower lines).
+
+### Antenna rules (R-11)
+
+`make antenna` (layout/antenna.py, inside `make test`) runs the kit's deck
+($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc, rules 7.1) in KLayout's
+batch mode on one thread (2 s) and reads the report database. KLayout exits 1 and still leaves a
+report with no categories and no items when the deck stops early (seen with a copy of the deck
+that could not find its rule values), so the script needs exit 0 and the deck's rule categories
+before zero items count as zero violations. Result: 0 violations on the core of e102090 and of
+cb00690. For rfg the deck counts poly as a conductor: Rb's body joins rfg to VBMIX, and Ms's drain
+diffusion is then a protection diode on it (Ant.e, 20000). Without that path (Rb's poly removed
+from a copy of the GDS; copies of the deck with Ant.b lowered to 70, 80 and 85, outside the
+project), the deck's own figure for rfg's 32 gate fingers is 84.6 cumulative, 83.9 of it Cc's
+Metal5 plate, against Ant.b 200 without a diode: no diode or TopMetal1 jumper was needed, and none
+was drawn. The rules also recommend a diode tied in Metal1 to each gate of mismatch-sensitive
+analog circuits; not drawn (M3 and M4 share rfg, and its ratio is under half the limit). The
+deck's known answer is in the tests: a 0.13 um2 gate under 30.25 um2 of Metal1 (ratio 233) is
+flagged, under 20.25 um2 (156) is not. The sign-off runs no antenna rules: pending row
+`mixer_core-antenna`.
+
+### Runs
+
+`signoff run signoff/mixer_core.toml -j 2` on cb00690: SIGNOFF PASS in 12 s; DRC 0, LVS match,
+fault layout_lo_swapped caught by LVS (its patch regenerated against the new file, the same
+change), cmfb_core 108.87 / 112.62 / 107.81 / 106.57 deg at tt / ss_hot / ss_cold / ff_cold
+(109.0 / 112.8 / 107.9 / 106.7 in the section above). The macro at tt with the core extracted:
+
+| bench, figure | e102090 | cb00690 |
+|---|---|---|
+| chain cg_db | 28.313 | 28.344 |
+| chain cg_lg_db | 11.806 | 11.923 |
+| chain gain_step_db | 16.507 | 16.421 |
+| chain power_mw | 6.557 | 6.566 |
+| chain if_cm_v | 0.583 | 0.583 |
+| chain lo_leak_dbm / lo_leak_lg_dbm (no row) | -91.59 / -108.70 | -92.79 / -104.04 |
+| cmfb phase_margin_deg (unity) | 108.91 (47.47 MHz) | 108.80 (47.97 MHz) |
+
+Chain 4.2 and 4.3 min, cmfb 3 and 4 s. The low-gain CG and the LO leakage in low gain moved most
+(+0.12 dB, +4.7 dB); rfg's coupling to LON over LOP is 0.012 fF against 0.008 fF before, which
+fits the leakage's rise; neither figure has a row, and the cause of the low-gain change was not
+isolated (one run each).
+
+### The bias replica at M3's size
+
+Review finding R-13 (the untrimmed conversion gain spread too far over mismatch seeds) resized the
+VBMIX replica on the schematic (cells/mixer_core.spice): Mr is four 32/0.13 um instances at M3's
+current, its Rd two parallel pairs of rd in series, Msr a whole switch, Mpr a whole load, Mpm a
+quarter of it, Mx/Ms 10/2 um. The layout of 8c2db08 draws it; the rest of the core is as above.
+Figures: DRC, LVS, extraction and core_cmfb from `signoff run signoff/mixer_core.toml -j 1`,
+capacitances from `make caps` (Magic, capacitance only), the macro's benches from `signoff sim
+signoff/murfrontend.toml BENCH --corner CORNER` with the core extracted and the LNA, bias and LO
+buffer on their schematics as they stand at fa49de3 (these figures are of the old LNA and bias cells
+with the new core); resistances and currents are hand figures.
+
+Floor plan: still 101.5 x 148.7 um, 15095 um2. The replica is a column on the core's axis (x 78.96)
+under the lower tap row, drawn as the quad's lower half (M6, M4) is: Mr, gate and drain up, its
+active 1.7 um under the tap row (16.4 um under M6 and M4); under it the four Rr, 2.13 um from
+Mr's active as each rd from its transconductor; Msr 2.0 um under their far pads as a switch under
+its rd; a tap row 1.81 um under Msr; ptap side columns 5 um off Mr's active, as the quad's ring
+sides, close the ring with the core's lower tap row (0.5 um gaps, joined on Metal1). The strip
+under the ring holds the rest: the Mpr/Mpm row under the VDD trunk (x 49.5..66.6 with its well,
+over the free ground right of Cb) and the Mx/Ms row centred 8 um east of the axis (x 74.9..99.1).
+
+- Mr: the four instances are parallel on every terminal, so they are drawn as four abutted
+  4-finger groups of one diffusion, which is M3's own row: the same PCell (16 fingers of 8 um,
+  l 0.13 um), fingers vertical as in the quad, a same-finger dummy (2 x 8 um, every terminal on
+  the ring) 1.3 um off each end. LVS merges parallel fingers on both sides (42 devices after
+  merging); the extraction lists 16 fingers of 8 um, each with its own mismatch draw.
+- Rr: four rppd of rd's PCell (4 x 2.63 um), reflected as in the quad's lower half so that the
+  current flows down in all four, two side by side (5.5 um pitch) in each of two rows: rr1 | rr2
+  from rs to r1, rr3 | rr4 from r1 to r4; rs, r1 and r4 are Metal1 straps across both pads.
+- Msr: the switches' PCell (20/0.13 um, 4 x 5 um), gate on VDD by Metal3 to the trunk.
+- Mpr and Mpm: one pMOS row of ten 4/1 um fingers (the loads' finger): Mpm is the middle two,
+  on the middle drain strip, and Mpr the four either side (common centroid); both gate pads and
+  the two rd bars are joined on Metal2. No end dummies, as the loads have none.
+- Mx and Ms: four one-finger 5/2 um devices in their own actives 1.3 um apart, mx ms ms mx
+  (common centroid), each a translated copy of the others (drain on the right, source on the left)
+  under one poly gate, a same-finger dummy (every terminal on VSS) 1.3 um off each end.
+
+Currents and straps. Mr carries M3's current: 69.2 uA at tt, code 8, 91.8 uA at code 15
+(bench mixer_inversion, id of M6), 0.11 mA at code 15 and 85 C (PTAT, x 358/300); Mx and Ms each a
+quarter of it. Every path carries at least twice its current by the process spec's 2.15 (section
+above):
+
+| path (8c2db08) | drawn | capacity by 2.15 | carries at most |
+|---|---|---|---|
+| Mr's source and drain bars | Metal1 0.3 um | 0.36 mA | 0.11 mA |
+| rs, r1, r4 | Metal1 9.46 um across both resistors' pads | 9.5 mA | 0.11 mA |
+| rd, Mr to Mpr | 2 cuts of Via1; Metal2 0.3 um, 52 um; 1 cut of Via1 onto each pMOS bar | 0.8; 0.6; 0.4 mA each | 0.11; 0.11; 0.06 mA |
+| Msr source to the tap row | Metal1 2.5 um | 2.5 mA | 0.11 mA |
+| ring side columns to the core's lower tap row | Metal1 0.8 um each | 0.8 mA each | 0.16 mA together |
+| replica VDD | 2 x 2 cuts of Via1 and of Via2 from the trunk onto the well tie row; Metal1 14.3 um to the source bar | 1.6 / 14.3 mA | 0.14 mA |
+| x, VBMIX (Mpm, Mx, Ms) | 1 cut a level, Metal1, Metal2, Metal3 0.3 um | 0.4 / 0.36 / 0.6 mA | 0.03 mA |
+
+The supplies of the section above now carry more: the chain's power at tt rises 0.0615 mW (51 uA
+at 1.2 V, Mpr's 52 uA more), so the core draws ~0.28 mA at tt, code 8 (p_mix 0.2725 mW of 320ff7d
+plus this), and ~0.44 mA at code 15 and 85 C (x 1.57 as above), over the 0.4 mA design current of
+R-9; the smallest supply strap in that table other than the replica's own (2.66 mA, a tap row with
+its bus) still carries more than twice it. The replica returns 0.10 mA at tt (0.16 mA at code 15,
+85 C) into the core's lower tap row through its two ring columns, which meet the row symmetrically
+about the axis (Mx and Ms enter the ring's tap row east of it). Hand figures: the columns are
+~1.9 ohm in parallel (~0.2 mV at tt, a systematic offset of Mr's source that every die shares,
+against Mr's 1.0 mV threshold sigma); the lower row rises ~0.24 mV over the upper (2.3 ohm from the
+bar), the same for M6 (IFP) and M4 (IFN), so it moves the IF common mode at the LO rate only.
+
+Extracted wiring a net (layout/caps.py's sums, fa49de3 -> 8c2db08): rd 8.41 -> 32.15 fF, x 4.10 ->
+13.60, rs 5.35 -> 17.34, r4 2.37 -> 4.63, VBMIX 42.08 -> 46.83; IFP/IFN 55.98 / 55.66 fF (0.59 %)
+and LOP/LON 13.13 / 13.09 -> 13.14 / 13.09 fF (0.37 -> 0.40 %) are unchanged; mixer_core.wiring_fF
+372.3 -> 405.7 fF. rd carries 40 um2 of gate (Mpr, Mpm) and x 40 um2 (Mx, Ms) beside this wiring.
+
+Failure met:
+1. bench bias_loop stopped with "|T| = 0.951 at 1e+05 Hz: the loop has no gain to lose" on a first
+   drawing with Mx and Ms in one diffusion (x, x | VSS, VBMIX, VSS | x, x: mx ms ms mx under one
+   gate, with a dummy finger shorted to x at each end; DRC and LVS clean). Cause: the bench breaks
+   the loop by moving the gates of the devices whose drain (first node) is VBMIX, and Magic's
+   netlist names each finger's right diffusion its drain (flat.ext lists a finger's left
+   terminal first, the SPICE line the other way round), so of Ms's two fingers, which share
+   VBMIX between them, one read "VSS x VBMIX": the probe moved 1 of 2 gates and half of Ms still
+   closed the loop. Fix: each finger its own active with its drain on the right (above); the
+   probe moves 2 gates. The first drawing's chain read 28.254 / 11.803 dB (cg_db / cg_lg_db),
+   16.451 dB gain step, 6.6228 mW.
+
+Runs (fa49de3 from a copy of its tree, 8c2db08 in the worktree; one run each, `-j 1`):
+
+| bench, figure | fa49de3 | 8c2db08 |
+|---|---|---|
+| chain cg_db (tt, code 8) | 28.344 | 28.291 |
+| chain cg_lg_db | 11.923 | 11.950 |
+| chain gain_step_db | 16.421 | 16.341 |
+| chain power_mw | 6.5657 | 6.6272 |
+| chain if_cm_v | 0.5832 | 0.5842 |
+| chain lo_leak_dbm / lo_leak_lg_dbm (no row) | -92.79 / -104.04 | -91.88 / -108.92 |
+| chain on the schematic (`--schematic`): cg_db, power_mw | 28.723, 6.4975 | 28.689, 6.5576 |
+| bias_loop phase_margin_deg (row bias_loop_stability, >= 45), tt | 106.36 (unity 9.72 MHz, DC loop gain 28.8 dB) | 103.63 (9.31 MHz, 29.9 dB) |
+| bias_loop phase_margin_deg, ss_cold | 105.55 | 103.20 |
+| mixer_inversion inversion_pct (row, >= 75 %), codes 8..15, tt | 81.74..84.62 | 81.85..84.71 |
+| cmfb phase_margin_deg (row cmfb_stability), tt | 108.80 (unity 47.97 MHz) | 108.73 (47.88 MHz) |
+| core_cmfb (the core alone), tt / ss_hot / ss_cold / ff_cold | 108.87 / 112.62 / 107.81 / 106.57 | 108.80 / 112.55 / 107.73 / 106.51 |
+
+The resized replica lowers the typical CG by 0.034 dB on the schematic and 0.053 dB on the
+extraction (one run each; two drawings of 8c2db08's replica that differ only in Mx/Ms read 28.254
+and 28.291 dB, and 11.803 and 11.950 dB in low gain, so differences of a few hundredths in high
+gain and a tenth in low gain are within what a drawing change moves). `signoff run
+signoff/mixer_core.toml -j 1` on 8c2db08: SIGNOFF PASS (DRC 0, LVS match, fault layout_lo_swapped
+caught by LVS with its hunk on the new line numbers); `make antenna` 0 violations; `make caps`
+passes. The untrimmed spread over mismatch seeds that R-13 is about was not run here.
+
+## Sign-off time
+
+The sign-off run of e102090 took 82.9 min on 8 cores, about 560 CPU-minutes of simulation (review
+R-12). Aim: the whole sign-off within 240 CPU-minutes and no job over 10 minutes (about 190 and 5 in
+practice); the benches below (all but the model's and the trim's) within ~80 CPU-minutes. Every row
+keeps its corners, seeds and points, and every check stays.
+
+Runs: `signoff sim signoff/murfrontend.toml BENCH --corner C --samples 0 -j 1` (mixer core extracted;
+seeds where named), "before" on e102090 and "after" on this branch, and scratch decks of the whole
+macro at one corner built from signoff's header and cells (`tran` and holds as stated). The machine's
+8 cores ran 4..9 ngspice processes of other work at the same time, so every time below is a loaded
+time (a few % to ~30 % over an idle machine; one pair of seeds read 6.7 min a job against 3.1 min for
+the same deck at a lighter load).
+
+### Ledger
+
+`make ledger RUN=build/signoff/murfrontend` (doc/ledger.py) prints, per bench, the jobs, CPU-minutes
+and the longest job of a signoff output folder, from its files' times (each job from its first
+command line to its newest file). Before: the sign-off run of e102090 (review R-12). After: estimates
+from this branch's single-corner runs above (jobs of the whole run times the measured minutes of
+each corner; seeds as their corner); the whole run's ledger replaces them when it exists.
+
+| bench | jobs | CPU-min before | longest before | CPU-min after (estimate) | longest after (estimate) |
+|---|---|---|---|---|---|
+| lo_buffer | 7 | 98 | 16.3 | 22 (3.1 / 2.9 / 3.1 / 3.3 at tt / ss_hot / ss_cold / ff_cold, seeds as ss_cold) | 3.3 |
+| dcc_loop | 4 | 69 | 19.7 | 14 (3.5 / 3.3 / 3.4 / 3.5) | 3.5 |
+| dcc_cm_loop | 4 | 69 | 20.4 | 0 (in dcc_loop's run) | - |
+| startup | 4 | 42 | 11.8 | 13 (3.4 / 2.4 / 2.8 / 4.4) | 4.4 |
+| chain | 4 | 18 | 5.7 | 17 (4.1 / 3.6 / ~4 / 5.4; deck unchanged) | 5.4 |
+| trim_ends, power, if_offset, trim_steps, lna_ac, lna_noise, cmfb, bias_loop, mixer_inversion (faults included) | 57 | 17 | 5.3 | 13 (trim_ends 4.3; power 0.6, was 2.4; if_offset 6 x 1.2; the rest 0.1 or less each) | 4.3 |
+| these benches | 80 | 313 | 20.4 | ~79 | 5.4 |
+
+### What costs what
+
+1. Simulated time at the LO's edges is the cost. At a 5 ps maximum step a whole-macro transient with
+   the LO running takes ~0.65 s a simulated ns at tt (scratch, -9 dBm, 300 ns: 198 s; 10 ps 126 s,
+   20 ps 88 s, 40 ps 101 s: above ~20 ps the truncation error at the edges sets the step). The old
+   LO benches spent most of it letting the duty loops settle: lo_buffer 2 x 450 ns, dcc_loop and
+   dcc_cm_loop 1.1 us each at 5 ps, startup 3.2 us at 20 ps.
+2. The loops' state does not need a 5 ps step; the LO's waveform figures do. The same 300 ns at tt
+   from the same start (-9 dBm) read VC / VCM (10-period averages) 0.6217 / 0.8240 V at 5 ps and
+   0.6222 / 0.8227 V at 10 ps, but 0.8170 V at 20 ps and 0.8163 V at 40 ps; two 20 ps runs from
+   different starts settled 6.6 mV apart in VCM, and at ff_cold VCM wandered by 20 mV: 20 ps is
+   too coarse for the loops. The figures of the last 10 ns at 5 / 10 / 20 / 40 ps: duty 50.436 /
+   50.387 / 50.446 / 50.486 %, skew 8.60 / 8.38 / 8.28 / 8.21 ps, edge 32.74 / 34.73 / 43.57 /
+   54.40 ps: the edges need ~5 ps where they are measured.
+3. ngspice's maximum step is one number a run. In bench lo_buffer it is 10 ps, and in the two
+   measured stretches an isolated 35 GHz source on 1 pF (through 1 ohm, gated by a PWL) holds the
+   step near 4 ps by its own truncation error (3.8 ps median, 5.7 ps largest; 25 GHz gave 5.3 and 8.1
+   ps). Scratch at tt, -9 dBm, the same start, the last 10 ns at 270 ns: 5 ps throughout duty 50.455 %,
+   skew 8.674 ps, edge 32.705 ps; 10 ps with the 35 GHz stretch 50.453 %, 8.715 ps, 32.623 ps (a
+   finer step reads edges slightly faster, as the 2 ps runs of section "LO buffer, duty loop and
+   edges" did). The source touches no node of the macro.
+
+### Start of the LO buffer (benches/lo_start.spice)
+
+At the operating point the LO is at rest, the buffer latches and both integrators sit wound up at a
+rail; the old LO benches let them slew and settle for ~350 ns. Every bench that runs the LO from t = 0
+(chain, trim_ends, power, if_offset, lo_buffer, dcc_loop; not startup, which shows the real start)
+now takes the operating point with the buffer held where the design puts it running, let go in the
+first 10 ps: LOP low and LON high (as before), SP and SN at VDD/2 (SP - SN = (2D - 1) VDD is 0 at 50 %
+duty), VC at VDD - 0.65 V (the mirror diode XEMA's VSG, which the design puts next to VC) and VCM at
+0.85 V (the common actuators' gate, 0.8..0.9 V by design). The old `.ic` of VC at 0.5 V in
+tone_sources.spice and if_offset.sp is gone.
+
+4. First attempt: VC and VCM held to their mirror diodes' voltages (EA, CA) at the operating point.
+   Failed as a start: at the operating point the differential pair is unbalanced, EA carries the
+   whole tail (0.16 V at ss_cold against VC settled at 0.40 V), and CA (0.35..0.70 V) lies far from
+   where VCM settles (0.79..0.88 V over the corners); the common loop then took >300 ns at tt. Fix:
+   the design's own values above.
+5. Settled values, from scratch runs of 900 ns at a 5 ps step from that start, -9 dBm (figures of the
+   last 10 ns, flat from ~500 ns): tt duty 50.440 %, skew 8.63 ps, edge 32.73 ps (VC 0.622 V, VCM
+   0.8235 V); ff_cold 50.669 %, 7.82 ps, 24.09 ps (0.766, 0.879 V); ss_hot 49.938 %, 0.87 ps, 53.91 ps
+   (0.484, 0.786 V). At -6 dBm, tt, 700 ns: 50.399 %, 8.49 ps, 32.66 ps. From the start the duty is
+   within 0.02 % of these at 250 ns at tt and ff_cold; at ss_hot, whose VCM lies 65 mV from 0.85 V,
+   0.15 % off at 250 ns (the row's margin there is 0.9 %); at ss_cold the bench's 250 ns reading lies
+   within 0.002 % of a 300 ns run's. The old bench's 450 ns from the wound-up state read 50.393 % at
+   tt and 50.612 % at ff_cold (-9 dBm): 0.05 % short of settled.
+6. A second attempt to save the settling: a coarse 20 ps run, its final VC and VCM carried by alter
+   into holds of a fine run. Failed: the 20 ps state was up to 12 mV off in VCM (note 2), and after the
+   restart the stage-1 coupling networks (XRBN/XRBP with XCN/XCP, ~10..40 ns) settle again: the duty
+   still moved 0.06 % in the fine run's 40 ns. Dropped.
+
+### Bench lo_buffer
+
+One transient: -9 dBm from t = 0, raised to -6 dBm at 611 LO periods (250.15 ns) by a second source
+in series with a whole number of periods of delay (in phase, no step of phase), stop at 450 ns; each
+level measured over its last 10 ns (lo_buffer_post.py, one file lo.txt). At the switch VC moves
+~16 mV (0.622 -> 0.605 V at tt) and the duty settles within 0.015 % by 200 ns (scratch, 5 ps).
+
+| corner, level | before (e102090: swing %, duty %, skew ps, edge ps) | after (this branch) | settled (note 5) |
+|---|---|---|---|
+| tt, -6 dBm | 106.04, 50.353, 8.40, 32.72 | 106.12, 50.385, 8.52, 32.65 | 50.399, 8.49, 32.66 |
+| tt, -9 dBm | 106.05, 50.393, 8.54, 32.78 | 106.08, 50.454, 8.71, 32.62 | 50.440, 8.63, 32.73 |
+| ff_cold, -6 dBm | 105.06, 50.595, 7.64, 24.08 | 105.17, 50.637, 7.69, 23.73 | |
+| ff_cold, -9 dBm | 105.08, 50.612, 7.81, 24.13 | 105.15, 50.688, 7.84, 23.79 | 50.669, 7.82, 24.09 |
+| ss_cold, -6 dBm | 110.65, 49.716, 2.47, 49.27 | 110.75, 49.730, 2.49, 49.05 | |
+| ss_cold, -9 dBm | 110.27, 49.722, 4.24, 50.82 | 110.30, 49.726, 4.24, 50.66 | 49.728, 4.22, 50.82 (300 ns) |
+| ss_hot (both levels) | | 106.75..106.88, 50.02..50.09, 0.26..1.06, 52.93..53.69 | 49.938, 0.87, 53.91 |
+
+The duty nearest its bound, ff_cold -9 dBm, reads 0.076 % higher than before (0.31 % from 51 %): the
+old 450 ns run was 0.057 % short of the settled 50.669 %, the new one 0.019 % over it. Edges read
+0.1..0.35 ps faster at the finer measured step; lo_edge stays missed (pending). ss_cold seeds 1..3
+(-6 / -9 dBm): duty 49.81 / 49.79, 49.82 / 49.83, 49.44 / 49.47 %, skew 1.38 / 0.53, 3.68 / 5.81,
+4.00 / 5.85 ps (the sign-off run of 320ff7d: 49.80 / 49.78, 49.83 / 49.85, 49.43 / 49.46 %; 1.47 /
+0.51, 3.69 / 5.78, 4.02 / 5.74 ps).
+
+### Bench dcc_loop: both loops in one run, staggered steps
+
+One transient at -9 dBm, 10 ps maximum step, both probes in place: a 0.4 uA step into VCM at 250 ns
+(record 150 ns), then into VC at 400 ns (record 120 ns), stop 520 ns. Bench dcc_cm_loop is gone; row
+dcc_cm_loop_stability reads dcc_loop.cm_phase_margin_deg (same limit, corners and level).
+
+7. Records cut short read low margins: the common loop at tt (unity 1.8 MHz, closed-loop tau ~90 ns)
+   read 89.7 / 88.0 / 82.0 / 77.4 deg from 400 / 300 / 200 / 150 ns records of the old run (the
+   differential loop 84.7 / 85.0 / 83.8 / 80.4 deg). Fix: the response beyond the record, fitted
+   over its last 40 % by a decaying exponential, is added to the transform (loop_gain's tail): the
+   same old records then read 89.39 / 89.38 / 89.54 / 89.67 deg and 84.74 / 84.74 / 84.74 / 84.70
+   deg. A ringing response within 5 % of the step (ss_cold, 55 deg) has no tail.
+8. At 20 ps the probe current was too rough: the old tt deck at 20 ps read 85.6 deg (84.7 at 5 ps)
+   with its tail changing sign, the common loop 90.5..93.6 deg, and the first staggered run at 20 ps
+   failed at ss_cold ("the probe current before the step ... changes sign"). At 10 ps: 84.71 deg.
+9. A step held on one loop moves what the other reads. VC first (150 ns) then VCM (300 ns): the VC
+   step's answer in the common loop (the VCM probe current swings to -0.59 of the step at ss_cold
+   and decays with the common loop's ~45..100 ns) rode on the VCM record, and with the mean before
+   the step as the baseline the common loop read 93.6 deg at tt; with the VC step held, its
+   amplifier offset by ~16 mV moved the common loop's gain at 1 MHz from 12.10 to 10.45 dB at
+   ss_cold. Fixes: VCM first (the VCM step's answer on VC is below 1 % of the step), and the baseline
+   is the trend of the stretch before each step carried on (its mean when it holds still, else the
+   decaying exponential fitted to it: what still settles). VCM's step at 150 ns read |T| at 1 MHz
+   0.65 dB low at tt (VCM not yet settled from 0.85 V); at 250 ns it reads as the old bench.
+10. A VCM step of 0.2 uA in place of 0.4 uA left the VC reading at ss_cold unchanged (54.93 deg) and
+    made the common loop's read noisier (90.3 deg, 3.66 MHz): 0.4 uA kept.
+
+| corner | before: dcc_loop, dcc_cm_loop (deg, MHz, dB at 1 MHz) | after: dcc_loop (VC; VCM) |
+|---|---|---|
+| tt | 84.75, 2.71, 8.65; 89.69, 1.79, 5.16 | 84.54, 2.71, 8.71; 89.66, 1.80, 5.09 |
+| ss_cold | 55.56, 15.26, 25.51; 89.27, 3.96, 12.10 | 54.92, 15.40, 25.64; 89.18, 3.96, 12.11 |
+| ss_hot | (67.2; 87.3 in the sign-off run of 320ff7d) | 67.11, 7.63, 18.60; 87.61, 2.16, 6.80 |
+| ff_cold | (89.6; 91.4 in the same run) | 88.45, 2.07, 6.28; 91.12, 1.79, 5.00 |
+
+The differential loop at ss_cold, nearest its bound (45 deg), reads 0.64 deg lower than alone at a
+5 ps step: ~0.3 deg from the 10 ps step (the first staggered runs, VC at 150 or 300 ns, read 55.25
+and 55.17 deg) and the rest from reading it after the common loop's step; the record's length does
+not move it (80..120 ns: 54.90..54.92 deg).
+
+### Bench startup
+
+11. The first 2 us hold no LO and, once it runs, the step is set by the edges' truncation error (~20
+    ps: 34.6k points in 0.8 us at a 100 ps maximum step). At tt, stop 2.8 us: 20 ps 1.0313 us (439
+    s), 50 ps 1.0337 us (296 s), 100 ps 1.0308 us (295 s); stop 2.7 us at 200 ps 1.0308 us (213 s).
+    The bench now runs `tran 10p 2.7u 0 200p`: its reach is settle_us up to 1.5 us (the post-script
+    needs 200 ns settled before the record's end; a later settling fails the bench, it is never read
+    as met). Before / after: tt 1.0313 / 1.0308 us, ss_hot 1.263 / 1.2589 us (the slowest, 0.24 us
+    inside the reach); after at ss_cold 1.2396 us, ff_cold 1.0205 us.
+
+### Chain, trim_ends, power, if_offset
+
+12. The chain's `tran` line stays `tran 10p 500n 90n 20p` (high and low gain; trim_ends and the
+    trim's confirming transient the same). Its cost is simulated time, and the window is one IF
+    period; a shorter settling moves the reading: tt high gain with the window from 60 / 50 ns (stop
+    460 / 450 ns) read 28.260 / 28.238 dB against 28.306 dB from 100 ns, and saved 5 % of the time.
+    The chain only takes the new start (tone_sources.spice includes lo_start.spice). Before / after
+    at tt: cg_db 28.313 / 28.306, cg_lg_db 11.806 / 11.869, gain_step_db 16.507 / 16.437, power_mw
+    6.5572 / 6.5565; at ff_cold (gain_step nearest its bound): 28.244 / 28.288, 11.210 / 11.665,
+    17.034 / 16.623 dB, 7.5546 / 7.557 mW; ss_hot after: 27.487, 11.461, 16.026 dB, 5.702 mW.
+13. The low-gain reading at ff_cold moved 0.45 dB with the start: at 500 ns it is not settled. A
+    low-gain-only run of 1.3 us (scratch, both starts) read CG over the IF periods ending at 895 /
+    1000 / 1100 / 1200 / 1300 ns: old start 11.727 / 11.614 / 11.579 / 11.528 / 11.552 dB, new
+    start 11.515 / 11.529 / 11.526 / 11.558 / 11.575 dB: both settle to ~11.55 dB, where the 500 ns
+    reading was 0.34 dB under (old start) and is now 0.11 dB over. A straight line and the tone
+    fitted together over the window read as the DFT within 0.14 dB (11.07 / 11.59 dB), so it is not
+    the IF's linear drift. gain_step at ff_cold, settled ~16.74 dB, read 17.03 dB before and 16.62 now.
+14. Bench power ran its own 500 ns chain transient at tt (2.4 min). It now averages over the last 100
+    LO periods of a 150 ns run from the same start (0.6 min): p_lna / p_bias / p_lo / p_mix / p_iref
+    / p_total 2.2513 / 0.1085 / 3.9183 / 0.2725 / 0.0120 / 6.5625 mW before, 2.2514 / 0.1085 / 3.9238 /
+    0.2710 / 0.0120 / 6.5666 mW after, against the chain's 6.5565 mW (0.15 %). The chain itself can't
+    give the blocks' powers: ngspice's `.probe I(X,n)` reaches only top-level instances (tried: it
+    ignores xdut.xlna), so they would need a second copy of the top level with split supplies.
+15. trim_ends at tt, before / after: cg_code0_db 26.178 / 26.172, cg_code15_db 29.303 / 29.335 dB
+    (4.5 / 4.3 min). if_offset at tt, seeds 1..3, before / after: 9.415 / 9.485, 2.944 / 3.068,
+    15.211 / 15.251 mV (its 160 ns run unchanged, ~1.2 min a seed).
+
+### The core's netlist: fingers merged back into the schematic's instances
+
+16. Most of a transient's time is the MOS models' load (ngspice's `rusage all` on the chain's deck, 60 ns
+    at tt, after the bias replicas grew (R-13): 27.9 s in all, 24.2 s of it matrix load). Magic extracts
+    one instance a gate finger, so the drawn core is 152 of the macro's 262 MOS instances, where its
+    schematic has 30 (of which the replica's Mr alone, at M3's size, is 16 fingers). The macro's benches
+    now simulate the core's extraction with its fingers merged back into the schematic's instances
+    (layout/merge_fingers.py, made by `make` from `signoff extract`; signoff/murfrontend.toml's
+    `extracted`, which signoff matches against the schematic with netgen before it simulates it): the
+    fingers of one model, gate, bulk, length and finger width on the same two nets form a group, and
+    the schematic's instances on those nets take them in turn, each as m fingers of one finger's size,
+    with its share of the group's diffusion; groups with no schematic instance (the quad's shorted end
+    dummies) stay one instance; every parasitic capacitor and resistor line is kept as extracted. Each
+    device then draws its mismatch once an instance, as in the schematic the design was sized on (the
+    length draw, 2 nm an instance, is then the schematic's; Magic's fingers drew it once a finger).
+    Runs at tt on the merged main (LNA, bias and LO buffer schematic): the same 60 ns 18.6 s (-33 %);
+    chain at tt, Magic's fingers / merged: cg_db 28.319 / 28.388, cg_lg_db 11.870 / 11.882,
+    gain_step_db 16.449 / 16.506, power_mw 7.066 / 7.070, if_cm_v 0.584 / 0.584; 5.3 / 4.2 min under
+    the same load. The static gain at 2.5 MHz from the gate (LO held) reads 4.442811 / 4.442812, the
+    RF gate's impedance at 2.44 GHz 297.21 / 297.30 ohm and the supply current at the operating point
+    2.931489 / 2.931489 mA: the netlists agree to 0.03 %, and the chain's 0.07 dB is the transient's
+    numerical spread between two step sequences (the same size as between two drawings of one
+    replica, note above in "Mixer core layout").
+17. First attempt: each group as one instance of ng fingers (w their sum). Chain at tt: cg_db 27.998
+    (-0.32 dB), power 6.932 mW (-0.13 mW), trim_centre missed. Cause: the kit's PSP model takes ng as
+    its nf, and with nf > 1 it splits a finger's charge between drain and source otherwise than one
+    finger does: at 2.44 GHz one 128/0.13 um device of nf 16 had 24 fF less gate-drain transcapacitance
+    than sixteen 8 um fingers, with equal Cgg and equal dc current (a one-device deck). Fix: m fingers
+    of one finger (nf 1), which the model evaluates once and multiplies: what the extraction holds.
+
+### The README's commands on a fresh clone
+
+`make chain` stopped at once on a fresh clone (no build/gds/mixer_core.gds) and `make test` needed
+pytest and gdstk from a venv that only .ci/run made. The Makefile now makes build/venv from
+requirements.txt when it is missing or older, puts its bin/ first on PATH (the benches' `python3` is
+the venv's), draws the core's GDS when it is missing or older than layout/*.py before any bench, and
+.ci/run keeps only the apt installs and the tool checks before `make test`.
+Checked on a fresh clone of this branch in /tmp with an empty HOME: `make chain` made the venv, drew
+the GDS and ran the chain at tt (28.306 dB, 16.437 dB, 6.5565 mW), and `make pytest` passed (183
+tests); `make test` whole was not run here (it is the whole sign-off).
+
+## Cascade model from its blocks, and the untrimmed spread
+
+Runs: `signoff sim signoff/murfrontend.toml BENCH --corner C` on this branch (commits named; the
+mixer core extracted unless marked schematic), and scratch decks of the model session's circuit on
+those runs' headers and cells (not committed). Review cases R-4, R-5, R-6, R-12, R-13.
+
+1. The mixer's noise was counted twice (R-4). Cause: a one-frequency `.noise` prints each device's
+   total and each of its parts under the total's name plus a suffix (`..._idid`, `..._flicker`,
+   `..._body thermal noise`); the reader summed every line it could parse, so each MOS counted
+   twice in power (a resistor's parts have spaces in their names and were not parsed, so only
+   the MOS were doubled). Fix: benches/model_session.py reads the whole print (names with spaces
+   too), keeps a line only when no other line's name and an underscore begin it (the device's
+   total), and fails unless the totals add up in power to `onoise_spectrum` within 0.1 % (on the
+   print of e102090 at tt: 8.02778e-8 V/rtHz both). The test feeds ngspice 45's own names, a
+   repeated `_flicker` line included. Bench model, tt, nominal: nf_dsb 9.189 dB on e102090, 7.455
+   dB on c43f559 (same cells), 7.425 dB on 8a5776d; the mixer's input-referred noise 19.68 ->
+   14.43 -> 14.58 nV/rtHz. On 8a5776d: nf_dsb 7.43 / 8.33 / 7.12 / 7.05 dB at tt / ss_hot /
+   ss_cold / ff_cold, so the stretch row nf_dsb_stretch (9 dB) is met and its pending line is
+   gone; the mixer noise reads 13.3..16.5 nV/rtHz (ss_hot worst) against its 10 nV/rtHz budget
+   (pending mixer-noise-budget), the pMOS loads 48 % of it at tt.
+
+2. The model's gain came from the transient it was judged against (R-5). Fix: each block excited on
+   its own in the session's one transient with the LO running (`tran 10p` to 165 ns, 20 ps step):
+   a test current into the mixer's gate at fLO 101/100 from t = 0, read over 100 LO periods from
+   100 ns (IF at fLO/100, the RF source quiet), stopped at its first zero crossing after the
+   window by a second source of opposite sign; then the -45 dBm tone at fLO 51/50 from RFIN,
+   read at LNAOUT and at the gate over 50 LO periods from 2.5 ns after it starts (the test current
+   quiet). k_LO is the gate-to-IF conversion over (2/pi) times the LO-held .ac gain at that IF;
+   A_lna and h_gate are moved from fLO 51/50 to the tone by the LO-held .ac ratios. The test
+   current's amplitude is set in the session to give the gate what the tone gives it (21.4 mV at
+   tt), so both see the same compression. The chain transient is only compared; model.py's
+   docstring says where each parameter comes from. Checks on the way (c43f559 cells, tt): the
+   gate-driven and the pin-driven conversion over the same window read 4.9489 and 4.9478 dB
+   (IF over gate), so the split into blocks holds; the chain transient at ss_cold with the gate
+   saved splits into LNA to gate 21.246 dB and gate to IF 6.705 dB, the model 21.363 and 6.745 dB.
+   Two shorter transients were tried and dropped:
+   - Hold rfg and VBMIX at their operating point for 15 ns (a 10 mohm switch to a source set from
+     the session's op) and read the mixer from 40 ns: at tt the conversion settles within 0.04 dB,
+     but at ss_cold the duty loops are still moving (LOP/LON duty 47.4 % at 40 ns, 49.5 % at
+     100 ns, 49.7 % after 200 ns) and k_LO read -1.43 dB at 40 ns against -1.93 dB settled: the
+     model's CG read 0.60 dB over the transient's. The mixer window starts at 100 ns, as the
+     chain's does; without the holds the model sees the start the chain sees.
+   - Read the LNA during the mixer's settle (10..30 ns): the LO's start leaves a decaying fLO
+     component on the gate (3.6 mV at 4 ns, 0.6 mV at 30 ns) that leaks into the 51/50 bin; the
+     LNA-to-gate reading swings 20.72..21.11 dB over window starts 4..16 ns at ss_cold, 20.91 dB
+     settled. The LNA is read after the mixer, which costs 24 ns.
+   The LO-held ratios that move the LNA to the tone are the model's largest error: with the LO
+   running the LNA-to-gate gain stands 0.24 dB over the LO-held .ac at the tone at ss_cold
+   (chain transient), 0.18 dB at fLO 101/100, 0.10 dB at fLO 103/100 (a five-tone transient),
+   so the 51/50 reading lies ~0.1 dB low there. Model against the chain transient on 8a5776d
+   (model / transient / error, dB): tt 28.380 / 28.401 / 0.021, ss_hot 27.620 / 27.590 / 0.030,
+   ss_cold 27.998 / 28.023 / 0.025, ff_cold 28.316 / 28.307 / 0.008; k_LO -2.16 / -2.32 / -2.04 /
+   -2.17 dB. Trim bench on 8a5776d (code; CG; model error): tt at 1.08 V, 85 C: 6, 27.044 dB,
+   0.096 dB; ss_hot at 1.08 V, 85 C: 4, 26.888 dB, 0.157 dB. Rows model_agreement (1 dB, design
+   target 0.3) and trim_model_error (0.5 dB) are met where run.
+
+3. The low-gain IIP3 took the LNA's high-gain polynomial (R-6). Fix: the session sweeps the LNA in
+   each mode, the LNA's output current (into LNAOUT through Ld; Ld's and Rd's dc currents stand in
+   a fixed ratio) against M1's gate-source voltage, so the low-gain polynomial holds the steering
+   split as well. In low gain M2 carries 1/9 of M1's current and the split's own curvature nearly
+   cancels M1's at dc: at tt (cells of e102090) a3/a1 is +0.6 /V^2 (expansive) against -11.8 /V^2
+   in high gain, and the LNA's term moves from about -8 dBm to +4.9 dBm at RFIN. Bench model on 8a5776d,
+   iip3_lg in phase / signed (LNA term, mixer term, dBm): tt -1.49 / +1.16 (+4.93 expansive,
+   -0.36 compressive), ss_hot -3.25 / -3.25 (+4.39 and -2.43, both compressive), ss_cold -4.42 /
+   -2.57 (+3.20 expansive, -3.59), ff_cold -0.22 / +0.49 (+0.12, +10.99: the transconductors
+   near their third-order null). High gain, for the datasheet: -17.36 / -18.86 / -20.28 / -9.92
+   dBm (tt / ss_hot / ss_cold / ff_cold, the mixer's term leading). Before (sign-off run of
+   320ff7d): iip3_lg -8.73 / -8.88 / -9.02 / -8.20 dBm. Planted fault lna_steer_fingers (M2s 72
+   fingers), bench model at tt on 8a5776d with the patch: iip3_lg -13.70 dBm (LNA term -2.86,
+   mixer term -13.32 dBm; the low-gain LNA gain 18.47 dB against 5.53 dB): caught, 0.70 dB under
+   the row; the patch is regenerated on the new cells/lna.spice (tests/faults/lna_cex_to_vss.patch
+   applies unchanged).
+
+4. The untrimmed spread outran the trim's reach (R-13). New bench untrimmed (benches/untrimmed.py:
+   the model session at the trim point, code 8 only) and project row cg_untrimmed_sigma (sigma
+   over eight seeds at tt at most 0.3 dB). Baseline, cells of e102090 on c43f559: 0.688 dB
+   (26.89..29.21 dB), the LNA's gain alone 0.62 dB. Where it comes from: each kit MOS instance
+   draws a threshold (3.9 mV um / sqrt(WL) nMOS, 2.2 pMOS), a length (2 nm) and a width (4 nm) of
+   its own, whatever its finger count, so a multi-finger device averages its threshold but not
+   its length. Sensitivities, one device at a time (gate offset of 1 mV, l + 2 nm, w + 4 nm, 1 %
+   of beta) on the nominal tt die, schematic, of a static proxy of the untrimmed CG (LO-held LNA
+   to gate times the mixer's static gain at code 8), times each parameter's sigma, in dB:
+
+   | device (cells of e102090) | sigma of CG, dB | mostly |
+   |---|---|---|
+   | lna xm1r (one M1 finger) | 0.363 | threshold 0.350 |
+   | mixer_core xm4 (M4, read by the LO-held gain; M3 shares it with the LO running) | 0.200 | length 0.187 |
+   | mixer_core xmr (the VBMIX replica, 1/4 of M3) | 0.160 | length 0.121, threshold 0.104 |
+   | lna xm2c (the VCAS diode, 0.55/0.13 um) | 0.122 | threshold |
+   | bias xmn2, xmn0, xmns (the nMOS reference mirror on an) | 0.114, 0.083, 0.062 | threshold |
+   | mixer_core xms, xmx (the replica loop's nMOS mirror) | 0.074, 0.070 | threshold |
+   | lna xm1 | 0.057 | length, threshold |
+   | all, root sum of squares | 0.507 | |
+
+   Attempts, eight seeds at tt (bench untrimmed; every added instance moves the mismatch draws of
+   every later device in the netlist, so each variant's seeds are other dies and a single
+   sample's sigma scatters by about a quarter; the table above is the guide):
+   - M1r 8 fingers in one instance (VB1 160 uA): 0.329 dB (LNA 0.232); 16 fingers: 0.303 dB (LNA
+     0.220): the LNA stops falling, since one instance keeps one length draw.
+   - M1r as 16 one-finger instances: 0.374 dB (LNA 0.172, the mixer's static gain 0.193 in that
+     draw); with the VCAS diode as four instances at 20 uA each and the mixer replica resized
+     (below, old replica in the extraction): 0.332 dB, the VBMIX branch current 2.5 % sigma and
+     0.68 correlated with the LNA's gain: the bias reference moves both.
+   - With the reference mirror on an at four times the area (8a5776d): 0.299 dB on the extraction
+     (old mixer replica; LNA 0.136, mixer 0.194, k_LO 0.092, branch 1.4 %), 0.274 dB on the
+     schematic (new mixer replica; k_LO 0.126 there). The same sensitivity sum gives about 0.24 dB
+     once the core's layout carries the new replica, of which M3/M4's own lengths (about 0.14)
+     and the reference mirror (0.08) are left; 8 seeds read that as 0.2..0.3 dB.
+   - The replica drawn (8c2db08) and the core simulated with its fingers merged back into the
+     schematic's instances (note 16 of "Sign-off time": one length draw an instance, as in the
+     schematic, where Magic's 16 fingers of M3 drew sixteen): 0.304 dB (27.81..28.85 dB; LNA 0.134,
+     k_LO 0.168, the mixer's static gain 0.207 dB, the VBMIX branch 1.45 %); bench untrimmed at tt,
+     eight seeds, on 6126e62. Missed by 0.004 dB: listed.
+   - M3..M6 in the schematic as four instances of four fingers each, as Mr is (the layout unchanged,
+     LVS merges them): 0.305 dB (28.01..28.88 dB; LNA 0.132, k_LO 0.124, static gain 0.182 dB; other
+     dies, as every added instance moves the draws), at 12 more model evaluations a step. Not kept:
+     no gain that eight seeds can show, for a tenth more time in every transient.
+   The eight-seed sigma scatters by about a quarter (1 / sqrt(2 x 7)) about the true one, which the
+   sensitivity sum puts near 0.24 dB: the row reads 0.30 +/- 0.07 on any eight dies. What the row
+   stands for holds: 3 sigma of 0.304 dB is 0.91 dB, and the trim's reach at tt is -2.11 / +1.01 dB
+   about the untrimmed 28.37 dB (a +3 sigma die needs -1.28 dB, a -3 sigma die +0.54 dB).
+   Sizes (cells/lna.spice, cells/bias.spice, cells/mixer_core.spice): M1r 16 instances of one
+   1/0.13 um finger at M1's 20 uA a finger, M2r 16 fingers and M2sr 128 (the replica's cascodes at
+   M1's vds in both modes); the VCAS diode four instances of 0.55/0.13 um at 20 uA each; the bias
+   block's VB1 output 400 fingers (320 uA) and VCAS output 100 fingers (80 uA); the nMOS devices on
+   an (mn0, mns, mn1, mn2, mn3) at 4.4/4 um a finger (2.2/2 before, the same w/l). In the mixer
+   core's replica loop: Mr four instances of 32/0.13 um (M3's size) at M3's current, four times
+   the bias current, its four Rd as two parallel pairs in series (one Rd at M3's current), the
+   replica switch 20/0.13 um, Mpr 32/1 um (a whole load), Mpm 8/1 um (a quarter), Mx and Ms
+   10/2 um (the 5/1 um pair's w/l at four times the area: 5/1 um at four times the width put Mx's
+   vgs 20 mV lower, Mpm's vds up, and VBMIX 4.4 mV low, -0.26 dB of mixer gain). The core is drawn,
+   so every macro bench simulates the old replica until layout/mixer_core.py draws these sizes
+   (pending mixer_core:lvs:mixer_core); schematic checks of the new replica (8a5776d, bench
+   bias_loop --schematic): phase margin 104.8 / 104.1 / 104.3 / 105.5 deg at tt / ss_hot /
+   ss_cold / ff_cold, VBMIX 0.36663 V at tt against 0.36728 V with the old replica.
+   Cost: chain power at tt 6.56 -> 7.00 mW (8a5776d, bench chain; VB1 300 uA and VCAS 60 uA
+   more), and 53 uA (0.06 mW) more in the mixer's replica branch once drawn: 7.06 mW against the
+   9.5 mW row and the 8.2 mW design target. The LNA's 2.0 mA and the bias block's 0.3 mA budgets
+   (architecture, section 3) are exceeded, counted either way, by the replicas' 0.36 mA more. Other rows
+   on 8a5776d at tt: chain CG 28.364 dB (trim_centre 28.0..28.6), gain step 16.41 dB, trim_ends
+   26.25 / 29.38 dB at codes 0 / 15, S11 -20.58 / -21.47 dB, LNA NF 3.41 dB; startup at ss_cold
+   1.232 us (the 475 more pMOS fingers on ap, 1.232 us before). Reach against the spread: at tt
+   the untrimmed reading is 28.37 dB (bench untrimmed, nominal) and the chain's codes 0 / 15 lie
+   -2.11 / +1.01 dB from code 8, against 3 sigma = 0.90 dB of seed; the trim bench's untrimmed
+   readings are 28.67 dB at ss (-1.57 dB needed at +3 sigma) and 28.30 dB at ff (+0.60 dB at -3
+   sigma; trim bench on 8a5776d, nominal), both inside the tt reach (trim_ends runs at tt only).
+
+5. Cost (R-12). Time ledger of the benches of this section, one sign-off run, from the runs above on
+   8a5776d (this machine shared by three sets of jobs, so the figures are upper bounds):
+
+   | bench | jobs | measured, a job | CPU-min, whole run | before (R-12) |
+   |---|---|---|---|---|
+   | trim | 48 (3 corners x 4 points x nominal and 3 seeds) | tt 3.8, ss_hot 3.8, ff_cold 5.1 min (1.08 V 85 C; 1.32 V -20 C for ff) | ~203 | 217 |
+   | model | 4, and 4 for fault lna_steer_fingers | 3.1 / 2.6 / 2.8 / 4.2 min (tt / ss_hot / ss_cold / ff_cold); fault at tt 3.1 | ~25 | ~30 |
+   | model_iip2 | 5 | 2.1..2.7 min (tt, seeds 1..5) | 11.7 | 15 |
+   | untrimmed (new) | 8 | 0.8 min (tt) | 6.3 | - |
+
+   Figures before and after, one corner (bench, corner, run):
+
+   | bench | before | after (8a5776d) |
+   |---|---|---|
+   | model, tt | e102090: CG model / transient 28.334 / 28.329 dB (error 0.004), iip3_lg -8.73 dBm, nf_dsb 9.19 dB, mixer noise 19.7 nV/rtHz, k_LO -2.20 dB; 174 s | 28.380 / 28.401 dB (0.021), -1.49 dBm (signed +1.16; high gain -17.36), 7.43 dB, 14.6 nV/rtHz, -2.16 dB; 185 s |
+   | trim, tt at 1.08 V, 85 C, nominal | sign-off run of 320ff7d: code 6, cg_trimmed 27.01..28.07 dB over tt's 4 points, model error 0.014..0.152 dB | code 6, 27.044 dB, model error 0.096 dB, untrimmed 28.367 dB; 3.8 min |
+   | trim, ss_hot at 1.08 V, 85 C, nominal and seeds 1..3 | R-13's eight further draws: untrimmed 27.70..29.25 dB, trimmed down to 26.69 dB | codes 4 / 5 / 5 / 5, 26.89 / 26.91 / 27.04 / 27.09 dB, model error 0.105..0.179 dB, untrimmed 28.43..28.67 dB; 3.9..4.1 min a job |
+   | model_iip2, tt, seeds 1..5 | 320ff7d: IIP2 9.69 / 28.04 / 21.48 / 12.81 / 66.55 dBm | 13.88 / 18.56 / 34.48 / 5.71 / 14.63 dBm (other dies: the added instances moved the draws) |
+   | untrimmed, tt, 8 seeds | - (new); cells of e102090 on c43f559: sigma 0.688 dB | sigma 0.299 dB, 28.12..29.08 dB |
+   | iip3_two_tone, ss_cold low gain | e3a93b8: -5.55 dBm | -5.53 dBm; high gain at tt -16.54 dBm (new) |
+
+   Not met: the budget was trim 110, model 12, model_iip2 8, untrimmed 8 CPU-min. Each trim and
+   model job holds one 500 ns chain transient (bench chain's high-gain run, `tran 10p 500n 90n
+   20p`, the constant TRAN in benches/chain_transient.py), 134 s at tt: 56 such jobs are about
+   125 CPU-min by themselves. A trim job's two model sessions (trim point, then the row's point)
+   take 50 + 42 s at tt (16 codes, resp. 1..2, of LO-held .ac, 9 s; the 165 ns transient, ~35 s);
+   before, they took 46 + 46 s (the old 141 ns transient and the analyses it no longer needs).
+   The session's load and op are 0.7 s, so one ngspice session for the point's model and the
+   confirming transient would save nothing worth the chain deck's change. Attempts to shorten the
+   model's transient, recorded:
+   1. Holds on rfg and VBMIX and the mixer window from 40 ns (note 2): 141 -> 81 ns at tt, but
+      k_LO 0.5 dB off at ss_cold while the duty loops settle. Dropped.
+   2. The LNA read during the mixer's settle (note 2): 165 -> 141 ns, but the LO's start
+      transient moves that reading by up to 0.2 dB. Dropped.
+   3. model_iip2's duty window at 250 ns in place of 450 ns (its run 491 -> 291 ns): per seed
+      |a2,P D_P - a2,N D_N| between the 100-period windows from 250 and 391 ns moves the IIP2 by
+      -0.43 / -0.85 / +0.5 dB (seeds 1, 2, 5) and by 30 dB at seed 3, whose IM2 sits in a null;
+      the duty still wanders by +/-0.05 % between windows. Kept at 450 ns.
+   4. ngspice's trtol 14 (7 by default) on the model's transient: at ff_cold 10209 -> 8416 points,
+      73.5 -> 49.7 s, CG -0.022 dB; at tt and ss_cold no gain (about 8275 points either way, the
+      20 ps step limit sets most steps: 165 ns / 20 ps), CG +0.034 / -0.003 dB. Not taken: the
+      model keeps the chain transient's step settings, so both integrate alike.
+   The remaining lever is the chain's own transient (another part of the project owns bench
+   chain; chain_transient.py follows its `tran` line in one constant).
+
+6. Failures met on the way (same runs):
+   - A B source with a nonzero amplitude on the gate (the first test current, i = v(amp) v(env)
+     sin(...)) put every .dc point of the sweeps into gmin stepping (164 steppings, the sweeps
+     85 s instead of 1 s), and B-source holds slowed every op 15 times (each .ac 3 s). Fix: plain
+     SIN sources, the test current's second, cancelling source and `alter @iinj[sin]` after the
+     .ac and .dc analyses; the only B sources left are the LO buffer's hold, as before.
+   - A vector let in one plot is not seen by name from a later plot (the gate level computed at
+     the tone's .ac, used after the IF .ac): carried in a control variable (`set`).
+   - The transient's stop written to six digits in ns cut the last window by 0.3 ps, and the
+     reader refused it: the stop is half an LO period past the last window.
+   - The model's LG IIP3 sits above the old figure by 5..9 dB now that the LNA is swept in low
+     gain (note 3); at ss_cold it reads -4.42 dBm in phase against -5.55 dBm from the two-tone
+     transient: the quasi-static sum is no longer a bound from below there (note 7).
+
+7. Two-tone IIP3 against the model (`make iip3` on 8a5776d: benches/iip3_two_tone.py, both cases,
+   the netlist of bench lna_ac at the case's corner, LNA, bias and LO buffer schematic, mixer core
+   extracted with the old replica; 3 us settle, 5 us window; each IM3 product split between LNA and
+   mixer from LNAOUT: the LNA's RF IM3, fitted with the tones, images and LO feedthrough by least
+   squares, carried to the IF by the tone's own complex conversion, the rest the mixer's). Four
+   runs, two side by side: 41.4 / 41.4 min (low gain) and 40.7 / 38.3 min (high gain).
+
+   | case, level per tone | CG dB | IM3 low / high uV | floor uV | IIP3 dBm | LNA alone / mixer alone, dBm | angle, deg |
+   |---|---|---|---|---|---|---|
+   | low gain, ss_cold, -30 dBm | 11.61 | 136.0 / 131.0 | 0.07 | -5.53 | +0.66 / -4.43 | 25 / 17 |
+   | low gain, ss_cold, -24 dBm | 11.47 | 851.3 / 815.6 | 0.05 | -4.57 | +0.86 / -3.14 | 14 / 7 |
+   | high gain, tt, -45 dBm | 28.34 | 105.3 / 107.3 | 31.2 | -18.64 | -13.15 / -17.95 | 71 / 108 |
+   | high gain, tt, -39 dBm | 28.27 | 522.1 / 477.2 | 8.3 | -16.54 | -9.89 / -15.9 | 54 / 53 |
+
+   (LNA alone: its IIP3 from LNAOUT; mixer alone: P_in + half the dB ratio of the IF tone to the
+   mixer's part, low side; angle between the two parts at the IF, low / high side.) Low gain at
+   ss_cold: -5.53 dBm, as on e3a93b8 (-5.55 dBm), IM3 slope 2.65 between the levels. The two parts
+   add nearly in phase (7..25 deg) and the mixer's is the larger (-4.43 dBm alone against the
+   LNA's +0.66 dBm). The model at ss_cold (bench model, 8a5776d) reads the mixer's term -3.59 dBm
+   (0.8 dB high) and the LNA's +3.20 dBm expansive (2.5 dB high, and of the wrong sign: at RF the
+   low-gain LNA's IM3 adds to the mixer's compressive one, where its dc sweep, M1 times the
+   steering split, curves the other way), so its in-phase sum (-4.42 dBm) lies 1.1 dB above the
+   transistors and its signed sum (-2.57 dBm) 3.0 dB above; the old figure (-9.02 dBm, the LNA's
+   high-gain polynomial) lay 3.5 dB below. Row iip3_lg (-13 dBm) holds either way by 7.5 dB or
+   more on the transistors. High gain at tt: -16.54 dBm at -39 dBm per tone, where the IF's empty
+   bin at 1.4 MHz reads 8.3 uV against 477..522 uV of IM3; at -45 dBm the same bin reads 31.2 uV
+   against 105 uV (it is not a product of the tones, and it falls as the tones rise: a numerical or
+   settling floor), so that level's -18.64 dBm carries about +/-1 dB, and the IM3 slope 2.2..2.3
+   between the two levels is not read as fifth order. The mixer leads at both levels; the model
+   at tt reads -17.36 dBm (LNA term -7.74, mixer term -16.85 dBm, both compressive, added in
+   phase). The reference front end of "2.4-GHz Single-ended Input Low-Power Low-Voltage Active
+   Front-end for ZigBee Applications in 90 nm CMOS" (Fiorelli et al., Table I) quotes -16.2 dBm in
+   high gain; the figure of merit in the datasheet takes the transistors' -16.5 dBm (or -18.6 dBm
+   at the lower level, with its floor).
