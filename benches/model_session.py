@@ -61,6 +61,8 @@ CIRCUIT = """* model session of murfrontend: block figures of the whole macro, o
 .include {root}/cells/murfrontend.spice
 .include {root}/benches/fixture.spice
 .param flo={flo} flna={flna} fgate={fgate} prf_dbm={prf_dbm:g} plo_dbm=-6
+* the conversion transients' truncation-error factor (as benches/tone_sources.spice)
+.option trtol=14
 vvdd vdd 0 {{vdd}}
 * rf source: ac 1 for .ac and .noise; in the transient a tone at flna from rf_on (phase 0)
 vrf rfsrc 0 dc 0 sin(0 {{2*sqrt(0.1*pwr(10, prf_dbm/10))}} {{flna}} {rf_on}n) ac 1

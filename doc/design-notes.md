@@ -1330,6 +1330,50 @@ not move it (80..120 ns: 54.90..54.92 deg).
     than sixteen 8 um fingers, with equal Cgg and equal dc current (a one-device deck). Fix: m fingers
     of one finger (nf 1), which the model evaluates once and multiplies: what the extraction holds.
 
+### Step settings of the conversion transients
+
+18. The chain's transient (bench chain, trim_ends, power, and chain_transient.py in benches model and
+    trim) and the model session's transient run with ngspice's truncation-error factor trtol at 14
+    (its default is 7), set in benches/tone_sources.spice and benches/model_session.py. At the 20 ps
+    step limit most steps are that limit; the rest is the LO edges, where at 7 many steps are
+    rejected and redone. Scratch decks of the runs named, the same deck with only the `tran` step
+    limit and trtol changed, each a single ngspice process on a shared machine; CG in dB, the 10 ps
+    runs as the reference:
+
+    | run | 10 ps, trtol 3 | 10 ps, 7 | 20 ps, 7 (before) | 20 ps, 10 | 20 ps, 14 (now) | 15 ps, 14 |
+    |---|---|---|---|---|---|---|
+    | bench chain, tt, high gain (cells of 0b16317) | 28.410 | 28.417 | 28.388 | 28.377 | 28.368 | 28.405 |
+    | the same, low gain | 11.954 | 11.960 | 11.882 | 11.882 | 11.970 | 11.974 |
+    | seconds for both | 282 | 241 | 184 | 165 | 151 | 181 |
+    | trim's transient, tt seed 3, -20 C, 1.32 V, code 7 | 28.249 | 28.270 | 28.178 | - | 28.313 | 28.271 |
+    | seconds | 156 | 136 | 115 | - | 95 | 97 |
+    | model session at the trim point, tt nominal, CG at code 8 | - | 28.478 | 28.437 | - | 28.389 | 28.449 |
+    | seconds | - | 54 | 44 | - | 33 | 41 |
+    | model_iip2's session, tt seed 5: LOP / LON duty %, IIP2 dBm (5 ps, trtol 7: 49.975 / 50.200, 7.20) | - | 49.941 / 50.144, 7.41 | 49.701 / 49.912, 7.43 | - | 50.008 / 50.160, 7.92 | - |
+    | seconds (5 ps: 189) | - | 116 | 84 | - | 71 | - |
+
+    At 20 ps both factors lie within about 0.1 dB of the 10 ps runs, on either side (the
+    transient's numerical spread that note 16 names); 14 takes 18..25 % less time. 15 ps at 14
+    lies within 0.03 dB at about the old cost. The duty that model_iip2 reads lies nearer the 5 ps
+    run's at 14 (0.04 %) than at 7 (0.27 %). Kept: 20 ps and 14, the chain and the model alike,
+    so that model_agreement and trim_model_error compare two runs integrated alike. ngspice's KLU
+    solver was tried too (`.option klu`): no time saved on these decks (chain at tt 3.2 against 3.1
+    min, untrimmed 7.5 against 6.5 CPU-min), figures moved by up to 0.06 dB (trim_ends code 15
+    29.400 -> 29.463 dB), and `.noise` does not run with it ("Noise simulation is not (yet)
+    supported with 'option KLU'"): not taken. Gear integration (`.option method=gear`) read the
+    chain's CG 0.47 dB low (it damps the LO's switching) and ran 46 % longer: not taken.
+    Before / after at tt (signoff sim, one corner, the same load): chain cg_db 28.388 / 28.368,
+    cg_lg_db 11.882 / 11.970, gain_step_db 16.506 / 16.398, power_mw 7.070 / 7.063, 3.1 / 2.1 min;
+    trim_ends 26.259 / 26.253 and 29.400 / 29.373 dB at codes 0 / 15, 3.1 / 2.2 min; power 7.0687 /
+    7.0617 mW, 0.8 / 0.4 min; model cg_error_db 0.064 / 0.019, iip3_lg -1.377 / -1.348 dBm, nf_dsb
+    7.38 / 7.41 dB; untrimmed sigma 0.304 / 0.318 dB (6.5 CPU-min before, 4.0 with trtol 14 and KLU together under the
+    same load); trim at tt, 16 jobs: 46.0
+    / 33.5 CPU-min (6.4 / 4.5 min on 8 cores), cg_trimmed 27.087..28.120 / 27.088..28.067 dB over
+    the nominal die's four points, cg_trimmed_mismatch down to 26.949 / 27.165 dB, trim_model_error
+    up to 0.145 / 0.235 dB. The model's reading at code 8 moves by -0.02..-0.10 dB, so two of
+    tt's three seeds take the next code (seed 1: 9 -> 10, seed 2: 5 -> 6): the trimmed figures of
+    those dies move by a code's step, which is the trim's quantisation, not an error.
+
 ### The README's commands on a fresh clone
 
 `make chain` stopped at once on a fresh clone (no build/gds/mixer_core.gds) and `make test` needed
@@ -1528,10 +1572,10 @@ those runs' headers and cells (not committed). Review cases R-4, R-5, R-6, R-12,
       the duty still wanders by +/-0.05 % between windows. Kept at 450 ns.
    4. ngspice's trtol 14 (7 by default) on the model's transient: at ff_cold 10209 -> 8416 points,
       73.5 -> 49.7 s, CG -0.022 dB; at tt and ss_cold no gain (about 8275 points either way, the
-      20 ps step limit sets most steps: 165 ns / 20 ps), CG +0.034 / -0.003 dB. Not taken: the
-      model keeps the chain transient's step settings, so both integrate alike.
-   The remaining lever is the chain's own transient (another part of the project owns bench
-   chain; chain_transient.py follows its `tran` line in one constant).
+      20 ps step limit sets most steps: 165 ns / 20 ps), CG +0.034 / -0.003 dB. Not taken then:
+      the model keeps the chain transient's step settings, so both integrate alike.
+   The remaining lever was the chain's own transient (chain_transient.py follows bench chain's
+   `tran` line in one constant). Both now run at trtol 14 together ("Sign-off time", note 18).
 
 6. Failures met on the way (same runs):
    - A B source with a nonzero amplitude on the gate (the first test current, i = v(amp) v(env)
