@@ -47,8 +47,10 @@ TMAX = "10p"
 PLO_DBM = -9
 # baseline and tail: a stretch within 1 % of I0, or within 5 % and changing sign (a ringing loop that
 # has decayed), holds still: its mean is the baseline, and a response so has no tail; else it is fitted
-# by a decaying exponential. The tail is fitted over the record's last 40 %
-TAIL_SHARE, STILL, RINGING = 0.4, 0.01, 0.05
+# by a decaying exponential. The tail is fitted over the record's last 40 %, the baseline's decay over
+# the stretch's last half: what still settles when the step comes (at ff_cold the common loop's probe
+# current before its step swung from -7 to -17 nA and then decayed to -13 nA, 3 % of I0: design notes)
+TAIL_SHARE, TREND_SHARE, STILL, RINGING = 0.4, 0.5, 0.01, 0.05
 
 
 def insert_probe(netlist, i0=I0, t0=150e-9, cell=CELL, net="VC", probe="vc_dcc"):
@@ -160,10 +162,11 @@ def decay(t, y, i0, what):
 
 
 def trend(t, y, i0, later, what):
-    """The stretch (t, y) carried on to the times `later`: its mean, or its decaying exponential."""
+    """The stretch (t, y) carried on to the times `later`: its mean, or the decaying exponential of its last half."""
     if still(y, i0):
         return np.full_like(later, y.mean())
-    a, tau = decay(t, y, i0, what)
+    near = t >= t[-1] - TREND_SHARE * (t[-1] - t[0])
+    a, tau = decay(t[near], y[near], i0, what)
     return a * np.exp(-(later - t[-1]) / tau)
 
 

@@ -20,8 +20,8 @@ XM1P  X GP VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10           ; 10 x replica: sa
 * stage-2 input: ac coupling, bias at the switching point
 XCY   Y X cap_cmim w=16u l=16u                                ; 384 fF >> ia1 gate (~10 fF): 0.97 of X at Y; bottom plate on X
 XRY   VM Y VSS rppd w=0.5u l=40u                              ; 20.9 k: centres Y on VM; tau 8 ns >> 1/(w cy)
-XMTN  VM VM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1          ; shorted ia1 replica: VM = ia1's trip point; smallest that matches
-XMTP  VM VM VDD VDD sg13_lv_pmos w=1.1u l=0.13u ng=1          ; shorted ia1 replica (p), ia1's ratio 2.2
+XMTN  VM VM VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1            ; shorted ia1 replica: VM = ia1's trip point; 4x area for its offset
+XMTP  VM VM VDD VDD sg13_lv_pmos w=4.4u l=0.13u ng=1          ; shorted ia1 replica (p), ia1's ratio 2.2
 XCVM  VM VSS cap_cmim w=10u l=10u                             ; 150 fF holds VM against the lo current through XRY
 
 * duty-cycle loop (DR-12): trims edge timing, not a threshold, so with the lo at rest it is open
@@ -56,8 +56,8 @@ XCMB  VCM CA VDD VDD sg13_lv_pmos w=4u l=4u ng=1             ; mirror output
 XCVCM VCM VSS cap_cmim w=13u l=13u                           ; 0.25 pF integrator
 
 * stage 2: squaring trunk
-XA1N  A1 Y VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1           ; ia1: light load on Y, stage 1 still squares at -11 dBm
-XA1P  A1 Y VDD VDD sg13_lv_pmos w=2.86u l=0.13u ng=2          ; ia1 p/n 2.2: rise and fall balanced on the slow sine at Y
+XA1N  A1 Y VSS VSS sg13_lv_nmos w=2.6u l=0.13u ng=2           ; ia1: 2x area, its trip point's offset against VM (-9 dBm, ss_cold)
+XA1P  A1 Y VDD VDD sg13_lv_pmos w=5.72u l=0.13u ng=4          ; ia1 p/n 2.2: rise and fall balanced on the slow sine at Y
 XA2N  A2 A1 VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2          ; ia2: fo ~2, rail-to-rail edges at small size
 XA2P  A2 A1 VDD VDD sg13_lv_pmos w=2.8u l=0.13u ng=2         ; fixed pull-up, p/n 1.27: A2 toggles with the loop branch off
 XA2C  A2 A1 S2 VDD sg13_lv_pmos w=3u l=0.13u ng=2             ; loop pull-up branch, through XA2S

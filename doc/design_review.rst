@@ -284,7 +284,9 @@ the README's table of results unless a line names another; each says schematic o
        design's own bias (benches/lo_start.spice); both duty loops' margins from one run with staggered
        steps; startup at a larger step where no LO runs; power from a short run; the model sessions run
        only the analyses their figures read; the core's extraction simulated with its fingers merged
-       back into the schematic's instances (layout/merge_fingers.py: one model evaluation a device)
+       back into the schematic's instances (layout/merge_fingers.py: one model evaluation a device);
+       the conversion transients and the model's at ngspice's trtol 14 (figures within the 20 ps
+       step's own spread of a 10 ps run, design notes "Sign-off time", note 18)
      - the time ledger of the final sign-off run in the design notes ("Sign-off time"); doc/ledger.py
        and tests/test_ledger.py; tests/test_merge_fingers.py
    * - R-13

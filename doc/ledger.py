@@ -8,7 +8,9 @@ NAME.cmd (run.log.cmd, post.log.cmd, command.log.cmd) in the job's folder as it 
 file that the job writes lands in that folder, so a job's time is taken from file times: from the
 mtime of the folder's oldest .cmd file to the newest mtime of the other files in it and below (less
 the folders of nested jobs). Under spec/BENCH/WHERE the job counts for BENCH; a job elsewhere (a cell's
-extraction, a fault's copy) is labelled by its folder.
+extraction, a fault's copy) is labelled by its folder. A `signoff run` whose folder holds nested jobs
+(a fault's run of the patched copy) waits on them: its span covers theirs, so it is listed apart
+(jobs(..., waiting=True)) and not counted, and its nested jobs count under their benches.
 
 The ledger reads times only; it judges nothing. It fails on a folder that it can't read: missing, no
 job in it, or a job whose end lies before its start.
@@ -34,8 +36,11 @@ def _files(folder, skip):
     return found
 
 
-def jobs(run):
-    """[(label, where, seconds)] of every job in the run folder `run`, sorted by label and where."""
+def jobs(run, waiting=False):
+    """[(label, where, seconds)] of every job in the run folder `run`, sorted by label and where.
+
+    waiting=True: the commands that wait on nested jobs instead (not counted in the ledger).
+    """
     run = Path(run)
     if not run.is_dir():
         raise LedgerError(f"{run}: no such folder")
@@ -48,6 +53,10 @@ def jobs(run):
     found = []
     for folder, cmds in folders.items():
         nested = {other for other in folders if other != folder and folder in other.parents}
+        # a `signoff run` with nested jobs (a fault's patched copy) waits on them
+        wrapper = bool(nested) and any("signoff run" in cmd.read_text(errors="replace") for cmd in cmds)
+        if wrapper != waiting:
+            continue
         start = min(cmd.stat().st_mtime for cmd in cmds)
         ends = [path for path in _files(folder, nested) if path not in cmds]
         if not ends:
@@ -86,6 +95,7 @@ def main(argv=None):
     except LedgerError as error:
         sys.exit(f"ledger: {error}")
     table = ledger(found)
+    waits = jobs(argv[0], waiting=True)
     print(f"| bench | jobs | CPU-min | longest job, min | longest at |")
     print("|---|---|---|---|---|")
     for label, (count, total, longest, at) in sorted(table.items(), key=lambda item: -item[1][1]):
@@ -93,6 +103,8 @@ def main(argv=None):
     total = sum(row[1] for row in table.values())
     longest = max(row[2] for row in table.values())
     print(f"| all | {len(found)} | {total:.1f} | {longest:.1f} | |")
+    for label, _, seconds in waits:
+        print(f"not counted: {label}, {seconds / 60.0:.1f} min waiting on its nested jobs (counted above)")
 
 
 if __name__ == "__main__":

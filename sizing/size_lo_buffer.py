@@ -27,9 +27,9 @@ C_CMIM = 1.5e-15              # F/um^2
 # widths the cell carries (um): nmos; pmos = ratio x nmos
 CELL = {
     "wrn": 1.0, "wrp": 2.0, "nst": 10,
-    "wcc": 20.0, "lrb": 30.0, "lrf": 120.0, "wcy": 16.0, "lry": 40.0, "wtn": 0.5, "wcvm": 10.0,
+    "wcc": 20.0, "lrb": 30.0, "lrf": 120.0, "wcy": 16.0, "lry": 40.0, "wtn": 2.0, "wcvm": 10.0,
     "rr": 1.54, "ra1": 2.2, "rd": 56.4 / 32.0, "r3": 21.5 / 13.0,
-    "wa1": 1.3, "wa2": 2.2, "wpa": 2.75, "wp2": 4.23, "wn2": 2.7, "wx": 1.0,
+    "wa1": 2.6, "wa2": 2.2, "wpa": 2.75, "wp2": 4.23, "wn2": 2.7, "wx": 1.0,
     "w3": 13.0, "wy": 1.1, "wd": 32.0,
     # duty-cycle loop
     "lrs": 30.0, "wcs": 8.0, "wet": 0.3, "let": 4.0, "wea": 4.0, "lea": 2.0, "wem": 1.0, "lem": 4.0,
@@ -142,7 +142,8 @@ def main():
         f"VM -> Y: centres Y on IA1's trip point; tau {ry * cy * 1e9:.1f} ns, >> 1/(w Cy)")
     say("XMTN / XMTP (trip reference)", f"w={c['wtn']:g}u / {c['wtn'] * c['ra1']:g}u",
         "shorted copy of IA1 at the same p/n ratio: its output is IA1's switching point at every corner;"
-        " smallest width that still matches (its crowbar current is static)")
+        " four times the smallest width, with IA1 at twice its first width: the offset between VM and IA1's"
+        " trip point saturated the duty loop at -9 dBm, ss_cold on one seed (design notes; static crowbar)")
     say("XCVM cap_cmim", f"w=l={c['wcvm']:g}u ({C_CMIM * c['wcvm'] ** 2 * 1e15:.0f} fF)",
         "holds VM still against the LO current that Ry carries back")
 
@@ -176,8 +177,8 @@ def main():
         " (p + F = 2p + f1 + f2, so F ~ p + f1 + f2), balanced in the bench")
     say("A2 = IA2", f"n {c['wa2']:g}u, p {c['wa2f']:g}u + loop branch {c['wa2c']:g}u", f"FO {(cin(c['wpa'], c['rr']) + cin(c['wn2'], c['rr'])) / cin(c['wa2'], c['rr']):.1f}"
         " into PA + N2")
-    say("A1 = IA1", f"n {c['wa1']:g}u", f"FO {cin(c['wa2'], c['rr']) / cin(c['wa1'], c['ra1']):.1f}; small, so stage 1 sees"
-        " a light load and still squares at -11 dBm")
+    say("A1 = IA1", f"n {c['wa1']:g}u", f"FO {cin(c['wa2'], c['rr']) / cin(c['wa1'], c['ra1']):.1f}; twice its first width for"
+        " its trip point's offset (see XMTN); still a light load on Y, which squares at -11 dBm")
     say("pair XA at P2/N2", f"n {c['wx']:g}u",
         f"{c['wx'] / min(c['wp2'], c['wn2']):.2f} of the weaker inverter it must overturn (N2): aligns the split,"
         " cannot hold against its drivers, so it neither latches nor sticks (ff_cold checked)")

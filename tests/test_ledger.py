@@ -85,3 +85,20 @@ def test_ledger_prints_the_table(tmp_path, capsys):
     assert "| lo_buffer | 2 | 8.0 | 6.0 | tt |" in out
     assert "| cells/mixer_core | 1 | 0.7 | 0.7 | - |" in out
     assert "| all | 4 | 17.7 | 9.0 | |" in out
+
+
+def test_a_command_that_waits_on_nested_jobs_is_not_counted(tmp_path):
+    ledger = loader.load("ledger", "doc")
+    run = tree(tmp_path)
+    # a fault: signoff runs the patched copy in faults/F/run, its wrapper's log in faults/F
+    fault = run / "faults" / "f"
+    job = fault / "run" / "spec" / "model" / "tt"
+    job.mkdir(parents=True)
+    for path, seconds in ((fault / "run.log.cmd", 0), (job / "command.log.cmd", 10), (job / "command.log", 190),
+                          (fault / "run.log", 200)):
+        path.write_text("cd copy && signoff run signoff/x.toml --only =spec --out run\n" if path.name == "run.log.cmd" else "x\n")
+        os.utime(path, (T0 + seconds, T0 + seconds))
+    found = {(label, where): seconds for label, where, seconds in ledger.jobs(run)}
+    assert found[("model (faults/f/run)", "tt")] == pytest.approx(180)
+    assert not any(label == "faults/f" for label, _ in found)
+    assert [(label, seconds) for label, _, seconds in ledger.jobs(run, waiting=True)] == [("faults/f", pytest.approx(200))]

@@ -223,3 +223,24 @@ def test_a_baseline_that_neither_holds_still_nor_decays_raises():
     wobble = 0.05 * 2e-7 * np.sin(2 * math.pi * 30e6 * t)            # 5 % of i0, changing sign
     with pytest.raises(measure.MeasureError):
         dcc.loop_gain(t, probe + wobble, 2e-7, 300e-9, f, stop=450e-9, before=60e-9)
+
+
+def test_a_baseline_that_settles_late_is_carried_on_from_its_last_half():
+    dcc = load()
+    f = np.logspace(5.5, 8, 80)
+    t, probe = step_record(1.8e6, t0=300e-9, stop=600e-9)
+    # before the step: a swing that grows for 25 ns and then decays (8 % of i0 at its peak), as the
+    # common loop's probe current at ff_cold; the last half of the 60 ns stretch decays alone
+    hump = -0.08 * 2e-7 * np.exp(-np.clip(t - 265e-9, 0.0, None) / 100e-9) * np.clip((t - 240e-9) / 25e-9, 0.0, 1.0)
+    pm, unity = dcc.margin(f, dcc.loop_gain(t, probe + hump, 2e-7, 300e-9, f, stop=450e-9, before=60e-9))
+    assert pm == pytest.approx(90.0, abs=2.0) and unity == pytest.approx(1.8e6, rel=0.04)
+
+
+def test_a_baseline_whose_last_half_grows_raises():
+    dcc = load()
+    f = np.logspace(5.5, 8, 40)
+    t, probe = step_record(1.8e6, t0=300e-9, stop=600e-9)
+    # decays for the first half of the stretch, then grows towards the step
+    late = -0.05 * 2e-7 * np.where(t < 270e-9, np.exp(-(t - 240e-9) / 20e-9), math.exp(-1.5) * np.exp((t - 270e-9) / 20e-9))
+    with pytest.raises(measure.MeasureError):
+        dcc.loop_gain(t, probe + late, 2e-7, 300e-9, f, stop=450e-9, before=60e-9)

@@ -44,10 +44,13 @@ RFIN --(Q10)----|  lna: cascode CS  |--------->|  mixer_core: Cc, M3..M6|----> I
 - Mixer core (cells/mixer_core.spice, drawn by layout/mixer_core.py): differential
   switched-transconductor mixer; transconductors M3..M6 in weak inversion, each with its own rppd
   source resistor, LO switches in their sources, pMOS loads with resistive common-mode feedback
-  (C_ff across each CMFB resistor) and C_IF across IFP and IFN. It is the only drawn block:
-  128.65 x 148.75 um (19137 um2, `make gds`), DRC-clean and LVS-matched in
-  `signoff run signoff/mixer_core.toml` (the sign-off run of commit 320ff7d, README); every bench
-  of the macro simulates its extraction.
+  (C_ff across each CMFB resistor) and C_IF across IFP and IFN, split into two cross-connected
+  halves. It is the only drawn block: 101.51 x 148.70 um (15095 um2, `make gds`), DRC-clean and
+  LVS-matched in `signoff run signoff/mixer_core.toml`, antenna-clean by the kit's deck (`make
+  antenna`), IFP/IFN and LOP/LON each matched within 2 % in extracted capacitance (`make caps`), all
+  in the sign-off run that the figures below name; every bench of the macro simulates its
+  extraction, with Magic's MOS fingers merged back into the schematic's instances
+  (layout/merge_fingers.py).
 
 ## Pins
 
@@ -287,8 +290,11 @@ mu's minimum lies at the sweep's top, 10 GHz, so the sweep does not show where m
 ![mixer core layout](mixer_core_layout.png)
 
 mixer_core_layout.png: the drawn mixer core (layout/mixer_core.py, picture by `make layout-plot`),
-128.65 x 148.75 um. Transconductors interdigitated common-centroid with dummies, switches and pMOS
-loads mirrored, CMFB resistors interdigitated with dummy ends, C_IF and Cc as cmim, guard rings.
+101.51 x 148.70 um. Transconductors interdigitated common-centroid with dummies, switches and pMOS
+loads mirrored, CMFB resistors interdigitated with dummy ends, the IF passives (C_ff, the two C_IF
+halves) in a band mirrored about the core's vertical axis, Cc as cmim, guard rings; VDD and VSS
+straps and via arrays sized by the kit's current rules for at least twice their DC current, VSS
+reaching both tap rows (design notes, "Mixer core layout: supplies, IF symmetry, antenna").
 
 ## Open items
 

@@ -1374,6 +1374,45 @@ not move it (80..120 ns: 54.90..54.92 deg).
     tt's three seeds take the next code (seed 1: 9 -> 10, seed 2: 5 -> 6): the trimmed figures of
     those dies move by a code's step, which is the trim's quantisation, not an error.
 
+### The first whole run of this step (d283371) and its two failures
+
+`.ci/run` on a fresh clone of d283371 with ../shared beside it, empty HOME: 24.5 min in all,
+`signoff/mixer_core.toml` SIGNOFF PASS, `signoff/murfrontend.toml` SIGNOFF FAIL on two rows not on
+the pending list (the listed lo_edge, cg_untrimmed_sigma and cmfb_cff_missing aside):
+
+19. dcc_loop at ff_cold: "the probe current before the step neither holds still nor decays". The
+    common loop's probe current over the 60 ns before its step (moving averages of one LO period)
+    went from -6.9 nA at 190 ns to -16.7 nA at 215 ns and then decayed to -13.3 nA at 245 ns (3 %
+    of the 400 nA step): no exponential fits the whole stretch, so the bench stopped. Cause: the
+    stretch's first part still carries the start's slower swing. Fix: the baseline is the decaying
+    exponential fitted to the stretch's last half (benches/dcc_loop.py, TREND_SHARE); whether the
+    stretch holds still is judged on all of it as before, and a last half that does not decay
+    still fails (tests/test_lo_dcc.py: a late-settling baseline read as the step alone, and one
+    whose last half grows refused). On that run's own records the other corners read as they did
+    (tt 89.67 / 84.54 deg, ss_hot 87.64 / 67.12, ss_cold 89.20 / 55.02; common / differential) and
+    ff_cold 90.06 / 88.37 deg.
+20. lo_duty_mismatch at ss_cold seed 1: 52.25 % at -9 dBm (49.64 % at -6 dBm). A scratch rerun of
+    that job to 800 ns with VC and VCM saved: at -9 dBm VC sat at 0.207 V from 150 ns on, its floor
+    (XA2S's pull-up branch fully on), with LOP's duty at 52.4 % and SP - SN at 49 mV: the
+    differential loop had run out of range; at -6 dBm it came back to VC 0.305 V and 50.2 %. The die
+    is new: the instances added to the LNA and bias block for R-13 come before the LO buffer in the
+    netlist, so every seed draws the buffer anew (the same seed read 49.78 % before). The error
+    grows as the level falls, so it is a threshold offset ahead of the squaring: the trip point of
+    IA1 against VM, the output of its shorted replica XMTN/XMTP, on the sine at Y. Attempts on that
+    die (scratch copies of the job, sizes only, so every other draw is the same; -6 / -9 dBm duty):
+    - XMTN/XMTP at four times their width (2 / 4.4 um): 49.61 / 53.89 %, worse: the replica's draw
+      had partly cancelled IA1's.
+    - the replica at four times and IA1 at twice its width (XA1N 2.6 um in 2 fingers, XA1P 5.72 um
+      in 4): 49.64 / 49.50 %. Kept (cells/lo_buffer.spice, sizing/size_lo_buffer.py).
+    Bench lo_buffer on the new cells, every corner with its seeds (signoff sim, -6 / -9 dBm duty %,
+    edge ps; before: the run of d283371 where it ran them): tt 50.32 / 50.32, 32.5 (50.39 / 50.45,
+    32.6); ss_cold 49.70 / 49.66, 47.5 (49.73 / 49.72, 50.7), seeds 49.50..49.70, edges 46.8..48.9;
+    ss_hot 50.17 / 50.18, 51.5 (50.02 / 50.09, 53.9), seeds 49.66..50.38; ff_cold 50.53 / 50.55,
+    23.7 (50.63 / 50.69, 23.9), seeds 50.39..50.64. The stronger IA1 drives A2 faster, so the slow
+    corners' edges gain 2..3 ps (lo_edge stays missed). dcc_loop at ss_cold on the new cells: 69.10
+    deg and 7.78 MHz (55.02 and 15.34 before: VC now sits higher, where XA2S is less on), the
+    common loop 88.27 deg; at ff_cold 84.70 / 89.83 deg.
+
 ### The README's commands on a fresh clone
 
 `make chain` stopped at once on a fresh clone (no build/gds/mixer_core.gds) and `make test` needed
