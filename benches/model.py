@@ -57,11 +57,8 @@ def main():
         # for the record: the block figures
         print(f"mixer_noise_nv = {model.mixer_noise_nv(fig):.3f}")
         print(f"f_lna_db = {10 * math.log10(fig.f_lna):.3f}")
-        print(f"a_lna_hg_db = {measure.gain_db(fig.a_lna['hg'], 1.0):.4f}")
+        print("\n".join(model_session.block_lines(fig)))
         print(f"a_lna_lg_db = {measure.gain_db(fig.a_lna['lg'], 1.0):.4f}")
-        print(f"h_gate_db = {measure.gain_db(fig.h_gate, 1.0):.4f}")
-        print(f"k_lo_db = {measure.gain_db(fig.k_lo, 1.0):.4f}")
-        print(f"a_static_8_db = {measure.gain_db(fig.a_static[8], 1.0):.4f}")
         print(f"gate_probe_mv = {1e3 * fig.record['mix_gate']:.4f}")
         print(f"if_cm_tran_v = {cm:.4f}")
     except measure.MeasureError as error:

@@ -355,14 +355,19 @@ def run(folder, text, name="model_session", polls=POLLS):
     return {**echoed(stdout), **noise_print(stdout)}
 
 
-def echoed(stdout):
-    """{name: value} of the `name = number` lines of ngspice's stdout (names in lower case)."""
+def _named_numbers(stdout, pattern):
+    """{name: value} of the lines of ngspice's stdout that `pattern` matches (name, number; names in lower case)."""
     values = {}
     for line in stdout.split("\n"):
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def echoed(stdout):
+    """{name: value} of the `name = number` lines of ngspice's stdout (names in lower case)."""
+    return _named_numbers(stdout, FIGURE)
 
 
 def noise_print(stdout):
@@ -371,12 +376,7 @@ def noise_print(stdout):
     ngspice prints each device's total (`onoise_n.xdut.xmix.x4.nsg13_lv_nmos`) and each of its parts
     under the total's name and a suffix (`..._idid`, `..._flicker`, `..._body thermal noise`).
     """
-    values = {}
-    for line in stdout.split("\n"):
-        match = NOISE_LINE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
+    return _named_numbers(stdout, NOISE_LINE)
 
 
 def noise_totals(values):
@@ -571,6 +571,15 @@ def middle(sweep):
     if len(sweep) < 9 or len(sweep) % 2 == 0:
         raise SessionError(f"a sweep of {len(sweep)} points has no middle rest point")
     return len(sweep) // 2
+
+
+def block_lines(fig):
+    """The block figures printed for the record (benches model and untrimmed): the LNA's high-gain gain,
+    the pin-to-gate ratio, k_LO and the mixer's static gain at code 8, each in dB."""
+    return [f"a_lna_hg_db = {measure.gain_db(fig.a_lna['hg'], 1.0):.4f}",
+            f"h_gate_db = {measure.gain_db(fig.h_gate, 1.0):.4f}",
+            f"k_lo_db = {measure.gain_db(fig.k_lo, 1.0):.4f}",
+            f"a_static_8_db = {measure.gain_db(fig.a_static[8], 1.0):.4f}"]
 
 
 def die_pair(values):

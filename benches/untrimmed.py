@@ -24,10 +24,7 @@ def main():
         fig = model_session.figures(folder, values).check(every_code=False, mixer=False, lna=())
         print(f"cg_untrimmed_db = {model.cg_db(fig, 'hg', 8):.4f}")
         # for the record: the blocks' shares of the spread
-        print(f"a_lna_hg_db = {measure.gain_db(fig.a_lna['hg'], 1.0):.4f}")
-        print(f"h_gate_db = {measure.gain_db(fig.h_gate, 1.0):.4f}")
-        print(f"k_lo_db = {measure.gain_db(fig.k_lo, 1.0):.4f}")
-        print(f"a_static_8_db = {measure.gain_db(fig.a_static[8], 1.0):.4f}")
+        print("\n".join(model_session.block_lines(fig)))
         vbmix, branch = model_session.die_pair(values)
         print(f"die_vbmix_v = {vbmix:.6f}")
         print(f"die_branch_ua = {1e6 * branch:.5f}")
