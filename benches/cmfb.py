@@ -52,7 +52,8 @@ def split_at_gates(netlist, cell=CELL, net=NET, probe=PROBE_NET, model=LOAD, dra
     return "\n".join(out), moved
 
 
-# whole macro, lo at 0 V (the buffer idles, lop low and lon high), no rf
+# whole macro, lo at 0 V, no rf; the buffer held with lop low and lon high by 0.01 ohm, as in
+# trim_steps.sp (at rest its latch has two states, DR-9)
 MACRO = """.include {root}/cells/murfrontend.spice
 .include {root}/benches/fixture.spice
 vvdd vdd 0 {{vdd}}
@@ -60,6 +61,9 @@ vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
 vlo losrc 0 dc 0
 rlo losrc lo 50
+rlopr xdut.lop 0 0.01
+vlonh lonh 0 {{vdd}}
+rlonr xdut.lon lonh 0.01
 """
 
 DECK = """* Tian's double injection at {net} in {cell}

@@ -6,10 +6,14 @@
 vvdd vdd 0 {vdd}
 vrf rfsrc 0 dc 0
 rrf rfsrc rfin 50
-* lo at 0 V: the buffer idles (lop low, lon high), so m4 (rf gate) and m6 (vbmix gate) conduct at
-* their lo half-cycle's current
+* lo at 0 V: lop low, lon high, so m4 (rf gate) and m6 (vbmix gate) conduct at their lo half-cycle's
+* current; held so by 0.01 ohm, as in trim_steps.sp: at rest the buffer's latch has two states (DR-9),
+* and which one the operating point finds follows the buffer's sizes (design notes, "Sign-off time", note 21)
 vlo losrc 0 dc 0
 rlo losrc lo 50
+rlopr xdut.lop 0 0.01
+vlonh lonh 0 {vdd}
+rlonr xdut.lon lonh 0.01
 * copies of m6 (gate vbmix, source s6, drain ifp) and m4 (gate rfg, source s4, drain ifn): same size,
 * held at the device's terminal voltages by unity sources; the b copy's gate dv higher
 e6g g6 0 xdut.vbmix 0 1

@@ -295,6 +295,7 @@ the README's table of results unless a line names another; each says schematic o
      - serious
      - M1's replica as 16 of its fingers (each its own instance), four VCAS diodes, the bias block's
        nMOS mirror at four times the area, the mixer's replica at M3's size in four instances (drawn)
-     - project row cg_untrimmed_sigma (bench untrimmed, 8 seeds at tt, sigma <= 0.3 dB); rows
+     - project row cg_untrimmed_sigma (bench untrimmed, 8 seeds at tt, sigma <= 0.3 dB), missed by a
+       few hundredths of a dB and listed in signoff/pending with its figure and attempts; rows
        cg_trimmed, cg_trimmed_mismatch, trim_centre, trim_reach_down, trim_reach_up, power
 

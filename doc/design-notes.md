@@ -1413,6 +1413,22 @@ the pending list (the listed lo_edge, cg_untrimmed_sigma and cmfb_cff_missing as
     deg and 7.78 MHz (55.02 and 15.34 before: VC now sits higher, where XA2S is less on), the
     common loop 88.27 deg; at ff_cold 84.70 / 89.83 deg.
 
+### The second whole run (6c7a174) and its failure
+
+`.ci/run` on a fresh clone of 6c7a174: 23.4 min in all, mixer_core SIGNOFF PASS, murfrontend SIGNOFF
+FAIL on one row not listed:
+
+21. mixer_inversion at every corner: -0.23..0.95 % against 75 %, the copies' current 0.37 nA. The
+    bench takes its operating point with the LO at 0 V and assumed the buffer idles with LOP low,
+    so that M4 and M6 conduct; with IA1 and its replica resized (note 20) the operating point
+    found the latch's other state, LOP high, and the copies of M4 and M6 sat on switches that were
+    off. Fix: LOP and LON held low and high by 0.01 ohm, as bench trim_steps already does
+    (benches/mixer_inversion.sp); bench cmfb, whose comment made the same assumption, holds them
+    too. On 6c7a174's cells with the holds (signoff sim, codes 8..15): inversion 81.8..84.7 % at tt,
+    79.2..82.5 % ss_hot, 78.4..82.0 % ss_cold, 83.4..86.0 % ff_cold; cmfb 108.75 / 112.56 / 107.59 /
+    106.40 deg, as in the run without the holds (108.74 / 112.55 / 107.59 / 106.39: the core is
+    symmetric, so either state loads it alike).
+
 ### The README's commands on a fresh clone
 
 `make chain` stopped at once on a fresh clone (no build/gds/mixer_core.gds) and `make test` needed
