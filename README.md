@@ -38,45 +38,51 @@ logic fault.
 
 ## Results
 
-Sign-off run of this step: `.ci/run` on a fresh clone of 320ff7d with ../shared beside it, 85 min on
-8 cores (aim of 30 min not met; the LO benches' 450 ns and 1.1 us transients at a 5 ps step and the
-trim's 48 runs lead): `signoff/mixer_core.toml` SIGNOFF PASS; `signoff/murfrontend.toml` SIGNOFF
-OPEN with two open items, both on the pending list: row lo_edge and fault cmfb_cff_missing. The
-mixer core from its extraction, the LNA, bias and LO buffer from their schematics ("extracted"
-below); "model" marks the cascade model (its parameters from the same run's sessions of the macro).
+Sign-off run of this step: `.ci/run` on a fresh clone of acb2884 with ../shared beside it and an
+empty HOME, 26.8 min in all on 8 cores, 185.6 CPU-minutes of simulation, no job over 3.1 min
+(time ledger in doc/design-notes.md, "Sign-off time"; the run of e102090 took 82.9 min and ~560
+CPU-minutes): `signoff/mixer_core.toml` SIGNOFF PASS; `signoff/murfrontend.toml` SIGNOFF OPEN with
+three open items, all on the pending list: rows lo_edge and cg_untrimmed_sigma, fault
+cmfb_cff_missing. The mixer core from its extraction (fingers merged back into the schematic's
+instances), the LNA, bias and LO buffer from their schematics ("extracted" below); "model" marks the
+cascade model, its parameters from the same run's sessions of the macro, each block excited on its own.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| cg_tt / cg_corners: CG, high gain, code 8 (chain) | 26.5..29.5 / 22..34 dB | 28.31 | 27.52 | 27.95 | 28.24 | extracted |
-| gain_step (chain) | 12..18 dB | 16.51 | 16.01 | 16.37 | 17.03 | extracted |
-| power (chain) | <= 9.5 mW at tt | 6.56 | | | | extracted |
-| s11_hg / s11_lg | <= -10 dB | -20.6 / -21.5 | -14.4 / -18.6 | -14.5 / -16.8 | -19.2 / -14.5 | extracted |
-| lna_nf | <= 5 dB | 3.40 | 3.98 | 3.27 | 3.05 | extracted |
-| model_agreement: model against the chain transient | <= 1 dB | 0.004 | 0.054 | 0.007 | 0.036 | model, extracted |
-| iip3_lg (model) | >= -13 dBm | -8.73 | -8.88 | -9.02 | -8.20 | model |
-| nf_dsb (model, estimate from .noise) | <= 12 dB | 9.19 | 10.13 | 8.85 | 8.89 | model |
-| cg_trimmed: code from the model at 27 C, 1.2 V; CG at 1.08/1.32 V, -20/85 C | 26.5..29.5 dB | 27.01..28.07 | 27.02..28.20 | | 27.19..28.18 | extracted, code from the model |
-| cg_trimmed_mismatch, 3 seeds, 4 points each | 26.5..29.5 dB | 27.03..28.22 | 26.82..28.34 | | 27.01..28.28 | extracted, code from the model |
-| trim_model_error (project row) | <= 0.5 dB | 0.014..0.152 | 0.049..0.151 | | 0.036..0.106 | model, extracted |
-| trim_monotonic / trim_monotonic_mismatch | >= 0.02 dB | 0.097 / 0.098..0.104 | 0.056 / 0.058..0.062 | 0.091 | 0.131 | extracted |
-| lo_duty (-6 / -9 dBm) | 49..51 % | 50.35..50.39 | 49.89..49.93 | 49.72 | 50.60..50.61 | extracted |
-| lo_duty_mismatch / lo_skew_mismatch, 3 seeds | 49..51 % / <= 10 ps | | | 49.43..49.85 / 0.51..5.78 | | extracted |
-| lo_skew | <= 10 ps | 8.54 | 1.07 | 4.24 | 7.81 | extracted |
-| lo_edge | <= 40 ps | 32.8 | 54.0 | 50.8 | 24.1 | extracted; missed (pending) |
-| dcc_loop_stability / dcc_cm_loop_stability | >= 45 deg | 84.8 / 89.7 | 67.2 / 87.3 | 55.6 / 89.3 | 89.6 / 91.4 | extracted |
-| startup | <= 5 us | 1.03 | 1.26 | 1.23 | 1.02 | extracted |
-| if_offset_mismatch, 3 seeds | <= 20 mV | 2.9..15.2 | | | 7.2..13.6 | extracted |
+| cg_tt / cg_corners: CG, high gain, code 8 (chain) | 26.5..29.5 / 22..34 dB | 28.37 | 27.61 | 28.04 | 28.31 | extracted |
+| gain_step (chain) | 12..18 dB | 16.43 | 16.05 | 16.38 | 16.68 | extracted |
+| power (chain) | <= 9.5 mW at tt | 7.14 | | | | extracted |
+| s11_hg / s11_lg | <= -10 dB | -20.6 / -21.5 | -14.4 / -18.6 | -14.5 / -16.9 | -19.1 / -14.5 | extracted |
+| lna_nf | <= 5 dB | 3.41 | 3.98 | 3.27 | 3.05 | extracted |
+| model_agreement: model against the chain transient | <= 1 dB | 0.021 | 0.073 | 0.002 | 0.009 | model, extracted |
+| iip3_lg (model, in phase; signed sum at tt +1.45) | >= -13 dBm | -1.33 | -3.21 | -4.36 | +0.06 | model |
+| nf_dsb (model, estimate from .noise, each device once) | <= 12 dB | 7.41 | 8.28 | 7.09 | 7.04 | model |
+| cg_trimmed: code from the model at 27 C, 1.2 V; CG at 1.08/1.32 V, -20/85 C | 26.5..29.5 dB | 27.10..28.16 | 26.90..27.99 | | 27.09..27.98 | extracted, code from the model |
+| cg_trimmed_mismatch, 3 seeds, 4 points each | 26.5..29.5 dB | 26.98..28.42 | 26.95..28.29 | | 27.15..28.39 | extracted, code from the model |
+| trim_model_error (project row) | <= 0.5 dB | 0.035..0.127 | 0.024..0.197 | | 0.029..0.138 | model, extracted |
+| cg_untrimmed_sigma (project row), 8 seeds at the trim point | <= 0.3 dB | 0.304 | | | | model; missed (pending) |
+| trim_monotonic / trim_monotonic_mismatch | >= 0.02 dB | 0.098 / 0.099..0.117 | 0.057 / 0.057..0.073 | 0.091 | 0.132 | extracted |
+| lo_duty (-6 / -9 dBm) | 49..51 % | 50.32 | 50.17..50.18 | 49.66..49.70 | 50.53..50.55 | extracted |
+| lo_duty_mismatch / lo_skew_mismatch, 3 seeds | 49..51 % / <= 10 ps | | | 49.46..49.70 / 1.37..2.81 | | extracted |
+| lo_skew | <= 10 ps | 7.83 | 0.74 | 1.57 | 7.07 | extracted |
+| lo_edge | <= 40 ps | 32.5 | 51.5 | 47.5 | 23.7 | extracted; missed (pending) |
+| dcc_loop_stability / dcc_cm_loop_stability (one run, staggered steps) | >= 45 deg | 83.0 / 88.0 | 73.3 / 87.8 | 69.1 / 88.3 | 84.7 / 89.8 | extracted |
+| startup | <= 5 us | 1.01 | 1.02 | 1.02 | 1.01 | extracted |
+| if_offset_mismatch, 3 seeds | <= 20 mV | 6.6..16.8 | | | 4.7..13.4 | extracted |
 
-Trimmed codes (nominal): 6 at tt, 5 at ss, 7 at ff; untrimmed CG at the trim point (model, code 8)
-28.34 / 28.61 / 28.28 dB. The other rows (CMFB and bias loops, LO swing, trim reach, mixer
-inversion) are met as in the run's report. Stretch rows: nf_dsb_stretch misses at tt and ss_hot
-(10.13 dB worst), iip2 reads 9.69 / 28.04 / 21.48 / 12.81 / 66.55 dBm over seeds 1..5 (seeds 1 and 4
-miss 14 dBm), cg_untrimmed and power_blocks are met; all listed in signoff/pending. Planted faults:
-lna_cex_to_vss (s11_hg) and lna_steer_fingers (iip3_lg, a model figure) are caught, layout_lo_swapped
-by LVS; cmfb_cff_missing stays listed (DR-15). Outside CI, on e3a93b8 (the cells of this run
-less the LO buffer's common duty loop): the two-tone transistor IIP3 at ss_cold in low gain is -5.55 dBm against
-the model's -9.02 dBm (`make iip3`), and the LNA is unconditionally stable from 0.1 to 10 GHz at the
-four corners (`make stability`). Datasheet: doc/datasheet.md (its tables and curves from this run);
+The untrimmed CG at the trim point (model, code 8) reads 27.72..28.47 dB at tt, 28.06..28.73 at ss and
+27.68..28.37 at ff over the nominal die and 3 seeds (stretch row cg_untrimmed, met). The other rows
+(CMFB and bias loops, LO swing, trim reach 26.26 / 29.38 dB at codes 0 / 15, mixer inversion) are met
+as in the run's report. Stretch rows: nf_dsb_stretch (9 dB) is met everywhere; iip2 reads 22.13 /
+11.62 / 31.09 / 22.68 / 10.52 dBm over seeds 1..5 (seeds 2 and 5 miss 14 dBm); power_blocks is met;
+the misses are listed in signoff/pending. Planted faults: lna_cex_to_vss (s11_hg) and
+lna_steer_fingers (iip3_lg, a model figure) are caught, layout_lo_swapped by LVS; cmfb_cff_missing
+stays listed (DR-15). The drawn core: 101.51 x 148.70 um, `make antenna` 0 violations, `make caps`
+IFP/IFN 55.98 / 55.66 fF and LOP/LON 13.14 / 13.09 fF. Outside CI, on 8a5776d (the cells before
+this step's LO buffer and replica changes; design notes, "Cascade model from its blocks", note 7):
+the two-tone transistor IIP3 is -5.53 dBm in low gain at ss_cold and -16.54 dBm in high gain at tt
+(`make iip3`); the LNA is unconditionally stable from 0.1 to 10 GHz at the four corners (`make
+stability`, on e3a93b8). Datasheet: doc/datasheet.md (its tables and curves from this run);
 design notes: doc/design-notes.md; review table: doc/design_review.rst; open items: signoff/pending,
 printed by CI.
 
@@ -111,8 +117,8 @@ prints each bench's jobs, CPU-minutes and longest job in one signoff output fold
 prints every block's sizes with their reasons from the gm/ID tables (`make gmid`); `make gds`
 draws the mixer core; `make layout-plot` redraws doc/mixer_core_layout.png; `make crossings`
 runs each block's shortest bench at the crossings of the ranges (outside CI; results in the
-design notes). Also outside CI: `make iip3`, the two-tone transistor transient at ss_cold in low
-gain (about 35 min, two ngspice runs side by side), and `make stability`, the LNA's stability
+design notes). Also outside CI: `make iip3`, the two-tone transistor transients in low gain at
+ss_cold and high gain at tt (four ngspice runs of 8 us, two side by side, about 70 min), and `make stability`, the LNA's stability
 factors from 0.1 to 10 GHz; `make plots RUN=...` and `make datasheet RUN=... RUN_LABEL=...` remake
 the datasheet's curves and figures tables from one signoff output folder.
 

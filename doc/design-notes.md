@@ -1135,19 +1135,49 @@ the same deck at a lighter load).
 
 `make ledger RUN=build/signoff/murfrontend` (doc/ledger.py) prints, per bench, the jobs, CPU-minutes
 and the longest job of a signoff output folder, from its files' times (each job from its first
-command line to its newest file). Before: the sign-off run of e102090 (review R-12). After: estimates
-from this branch's single-corner runs above (jobs of the whole run times the measured minutes of
-each corner; seeds as their corner); the whole run's ledger replaces them when it exists.
+command line to its newest file; a fault's `signoff run` of its patched copy, which only waits on its
+nested jobs, is listed apart and not counted). Before: the sign-off run of e102090 (review R-12): 82.9
+min, ~560 CPU-min, longest job 20.4 min (lo_buffer 98, dcc_loop 69, dcc_cm_loop 69, startup 42, trim
+217, chain 18, model_iip2 15, model 15 CPU-min). After: the sign-off run of acb2884, `.ci/run` on a
+fresh clone with ../shared beside it and an empty HOME, 26.8 min in all on 8 cores (the venv, the
+core's GDS, antenna, extraction and caps in under a minute, signoff/mixer_core.toml in seconds,
+signoff/murfrontend.toml 22.6 min of spec and 3.4 of faults), 185.6 CPU-minutes, longest job 3.1 min:
 
-| bench | jobs | CPU-min before | longest before | CPU-min after (estimate) | longest after (estimate) |
-|---|---|---|---|---|---|
-| lo_buffer | 7 | 98 | 16.3 | 22 (3.1 / 2.9 / 3.1 / 3.3 at tt / ss_hot / ss_cold / ff_cold, seeds as ss_cold) | 3.3 |
-| dcc_loop | 4 | 69 | 19.7 | 14 (3.5 / 3.3 / 3.4 / 3.5) | 3.5 |
-| dcc_cm_loop | 4 | 69 | 20.4 | 0 (in dcc_loop's run) | - |
-| startup | 4 | 42 | 11.8 | 13 (3.4 / 2.4 / 2.8 / 4.4) | 4.4 |
-| chain | 4 | 18 | 5.7 | 17 (4.1 / 3.6 / ~4 / 5.4; deck unchanged) | 5.4 |
-| trim_ends, power, if_offset, trim_steps, lna_ac, lna_noise, cmfb, bias_loop, mixer_inversion (faults included) | 57 | 17 | 5.3 | 13 (trim_ends 4.3; power 0.6, was 2.4; if_offset 6 x 1.2; the rest 0.1 or less each) | 4.3 |
-| these benches | 80 | 313 | 20.4 | ~79 | 5.4 |
+| bench | jobs | CPU-min | longest job, min | longest at |
+|---|---|---|---|---|
+| trim | 48 | 113.7 | 2.6 | ff_cold_temp_-20_vdd_1.32_sample_1 |
+| lo_buffer | 7 | 13.7 | 2.2 | ff_cold |
+| chain | 4 | 11.0 | 3.1 | ff_cold |
+| startup | 4 | 9.3 | 2.9 | ff_cold |
+| dcc_loop | 4 | 8.6 | 2.4 | ff_cold |
+| model | 4 | 6.9 | 2.0 | ff_cold |
+| model (faults/lna_steer_fingers/run) | 4 | 6.3 | 1.8 | ff_cold |
+| model_iip2 | 5 | 6.2 | 1.3 | tt_sample_2 |
+| untrimmed | 8 | 3.0 | 0.4 | tt_sample_2 |
+| if_offset | 6 | 3.0 | 0.5 | ff_cold_sample_3 |
+| trim_ends | 1 | 2.3 | 2.3 | tt |
+| trim_steps | 10 | 0.6 | 0.1 | ss_cold |
+| power | 1 | 0.3 | 0.3 | tt |
+| lna_ac | 4 | 0.1 | 0.0 | ss_cold |
+| lna_ac (faults/lna_cex_to_vss/run) | 4 | 0.1 | 0.0 | ss_cold |
+| mixer_inversion | 4 | 0.1 | 0.0 | ss_cold |
+| cmfb | 4 | 0.1 | 0.0 | ss_cold |
+| bias_loop | 4 | 0.1 | 0.0 | ss_cold |
+| lna_noise | 4 | 0.0 | 0.0 | ff_cold |
+| cells/mixer_core | 1 | 0.0 | 0.0 | - |
+| faults/lna_steer_fingers/run/cells/mixer_core | 1 | 0.0 | 0.0 | - |
+| faults/lna_cex_to_vss/run/cells/mixer_core | 1 | 0.0 | 0.0 | - |
+| faults/lna_steer_fingers/run/cells/mixer_core/given | 1 | 0.0 | 0.0 | - |
+| cells/mixer_core/given | 1 | 0.0 | 0.0 | - |
+| faults/lna_cex_to_vss/run/cells/mixer_core/given | 1 | 0.0 | 0.0 | - |
+| faults/cmfb_cff_missing | 1 | 0.0 | 0.0 | - |
+| all | 137 | 185.6 | 3.1 | |
+not counted: faults/lna_cex_to_vss, 0.1 min waiting on its nested jobs (counted above)
+not counted: faults/lna_steer_fingers, 3.4 min waiting on its nested jobs (counted above)
+
+The run of d283371 (before notes 19..21, same step settings) read 170.0 CPU-min in 24.5 min, and that
+of 6c7a174 23.4 min; every bench's corners, seeds and points are as before, and every check stays
+(dcc_cm_loop's row reads dcc_loop's run).
 
 ### What costs what
 
