@@ -41,6 +41,11 @@ def jobs(run, waiting=False):
 
     waiting=True: the commands that wait on nested jobs instead (not counted in the ledger).
     """
+    return [job[1:] for job in _walk(run) if job[0] == waiting]
+
+
+def _walk(run):
+    """[(waits, label, where, seconds)] of every command in the run folder, in one walk of it."""
     run = Path(run)
     if not run.is_dir():
         raise LedgerError(f"{run}: no such folder")
@@ -55,8 +60,6 @@ def jobs(run, waiting=False):
         nested = {other for other in folders if other != folder and folder in other.parents}
         # a `signoff run` with nested jobs (a fault's patched copy) waits on them
         wrapper = bool(nested) and any("signoff run" in cmd.read_text(errors="replace") for cmd in cmds)
-        if wrapper != waiting:
-            continue
         start = min(cmd.stat().st_mtime for cmd in cmds)
         ends = [path for path in _files(folder, nested) if path not in cmds]
         if not ends:
@@ -72,7 +75,7 @@ def jobs(run, waiting=False):
             where = "/".join(parts[at + 2:])
         else:
             label, where = "/".join(parts) or ".", "-"
-        found.append((label, where, seconds))
+        found.append((wrapper, label, where, seconds))
     return sorted(found)
 
 
@@ -91,11 +94,12 @@ def main(argv=None):
     if len(argv) != 1:
         sys.exit("usage: python3 doc/ledger.py RUN_FOLDER")
     try:
-        found = jobs(argv[0])
+        walked = _walk(argv[0])
     except LedgerError as error:
         sys.exit(f"ledger: {error}")
+    found = [job[1:] for job in walked if not job[0]]
+    waits = [job[1:] for job in walked if job[0]]
     table = ledger(found)
-    waits = jobs(argv[0], waiting=True)
     print(f"| bench | jobs | CPU-min | longest job, min | longest at |")
     print("|---|---|---|---|---|")
     for label, (count, total, longest, at) in sorted(table.items(), key=lambda item: -item[1][1]):
